@@ -1,0 +1,98 @@
+"""stability: Rollett's K of the mixed-mode two-port (RFIN, 50 ohm; OUTP-OUTN, 100 ohm) from 0.1 to 30 GHz.
+
+Figure (specification): stability.k_min is the least K at code 15, the worse of the service and trim states,
+on a log grid of 200 points a decade refined around each local minimum (a 2 %-wide dip falls between two
+points of the coarse grid; the refinement sweeps 101 points across the two coarse steps on either side).
+Printed besides: k_min_all_codes (all 16 codes, both states, each code's lowest local minimum refined),
+worst_code, mu_min (Edwards-Sinsky mu over the same grids) and the frequency of the locked minimum.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice, twoport  # noqa: E402
+
+PORTS = """
+vsp1 src 0 dc 0 ac 1 portnum 1 z0=50
+rsp1 src rfin 1e-3
+vsp2 outp oblk2 dc 0 ac 0 portnum 2 z0=100
+cblk2 oblk2 outn 10n
+"""
+NAMES = ["s11", "s21", "s12", "s22"]
+
+
+def sweep(points, folder):
+    """points: [(code, test, 'sp ...' card)] -> list of {scale, s11, s21, s12, s22}, one ngspice run."""
+    lines = [PORTS, ".control"]
+    for n, (code, test, card) in enumerate(points):
+        lines += [f"alterparam code={code}", f"alterparam test={test}", "reset", card,
+                  f"wrdata sp{n}.txt S_1_1 S_2_1 S_1_2 S_2_2", "destroy all"]
+    lines += [".endc"]
+    spice.run("stability", "\n".join(lines), folder, load=False)
+    return [read(folder / f"sp{n}.txt") for n in range(len(points))]
+
+
+def read(path):
+    return spice.read_wrdata(path, NAMES)
+
+
+def k_and_mu(data):
+    return (twoport.rollett_k(data["s11"], data["s12"], data["s21"], data["s22"]),
+            twoport.mu(data["s11"], data["s12"], data["s21"], data["s22"]))
+
+
+def coarse_card():
+    return "sp dec 200 0.1g 30g"
+
+
+def refine_cards(freq, k):
+    cards = []
+    for i in twoport.local_minima(k):
+        lo, hi = freq[max(i - 2, 0)], freq[min(i + 2, len(freq) - 1)]
+        cards.append((freq[i], f"sp lin 101 {lo:.6e} {hi:.6e}"))
+    return cards
+
+
+def main():
+    folder = spice.workdir()
+    states = [(code, test) for code in range(16) for test in (0, 1)]
+    coarse = sweep([(code, test, coarse_card()) for code, test in states], folder)
+    fine_points, owners = [], []
+    for (code, test), data in zip(states, coarse):
+        k, _ = k_and_mu(data)
+        cards = refine_cards(data["scale"].real, k)
+        if code != 15:  # outside the locked row, each code's lowest minimum is refined
+            cards = [min(cards, key=lambda card: np.interp(card[0], data["scale"].real, k))]
+        for _, card in cards:
+            fine_points.append((code, test, card))
+            owners.append((code, test))
+    fine = sweep(fine_points, folder)
+    worst = {}
+    for (code, test), data in list(zip(states, coarse)) + list(zip(owners, fine)):
+        k, m = k_and_mu(data)
+        i = int(np.argmin(k))
+        entry = worst.setdefault((code, test), [np.inf, 0.0, np.inf])
+        if k[i] < entry[0]:
+            entry[0], entry[1] = float(k[i]), float(data["scale"][i].real)
+        entry[2] = min(entry[2], float(np.min(m)))
+    k15 = min((worst[(15, t)] for t in (0, 1)), key=lambda e: e[0])
+    (wcode, wtest), wentry = min(worst.items(), key=lambda item: item[1][0])
+    for code in range(16):
+        print(f"k_min_code{code} = {min(worst[(code, t)][0] for t in (0, 1)):.6g}")
+    print(f"k_min = {k15[0]:.6g}")
+    print(f"k_min_freq_ghz = {k15[1] / 1e9:.6g}")
+    print(f"k_min_all_codes = {wentry[0]:.6g}")
+    print(f"worst_code = {wcode}")
+    print(f"worst_test = {wtest}")
+    print(f"mu_min = {min(e[2] for e in worst.values()):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,99 @@
+* startup: power-up of the constant-gm reference (blocks/bias.sp) from zero
+*
+* Figure startup.start_ratio: the reference's current (taken as the current delivered to i_dac,
+* read by the 0 V source vmdac) 20 us after the end of a 10 us supply ramp from 0 V (t = 30 us),
+* every node starting at 0 V (uic), over the same current in a second run whose start-up is
+* forced by a 10 uA, 100 ns current kick into the core's base line xbias.nb at the end of the ramp.
+* Both runs hold the block's own start-up circuit, so the bench also prints that circuit's current
+* after start (kick device MSK plus sense pull-down MSD): a branch that never turns off shows there.
+*
+* Loads are kit-device stand-ins for the next stages: i_lna a diode-connected npn13G2 Nx=1 (the
+* LNA replica), i_dac and i_det diode-connected nMOS (DAC and detector inputs). test = vdd.
+*
+* Prints: start_ratio, i_ref_ua, startup_branch_ua, startup_kick_ua, i_lna_ua, i_det_ua, idd_ua
+* (all from the free run at t = 30 us; idd_ua is the whole deck's supply current, loads included,
+* which is the block's current since the loads draw only what the block sources).
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+
+.include ../blocks/bias.sp
+
+.param vdd=1.2
+.param kick=0
+
+* supply: 0 V to vdd in 10 us; test tied to vdd
+vdd vdd 0 pwl(0 0 10u {vdd})
+xbias vdd 0 lna dac det vdd bias
+
+* i_lna load: LNA base replica, diode-connected npn13G2 Nx=1
+vmlna lna lnad 0
+xqr lnad lnad 0 0 npn13G2 Nx=1
+* i_dac load: diode-connected nMOS, ~0.45 V at 50 uA
+vmdac dac dacd 0
+xnd dacd dacd 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* i_det load: diode-connected nMOS, ~0.45 V at 20 uA
+vmdet det detd 0
+xnt detd detd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* forcing kick into the core's base line, at the end of the ramp (zero in the free run)
+ikick 0 xbias.nb pulse(0 {kick} 10u 10n 10n 100n 1)
+
+.control
+option method=gear reltol=1e-4
+
+* run 1: free start-up from zero
+alterparam kick=0
+reset
+save vmdac#branch vmlna#branch vmdet#branch vdd#branch
+save @n.xbias.xmsk.nsg13_lv_pmos[ids] @n.xbias.xmsd.nsg13_lv_nmos[ids]
+tran 20n 30u uic
+meas tran i_free find i(vmdac) at=30u
+meas tran i_lna_free find i(vmlna) at=30u
+meas tran i_det_free find i(vmdet) at=30u
+meas tran idd_free find i(vdd) at=30u
+let iks = @n.xbias.xmsk.nsg13_lv_pmos[ids]
+let ips = @n.xbias.xmsd.nsg13_lv_nmos[ids]
+meas tran ik_free find iks at=30u
+meas tran ip_free find ips at=30u
+if i_free > 0
+  set i_free_s = "$&i_free"
+else
+  echo "startup bench error: no reference current after the free start-up (i_dac = $&i_free A)"
+  set i_free_s = "$&i_free"
+end
+let ref_ua = i_free*1e6
+let lna_ua = i_lna_free*1e6
+let det_ua = i_det_free*1e6
+let idd_ua_v = -idd_free*1e6
+let kick_ua = abs(ik_free)*1e6
+let branch_ua = (abs(ik_free) + abs(ip_free))*1e6
+set ref_s = "$&ref_ua"
+set lna_s = "$&lna_ua"
+set det_s = "$&det_ua"
+set idd_s = "$&idd_ua_v"
+set kick_s = "$&kick_ua"
+set branch_s = "$&branch_ua"
+
+* run 2: start-up forced by the kick
+alterparam kick=10u
+reset
+save vmdac#branch
+tran 20n 30u uic
+meas tran i_forced find i(vmdac) at=30u
+if i_forced > 1e-6
+  let start_ratio = $i_free_s / i_forced
+  echo "start_ratio = $&start_ratio"
+else
+  echo "startup bench error: the forced run carries no reference current (i_dac = $&i_forced A)"
+end
+echo "i_ref_ua = $ref_s"
+echo "startup_branch_ua = $branch_s"
+echo "startup_kick_ua = $kick_s"
+echo "i_lna_ua = $lna_s"
+echo "i_det_ua = $det_s"
+echo "idd_ua = $idd_s"
+.endc
+
+.end
