@@ -28,23 +28,33 @@ foreach c 0 15
   meas ac s21_10g_code{$c} find s21 at=10g
   meas ac cm_gain_4g_code{$c} find cm at=4g
   meas ac cm_gain_10g_code{$c} find cm at=10g
+  let ds21 = s21_10g_code{$c} - s21_4g_code{$c}
+  set ds21_{$c} = "$&ds21"
   tran 10p 10n 0 10p
   let vdet = v(detp)-v(detn)
   meas tran voff_code{$c} avg vdet from=7n to=10n
+  let tmp = voff_code{$c}
+  set voff_{$c} = "$&tmp"
   alterparam amp=20m
   alterparam ftone=4g
   reset
   tran 1p 10n 0 1p
   let vdet = v(detp)-v(detn)
   meas tran v4_code{$c} avg vdet from=7n to=10n
+  let tmp = v4_code{$c}
+  set v4_{$c} = "$&tmp"
   alterparam ftone=10g
   reset
   tran 1p 10n 0 1p
   let vdet = v(detp)-v(detn)
   meas tran v10_code{$c} avg vdet from=7n to=10n
+  let tmp = v10_code{$c}
+  set v10_{$c} = "$&tmp"
 end
-let err_code0_db = abs(10*log10((v10_code0-voff_code0)/(v4_code0-voff_code0)) - (s21_10g_code0-s21_4g_code0))
-let err_code15_db = abs(10*log10((v10_code15-voff_code15)/(v4_code15-voff_code15)) - (s21_10g_code15-s21_4g_code15))
+* meas results live in the plot of their own analysis, so the error is formed from copies kept in
+* variables (a first cut used the meas vectors across plots and ngspice rejected the expression)
+let err_code0_db = abs(10*log10(($v10_0 - $voff_0)/($v4_0 - $voff_0)) - $ds21_0)
+let err_code15_db = abs(10*log10(($v10_15 - $voff_15)/($v4_15 - $voff_15)) - $ds21_15)
 print err_code0_db err_code15_db
 .endc
 .end

@@ -54,24 +54,25 @@ set s_rsil  = "$&r_sil"
 set s_rhigh = "$&r_high"
 set s_tk    = "$&tk"
 
-noise v(o_ideal) vs lin 1 1meg 1meg
+noise v(o_ideal) vs lin 2 1meg 2meg
+setplot previous
 let sv = onoise_spectrum[0]^2
 set sv_ideal = "$&sv"
-noise v(o_ppd) vs lin 1 1meg 1meg
+noise v(o_ppd) vs lin 2 1meg 2meg
+setplot previous
 let sv = onoise_spectrum[0]^2
 set sv_ppd = "$&sv"
-noise v(o_sil) vs lin 1 1meg 1meg
+noise v(o_sil) vs lin 2 1meg 2meg
+setplot previous
 let sv = onoise_spectrum[0]^2
 set sv_sil = "$&sv"
-noise v(o_high) vs lin 1 1meg 1meg
+noise v(o_high) vs lin 2 1meg 2meg
+setplot previous
 let sv = onoise_spectrum[0]^2
 set sv_high = "$&sv"
 
 let fourkt = 4*1.380649e-23*$s_tk
 let ideal_noise_ratio = $sv_ideal / (fourkt*1e3)
-let rppd_noise_ratio  = ($sv_ppd / $s_rppd) / (fourkt)
-let rsil_noise_ratio  = ($sv_sil / $s_rsil) / (fourkt)
-let rhigh_noise_ratio = ($sv_high / $s_rhigh) / (fourkt)
 * the kit ratios are taken against the ideal resistor in the same deck
 let k_ideal = $sv_ideal / 1e3
 let rppd_noise_ratio  = ($sv_ppd / $s_rppd) / k_ideal

@@ -1,8 +1,8 @@
 * lna_stage: differential common-emitter pair with resistive shunt feedback and shunt-peaked loads.
 * Ports: inp inn (bases, from the balun's secondary), outp outn (collectors, to the 100 ohm load),
-*        vdd gnd, ibias (bias current sourced into the pin by the bias block, 200 uA at tt).
+*        vdd gnd, ibias (bias current sourced into the pin by the bias block, 230 uA at tt).
 *
-* Gain chain (tt, 1.2 V): each side is three npn13G2 Nx=10 in parallel (30 emitter units), 6 mA a side.
+* Gain chain (tt, 1.2 V): each side is three npn13G2 Nx=10 in parallel (30 emitter units), 6.3 mA a side.
 *   gm = Ic/Vt = 0.23 S; emitter resistance 7.13*4/Nx/3 = 0.95 ohm, so gm_eff = gm/(1 + gm RE) = 0.19 S.
 *   The band load per side is the coil (3.5 nH: 88 ohm at 4 GHz, 220 ohm at 10 GHz) in parallel with the
 *   50 ohm half of the next stage's 100 ohm input, so Av ~ gm_eff * 35 to 45 ohm ~ 16 to 18 dB with the
