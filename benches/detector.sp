@@ -1,6 +1,6 @@
 * detector: the 4-to-10 GHz gain difference read by the detector against that of S21, codes 0 and 15,
 * trim state (TEST high), no trim. err_codeN_db = |(D10 - D4) - (S21(10 GHz) - S21(4 GHz))|, D by the
-* detector's fixed law D = 10 log10(V_on - V_off) (model/detector_law.py), V = V(DETP,DETN) averaged over
+* detector's fixed law D = 10 log10(V_on - V_off) (model/trim.py, law_db), V = V(DETP,DETN) averaged over
 * 7 to 10 ns of a 10 ns tone, V_off the tone-off reading at the same code. Tone: -30 dBm available at RFIN
 * (source EMF 20 mV peak into 50 ohm). Transients use trap with a 1 ps maximum step (design review R6).
 * Printed besides: each reading, S21 at 4 and 10 GHz in the trim state, and the stage's common-mode gain

@@ -3,10 +3,11 @@
 * LNA output's DC level), standing in for the stage; the 20 uA bias is a current source into ibias.
 * Runs (trap, 1 ps maximum step, 10 ns each, every reading the mean of V(DETP,DETN) over 8 to 10 ns, a whole
 * number of periods of both tones and of their 2f ripple):
-*   off; 4 GHz at amp_a; 10 GHz at amp_b; 4 GHz at amp_b; 10 GHz at amp_a (the two orders of a 2:1 pair);
+*   off; 4 GHz at amp_a; 10 GHz at amp_b; 4 GHz at amp_b; 10 GHz at amp_a (the two orders of a pair 4.4 dB
+*   apart, amp_b = amp_a 10^(-4.4/20));
 *   4 GHz at amp_a with a common-mode 4 GHz tone of cm_ratio x amp_a a side added (common-mode rejection);
 *   TEST low with no bias current (service-state supply current).
-* Law: D = 10 log10(V_on - V_off) (model/detector_law.py).  The known amplitudes are those at the pins:
+* Law: D = 10 log10(V_on - V_off) (model/trim.py, law_db).  The known amplitudes are those at the pins:
 * the source amplitude times |V(outp,outn)/V_source| from an .ac at 4 and 10 GHz (the tap's few fF).
 * Prints (name = number):
 *   law_err_db      worst |(D_4 - D_10) - 20 log10(A_4/A_10)| over the two orders
@@ -14,10 +15,12 @@
 *   read_off_mv     tone-off reading;  read_4g_a_mv read_10g_b_mv read_4g_b_mv read_10g_a_mv  tone-on less off
 *   cm_err_db       |D(4 GHz, with common mode) - D(4 GHz, without)|
 *   settle_ns       worst over the 4 and 10 GHz amp_a runs: time after the tone starts from which every 0.5 ns
-*                   mean stays within 0.02 dB of the 8 to 10 ns reading
+*                   mean stays within 0.02 dB of the 8 to 10 ns reading (7.75, the last window checked, means
+*                   not settled by then)
 *   pin_10g_4g_db   |V(outp,outn)| at 10 GHz over that at 4 GHz, same source (tap loading)
 *   idd_test_ma     detector supply current, TEST high, tone off (the 20 uA into ibias comes from the bias block)
 *   idd_off_ua      detector supply current, TEST low, ibias 0
+*   amp_a_mv amp_b_mv   the pair's source amplitudes (peak differential)
 * Kit .lib lines below serve hand runs; the sign-off tool replaces them and sets vdd and the temperature.
 
 .include ../blocks/detector.sp
@@ -49,13 +52,17 @@ Rn sn outn 50
 
 Xdet outp outn detp detn test vdd 0 ib detector
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-15
+* reltol 1e-5: at 1e-4 the readings carry a bias that grows with the tone's frequency and falls with the
+* step and with reltol (Newton's iterations stopped short on the rectifier's exponential, by the same sign
+* at every step); with 1 ps steps it read 10 GHz 0.22 dB above 4 GHz at equal pin amplitude (0.06 dB at
+* 0.25 ps). At 1e-5 the readings at 1 ps agree with reltol 1e-6 within 0.006 dB.
 
 .control
 set num_threads=1
-* peak differential amplitudes of the 2:1 pair, and the common-mode tone a side over amp_a
+* peak differential amplitudes of the pair (4.4 dB apart), and the common-mode tone a side over amp_a
 let amp_a = 0.08
-let amp_b = 0.04
+let amp_b = 0.08*10^(-4.4/20)
 let cm_ratio = 0.3
 save detp detn vdd#branch outp outn
 
@@ -83,7 +90,7 @@ set g_v_off = "$&v_off"
 meas tran i_test avg vdd#branch from=8n to=10n
 set g_i_test = "$&i_test"
 
-* --- the 2:1 pair, amp_a at 4 GHz and amp_b at 10 GHz ---
+* --- the pair, amp_a at 4 GHz and amp_b at 10 GHz ---
 alterparam a4=$&amp_a
 reset
 tran 1p 10n 0 1p
@@ -197,6 +204,8 @@ let read_4g_a_mv = d4a*1000
 let read_10g_b_mv = d10b*1000
 let read_4g_b_mv = d4b*1000
 let read_10g_a_mv = d10a*1000
+let amp_a_mv = amp_a*1000
+let amp_b_mv = amp_b*1000
 
 echo "law_err_db = $&law_err_db"
 echo "law_err_ab_db = $&law_err_ab_db"
@@ -211,6 +220,8 @@ echo "settle_ns = $&settle_ns"
 echo "pin_10g_4g_db = $&pin_10g_4g_db"
 echo "idd_test_ma = $&idd_test_ma"
 echo "idd_off_ua = $&idd_off_ua"
+echo "amp_a_mv = $&amp_a_mv"
+echo "amp_b_mv = $&amp_b_mv"
 .endc
 
 .end

@@ -26,7 +26,7 @@ NAMES = ["s11", "s21", "s12", "s22"]
 
 def sweep(points, folder):
     """points: [(code, test, 'sp ...' card)] -> list of {scale, s11, s21, s12, s22}, one ngspice run."""
-    lines = [PORTS, ".control"]
+    lines = [PORTS, ".control", "set num_threads=1"]  # one thread a run (ngspice's default is two)
     for n, (code, test, card) in enumerate(points):
         lines += [f"alterparam code={code}", f"alterparam test={test}", "reset", card,
                   f"wrdata sp{n}.txt S_1_1 S_2_1 S_1_2 S_2_2", "destroy all"]

@@ -2,7 +2,7 @@
 * Ports: outp outn detp detn test vdd gnd ibias
 *
 * Reads V(OUTP) - V(OUTN) only. V(DETP,DETN) less its tone-off value is proportional to the mean square of
-* the differential output: D = 10 log10(V_on - V_off) (model/detector_law.py) follows S21 in dB.
+* the differential output: D = 10 log10(V_on - V_off) (model/trim.py, law_db) follows S21 in dB.
 *
 * Signal path
 *   tap      series cap_cmim from each output to a tap node, shunt cap_cmim to ground: a frequency-flat

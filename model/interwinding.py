@@ -23,7 +23,7 @@ ideal -C exists in this script only; the circuit's NCAP is the transistor cell.
 
 Command line (python -m model.interwinding -h): runs benches/xfmr_3port.sp in ngspice at the named corners
 (or reads a given .s3p), prints the curve at whole GHz, both fits and the curve's zero crossings, and with
---stage the sizing table.
+--stage the sizing table. The stage's 4-port comes from benches/stage_4port.sp (its header says how).
 """
 
 from __future__ import annotations
@@ -204,12 +204,15 @@ def run_ngspice(deck: Path, cwd: Path, timeout: float = 300.0, kit: bool = True)
     exe = shutil.which("ngspice")
     if exe is None:
         raise BenchError("ngspice is not on PATH")
-    cwd = Path(cwd)
+    cwd = Path(cwd).resolve()
+    deck = Path(deck).resolve()  # ngspice runs in cwd: a path relative to ours would not be found there
     cwd.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
     if kit:
         shutil.copy(spiceinit(), cwd / ".spiceinit")
         env["PDK"] = "ihp-sg13g2"
+    else:
+        env.pop("SPICE_USERINIT_DIR", None)  # a plain deck loads no kit start-up file
     try:
         r = subprocess.run([exe, "-b", str(deck)], cwd=cwd, env=env, capture_output=True, text=True,
                            timeout=timeout)

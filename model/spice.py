@@ -15,9 +15,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-# Lines of an ngspice log that make its results worthless.
+# Lines of an ngspice log that make its results worthless. A "singular matrix" warning on the way to an
+# operating point that gmin stepping then reaches is not one of them (a mismatch sample of the stability
+# bench met it at the NCAP's cross-coupling node); an operating point that is never reached ends in an
+# iteration limit, a failed-solution line or an abort, which are.
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"could not find|unable to open|undefined parameter|singular matrix", re.I | re.M)
+                   r"could not find|unable to open|undefined parameter|iteration limit|"
+                   r"(op|dc solution|operating point) failed|no convergence", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -1,20 +1,45 @@
-"""Two-port figures of merit from S-parameters: Rollett's K, mu, and the local minima of a curve."""
+"""Two-port figures of merit from S-parameters: Rollett's K, mu, and the local minima of a curve.
+
+Each takes S11, S12, S21, S22 as numbers or equal-length arrays over frequency. Data that would make a
+figure meaningless (a non-finite value, no reverse or forward transmission for K) raises ValueError rather
+than giving NaN or inf, which a later `k < 1` test would silently pass.
+"""
 
 import numpy as np
 
 
+def _s_params(s11, s12, s21, s22):
+    try:
+        s = np.broadcast_arrays(*(np.asarray(x, dtype=complex) for x in (s11, s12, s21, s22)))
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"S-parameters that are not numbers or not of one length: {exc}") from None
+    if s[0].size == 0:
+        raise ValueError("no S-parameters given")
+    if not all(np.all(np.isfinite(x)) for x in s):
+        raise ValueError("an S-parameter is not finite (NaN or inf)")
+    return s
+
+
 def rollett_k(s11, s12, s21, s22):
     """K = (1 - |S11|^2 - |S22|^2 + |S11 S22 - S12 S21|^2) / (2 |S12 S21|)."""
-    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+    s11, s12, s21, s22 = _s_params(s11, s12, s21, s22)
+    if np.any(s12 * s21 == 0):
+        raise ValueError("S12 S21 = 0 at some point: Rollett's K is undefined (a unilateral two-port)")
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
 
 
 def mu(s11, s12, s21, s22):
-    """Edwards and Sinsky's mu (source side): > 1 alone proves unconditional stability."""
-    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+    """Edwards and Sinsky's mu (source side): > 1 alone proves unconditional stability.
+
+    mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|),  Delta = S11 S22 - S12 S21.
+    """
+    s11, s12, s21, s22 = _s_params(s11, s12, s21, s22)
     delta = s11 * s22 - s12 * s21
-    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    den = abs(s22 - delta * np.conj(s11)) + abs(s12 * s21)
+    if np.any(den == 0):
+        raise ValueError("|S22 - Delta conj(S11)| + |S12 S21| = 0 at some point: mu is undefined")
+    return (1 - abs(s11) ** 2) / den
 
 
 def local_minima(values):

@@ -1,0 +1,70 @@
+# ulu-span design notes
+
+Each design failure met while building the first whole circuit: what failed, its cause, and the fix.
+Figures are from the schematic (first-cut transistors, estimated wire loads) at tt unless a note says
+otherwise; the run named is the one that showed it. Nothing here is drawn or extracted yet.
+
+## Circuits
+
+**NCAP oscillated above the band.** Stability sweep at code 15 with the first cut (40 ohm in each
+cross-coupling branch, 4 kohm base-bias resistors): Rollett K = -8.8 at 26 GHz. Cause: the chokes'
+self-resonance (15 GHz) and the pair's cross-coupling kept the loop gain above one well above the band,
+where nothing limited it. Fix: 540 ohm rppd in series with each 0.5 pF cross-coupling cap (with the
+base's input capacitance it rolls the loop gain off above the band) and 1.1 kohm base-bias resistors
+(4 kohm still left K below 1 above 20 GHz). Result: stability bench, tt, K_min = 1.150 at 13.6 GHz,
+code 15, trim state.
+
+**Stability margin short of the 1.2 budget (open).** The stability bench at tt gives a least K of 1.15 to
+1.19 at every code, near 13.6 GHz, code 0 included: the dip belongs to the stage and balun, not to the
+NCAP (code 0 is 1.178, code 15 1.150). The locked row (K >= 1) is met; the plan's 1.2 budget is not.
+Next step: the stage's feedback and peaking coil's SRF (25 GHz) against the dip, at fast_cold.
+
+**NCAP choke loaded the input match.** A 3 nH choke, seen at P+ through C_ac, took S11 at 4 GHz to
+-4 dB. Cause: its reactance (75 ohm at 4 GHz) shunts the primary in parallel with the magnetising
+inductance. Fix: 5 nH chokes (Q 10, SRF 15 GHz stated).
+
+**Emitter capacitor C_E, trim range against S11.** C_E = 150 fF lifted S21 at 10 GHz by only 0.85 dB at
+the flattest code; 250 fF took S11 at 4 GHz above -8 dB at code 15. Kept: 216 fF (12 um square cmim).
+
+**Trim range too small for trim_gain_10g (open).** With 216 fF, S21 at 10 GHz rises from 11.08 dB at
+code 0 to 11.73 dB at code 15 (detector bench, tt, trim state): 0.66 dB across the whole range, against
+the plan's >= 2 dB and the row's >= 1.0 dB above code 0 at the trimmed code. Cause: the NCAP's -C is
+limited by C_E, which the S11 at 4 GHz bounds (above), and its tail current saturates C_eff =
+-C_E/(1 + a^2). The row stays on signoff/pending; attempts so far: C_E 150 fF, 216 fF, 250 fF (above).
+
+**Peaking coil left nothing to trim.** A 2.5 nH load coil gave a band with no droop at 10 GHz, so the
+trim had nothing to flatten and the technique showed no effect. Fix: 3.5 nH, which leaves the band
+tilting down about 0.4 dB from 4 to 10 GHz at code 0 (0.52 dB in the detector bench at tt).
+
+**S21 at 6 GHz short of its budget.** With 200 uA from the bias block (5.5 mA a side) the gain bench gave
+S21(6 GHz) = 12.09 dB against the 12.5 dB budget. Fix: the i_lna mirror output from 20 to 23 units
+(230 uA, 6.3 mA a side): 12.57 dB (gain bench, tt), 19.5 mW supply at code 15 (power bench).
+
+**Bias start-up released too early.** The first start-up sensed Vbe on the core's base line with an nMOS
+gate (Vth about 0.4 V), below the Vbe at which the core carries current: a kick early in the supply
+ramp left the base line at about 0.46 V with the core off; the sense read that as running, released
+the kick, and the core stayed off at tt. Fix: the start-up senses current, a small slave of the pMOS
+mirror pulling the sense node up against a weak pull-down. Result: startup bench, start_ratio = 1.000
+at tt and the three locked corners; start-up branch 0.2 to 0.45 uA after start.
+
+**Detector reading small (open).** Each tone moves V(DETP,DETN) by 2.3 to 2.6 mV at tt (detector bench),
+against the plan's aim of >= 20 mV for a buffer gain >= 15. The law error is still small (err_code0
+0.002 dB, err_code15 0.009 dB at tt, no mismatch), but a tester reading with mV resolution would not
+do. Next step: the rectifier's tap ratio and the buffer's gain, checked at fast_cold against the
+x <= 0.5 bound.
+
+## Benches
+
+**gain bench, gm_eff.** Altering the load resistor to 1 mohm to read the short-circuit current leaves
+its 10 nF DC block in the branch (2.7 ohm at 6 GHz), so a current taken across the whole branch is
+wrong; gm_eff is read from the drop across the resistor alone, V(OUTP) - V(oblk).
+
+**detector bench, results across analyses.** A meas result lives in the plot of its own analysis, so an
+expression that joins the .ac and the three transients' results failed in ngspice. The values are
+copied into control variables (`let tmp = ...`, `set v = "$&tmp"`) and the errors formed from those.
+
+**res_noise bench, reading the noise.** A one-point .noise gives scalars, not vectors, and after
+`noise` the current plot is the integrated one: the bench sweeps two points and returns to the spectrum
+plot (`setplot previous`) before reading onoise_spectrum. Result: rppd, rsil and rhigh each give the
+noise of an ideal resistor of the same value within 0.01 % (res_noise bench, tt), so the kit's poly
+resistors are not silent in .noise.
