@@ -68,3 +68,23 @@ copied into control variables (`let tmp = ...`, `set v = "$&tmp"`) and the error
 plot (`setplot previous`) before reading onoise_spectrum. Result: rppd, rsil and rhigh each give the
 noise of an ideal resistor of the same value within 0.01 % (res_noise bench, tt), so the kit's poly
 resistors are not silent in .noise.
+
+**Detector law deck, solver tolerance.** benches/detector_law.sp (the detector block alone, driven at
+known amplitudes) read 10 GHz 0.22 dB above 4 GHz at equal amplitude with reltol = 1e-4 and a 1 ps step;
+the gap shrank with the step (0.06 dB at 0.25 ps) and went away at reltol = 1e-5 (within 0.006 dB of
+1e-6). Cause: the solver's relative tolerance against a reading that is a small rise on a large DC level.
+Fix: that deck runs at reltol = 1e-5. The whole-circuit detector bench was run once by hand at tt with
+reltol = 1e-5: err_code0 0.0036 dB and err_code15 0.0071 dB, against 0.0019 and 0.0088 dB at the sign-off
+configuration's 1e-4, so its figures move by 0.002 dB, not 0.2 dB.
+
+**trimmed bench, the source resistor at 290 K.** ngspice 45 gives a resistor with temp = T the thermal
+noise of T + TNOM (temp = 16.85 read 317 K with TNOM at 27 C), so temp= cannot hold the 50 ohm source at
+T0. The bench's source resistor is noiseless and model/rf_figures.py adds 4 k T0 50 ohm to the
+input-referred density, which is the specification's F; tests/test_rf_figures.py checks it against a
+resistor at 85 C in ngspice.
+
+**stability bench, mismatch samples.** Three of ten mismatch samples stopped on a "singular matrix"
+warning at the NCAP's cross-coupling node, on the way to an operating point that gmin stepping then
+reached. The log reader (model/spice.py) took the warning as a failed run; it now fails a run on an
+iteration limit, a failed solution, an abort or an error, not on that warning
+(tests/test_spice_log.py). All ten samples then ran: least K 1.118.
