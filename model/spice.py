@@ -37,7 +37,8 @@ def preamble(load=True):
     if header:
         lines = [f'.include "{header}"', f'.include "{netlist}"']
     else:
-        lines = [f'.include "{ROOT}/benches/hand_tt.sp"', ".param vdd=1.2"]
+        # the sign-off configuration's [spice] options, so a hand run reads as the sign-off run does
+        lines = [f'.include "{ROOT}/benches/hand_tt.sp"', ".param vdd=1.2", ".options reltol=1e-4"]
         lines += [line.replace("../blocks/", f"{ROOT}/blocks/") for line in
                   (ROOT / "benches/blocks.sp").read_text().splitlines() if line.startswith(".include") and "ulu_span" not in line]
     lines += [f'.include "{ROOT}/blocks/ulu_span.sp"', f'.include "{ROOT}/benches/fixture.sp"']

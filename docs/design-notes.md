@@ -88,3 +88,9 @@ warning at the NCAP's cross-coupling node, on the way to an operating point that
 reached. The log reader (model/spice.py) took the warning as a failed run; it now fails a run on an
 iteration limit, a failed solution, an abort or an error, not on that warning
 (tests/test_spice_log.py). All ten samples then ran: least K 1.118.
+
+**Hand runs against sign-off runs.** `make run` first read D10 - D4 about 0.09 dB higher at each code than
+the sign-off run of the trimmed bench (code 8: -0.050 against -0.142 dB), and so a different detector
+reading, though the same code (9). Cause: hand runs took ngspice's default reltol (1e-3), sign-off runs the
+configuration's 1e-4. Fix: model/spice.py gives hand runs the configuration's reltol = 1e-4; `make run`
+now prints the sign-off run's figures at tt to the last digit.
