@@ -58,7 +58,7 @@ is the record. Rows marked "pending" are on signoff/pending with their reasons.
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 19.48 | | | | met |
 | model_s21: model.s21_6g_err_db | ≤ 0.5 dB | no model yet | | | | pending |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | no model yet | | | | pending |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | no model yet | | | | stretch, not measured (pending: model-iip3) |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | met |
 | rollett_all_codes (project row, review R4) | ≥ 1 | 1.150 | 1.088 | 1.244 | -2.10 | pending (fast_cold) |
 
