@@ -33,8 +33,10 @@ Schematic, first-cut transistors. "tt" is typical models, 1.2 V, 27 C. The other
 corners (slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 85 C; fast_cold: ff, HBT and res bcs, cap wcs,
 1.26 V, -20 C). Each figure comes from `signoff sim signoff/ulu_span.toml BENCH --corner C --samples 0`, run on
 2026-12-23 on the committed blocks. Mismatch rows come from the same command without `--samples 0` (10 fixed-seed
-samples at tt). The CI run's `signoff run` repeats all of them, and its report (build/signoff/ulu_span/report.json)
-is the record. Rows marked "pending" are on signoff/pending with their reasons.
+samples at tt). The CI run's `signoff run` repeats every bench that a row judges (6 min 58 s for the whole of
+.ci/run on 8 cores), and its report (build/signoff/ulu_span/report.json) is the record; the balun and
+res_noise benches judge no row, so `signoff run` leaves them out and their figures below come from
+`signoff sim` alone. Rows marked "pending" are on signoff/pending with their reasons.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
