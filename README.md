@@ -106,7 +106,7 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
   stage_4port) and the command benches trimmed.py and stability.py.
 - model/: the production trim (trim.py), the interwinding curve and NCAP sizing (interwinding.py), two-port
   and RF figures, and the ngspice runner for the command benches.
-- tests/: pytest for the model and measurement code. tests/cases/ holds the project's own inputs and
-  tests/fixtures/ outside files (none yet).
+- tests/: pytest for the model and measurement code. The project's own test inputs go in tests/cases/ and
+  outside files in tests/fixtures/; neither holds a file yet (the tests write their inputs themselves).
 - signoff/: the sign-off configuration, the locked limits (a copy, unchanged) and pending.
 - docs/: design notes (each failure met, with its cause and fix) and the review table (docs/review.md).
