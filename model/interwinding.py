@@ -30,10 +30,7 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,7 +38,7 @@ from pathlib import Path
 import numpy as np
 import skrf as rf
 
-from model import touchstone
+from model import spice, touchstone
 from model.touchstone import TouchstoneError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -189,43 +186,6 @@ def lumped_network(f_hz, tv: TransformerValues, cap_cpara: float = 1.0, temp: fl
 # ----------------------------------------------------------------------------------------------------
 # ngspice
 
-def spiceinit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set: the bench needs the kit's ngspice models")
-    p = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not p.is_file():
-        raise BenchError(f"{p}: no such file (is PDK_ROOT the kit's parent folder?)")
-    return p
-
-
-def run_ngspice(deck: Path, cwd: Path, timeout: float = 300.0, kit: bool = True) -> str:
-    """Run `ngspice -b deck` in cwd (the kit's start-up file copied there when kit); return its output."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise BenchError("ngspice is not on PATH")
-    cwd = Path(cwd).resolve()
-    deck = Path(deck).resolve()  # ngspice runs in cwd: a path relative to ours would not be found there
-    cwd.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ)
-    if kit:
-        shutil.copy(spiceinit(), cwd / ".spiceinit")
-        env["PDK"] = "ihp-sg13g2"
-    else:
-        env.pop("SPICE_USERINIT_DIR", None)  # a plain deck loads no kit start-up file
-    try:
-        r = subprocess.run([exe, "-b", str(deck)], cwd=cwd, env=env, capture_output=True, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice on {deck} ran longer than {timeout:.0f} s") from None
-    out = r.stdout + r.stderr
-    (cwd / (Path(deck).stem + ".out")).write_text(out)
-    if r.returncode != 0 or re.search(r"^\s*Error", out, re.MULTILINE):
-        tail = " | ".join(out.strip().splitlines()[-3:])
-        raise BenchError(f"ngspice on {deck} failed (exit {r.returncode}): {tail}")
-    return out
-
-
 def parse_figures(out: str) -> dict[str, float]:
     """The `name = number` lines of an ngspice run."""
     figs = {}
@@ -260,7 +220,7 @@ def run_bench(cap: str, temp: float, build: Path) -> tuple[Path, dict[str, float
     table = run / "xfmr_3port_s.txt"
     if table.exists():
         table.unlink()
-    out = run_ngspice(deck, run)
+    out = spice.run_deck(deck, run, minutes=5)
     f, s = touchstone.read_wrdata(table, 3)
     s3p = touchstone.write(run / "xfmr_3port.s3p", f, s, 50.0, comments=[
         "blocks/transformer.sp as a three-port: 1 = pp (P+), 2 = sp (S+), 3 = sm (S-); pm, sub grounded",
@@ -575,7 +535,7 @@ def main(argv=None) -> int:
                 _report_sizing(name, sizing(net, stage, c_values, a.cin_pf * 1e-12))
         if a.plot:
             _plot(a.plot, curves)
-    except (TouchstoneError, BenchError, ValueError, OSError) as exc:
+    except (TouchstoneError, BenchError, spice.SimulationError, ValueError, OSError) as exc:
         print(f"interwinding: error: {exc}", file=sys.stderr)
         return 2
     return 0

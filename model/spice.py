@@ -57,16 +57,31 @@ def run(name, body, folder=None, minutes=30, load=True):
     folder = Path(folder or workdir())
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{preamble(load)}\n{body}\n.end\n")
+    return run_deck(deck, folder, minutes)
+
+
+def run_deck(deck, folder, minutes=30, kit=True):
+    """Run `ngspice -b deck` in folder, one thread, and return its log (also written to folder/STEM.log).
+    kit: the kit's start-up file (models, OSDI) is loaded, unless the sign-off tool has set its own;
+    without it a plain deck loads none. Any failure raises SimulationError."""
+    deck, folder = Path(deck).resolve(), Path(folder).resolve()  # ngspice runs in folder
+    folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
+    if not kit:
+        env.pop("SPICE_USERINIT_DIR", None)
+    elif not os.environ.get("SPICE_USERINIT_DIR"):
+        if not (KIT_INIT / ".spiceinit").is_file():
+            raise SimulationError(f"{KIT_INIT / '.spiceinit'}: no such file (is PDK_ROOT the kit's parent folder?)")
         env.update(SPICE_USERINIT_DIR=str(KIT_INIT), PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice timed out after {minutes} min on {deck}") from None
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{deck.stem}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")

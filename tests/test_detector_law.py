@@ -12,7 +12,8 @@ import math
 
 import pytest
 
-from model.interwinding import REPO, parse_figures, run_ngspice
+from model import spice
+from model.interwinding import REPO, parse_figures
 from model.trim import law_db
 
 DECK = REPO / "benches" / "detector_law.sp"
@@ -21,7 +22,7 @@ TOL_DB = 0.05
 
 @pytest.fixture(scope="module")
 def figs(tmp_path_factory):
-    out = run_ngspice(DECK, tmp_path_factory.mktemp("detector_law"), timeout=600)
+    out = spice.run_deck(DECK, tmp_path_factory.mktemp("detector_law"), minutes=10)
     f = parse_figures(out)
     need = ["read_off_mv", "read_4g_a_mv", "read_10g_b_mv", "read_4g_b_mv", "read_10g_a_mv", "pin_10g_4g_db",
             "law_err_ab_db", "law_err_ba_db", "amp_a_mv", "amp_b_mv"]

@@ -9,7 +9,7 @@ import pytest
 import skrf as rf
 
 from model import interwinding as iw
-from model import touchstone
+from model import spice, touchstone
 from model.touchstone import TouchstoneError
 
 C_SERIES = 30e-15
@@ -280,7 +280,7 @@ def test_sizing_rows_order_and_band_grid(tv):
 # benches/stage_4port.sp and the wrdata -> Touchstone converter
 
 def test_stage_4port_bench(tmp_path):
-    iw.run_ngspice(iw.REPO / "benches" / "stage_4port.sp", tmp_path, timeout=300)
+    spice.run_deck(iw.REPO / "benches" / "stage_4port.sp", tmp_path, minutes=5)
     assert touchstone.main([str(tmp_path / "stage_4port_s.txt"), "4", str(tmp_path / "stage.s4p")]) == 0
     net = iw.stage_network(tmp_path / "stage.s4p")
     i = int(np.argmin(abs(net.f - 6e9)))

@@ -13,7 +13,7 @@ import math
 import numpy as np
 import pytest
 
-from model.interwinding import run_ngspice
+from model import spice
 from model.waveform import amplitude
 
 DECK = """* known RLC for the time-step test
@@ -57,7 +57,7 @@ def run(tmp_path, step):
     folder.mkdir()
     deck = folder / "rlc.sp"
     deck.write_text(DECK.format(step=step))
-    run_ngspice(deck, folder, timeout=120, kit=False)
+    spice.run_deck(deck, folder, minutes=2, kit=False)
     ac = np.loadtxt(folder / "ac.txt", ndmin=2)
     h = ac[:, 1] + 1j * ac[:, 2]
     f = ac[:, 0]
