@@ -1,57 +1,74 @@
 # ulu-span design notes
 
 Each design failure met while building the first whole circuit: what failed, its cause, and the fix.
-Figures are from the schematic (first-cut transistors, estimated wire loads) at tt unless a note says
-otherwise; the run named is the one that showed it. Nothing here is drawn or extracted yet.
+Every figure here is from the schematic (transistors, estimated wire loads); nothing is drawn or extracted
+yet. Two kinds of run are named:
+- [sign-off run]: `signoff sim signoff/ulu_span.toml BENCH --corner C` on the committed blocks, 2026-12-23
+  (tt unless a corner is named);
+- [earlier cut]: a hand ngspice run (typical models, 1.2 V, 27 C) of an earlier cut of the whole amplifier,
+  with the bench named; these figures belong to blocks that have since changed and were not run again.
 
 ## Circuits
 
-**NCAP oscillated above the band.** Stability sweep at code 15 with the first cut (40 ohm in each
+**NCAP oscillated above the band.** [earlier cut] Stability sweep at code 15 with the first cut (40 ohm in each
 cross-coupling branch, 4 kohm base-bias resistors): Rollett K = -8.8 at 26 GHz. Cause: the chokes'
 self-resonance (15 GHz) and the pair's cross-coupling kept the loop gain above one well above the band,
 where nothing limited it. Fix: 540 ohm rppd in series with each 0.5 pF cross-coupling cap (with the
 base's input capacitance it rolls the loop gain off above the band) and 1.1 kohm base-bias resistors
-(4 kohm still left K below 1 above 20 GHz). Result: stability bench, tt, K_min = 1.150 at 13.6 GHz,
+(4 kohm still left K below 1 above 20 GHz). Result: [sign-off run] stability bench, tt, K_min = 1.150 at 13.6 GHz,
 code 15, trim state.
 
-**Stability margin short of the 1.2 budget (open).** The stability bench at tt gives a least K of 1.15 to
+**Stability margin short of the 1.2 budget (open).** [sign-off run] The stability bench at tt gives a least K of 1.15 to
 1.19 at every code, near 13.6 GHz, code 0 included: the dip belongs to the stage and balun, not to the
 NCAP (code 0 is 1.178, code 15 1.150). The locked row (K >= 1) is met; the plan's 1.2 budget is not.
 Next step: the stage's feedback and peaking coil's SRF (25 GHz) against the dip, at fast_cold.
 
-**NCAP choke loaded the input match.** A 3 nH choke, seen at P+ through C_ac, took S11 at 4 GHz to
+**NCAP choke loaded the input match.** [earlier cut, S-parameter sweep] A 3 nH choke, seen at P+ through C_ac, took S11 at 4 GHz to
 -4 dB. Cause: its reactance (75 ohm at 4 GHz) shunts the primary in parallel with the magnetising
 inductance. Fix: 5 nH chokes (Q 10, SRF 15 GHz stated).
 
-**Emitter capacitor C_E, trim range against S11.** C_E = 150 fF lifted S21 at 10 GHz by only 0.85 dB at
+**Emitter capacitor C_E, trim range against S11.** [earlier cut, S-parameter sweep over the codes] C_E = 150 fF lifted S21 at 10 GHz by only 0.85 dB at
 the flattest code; 250 fF took S11 at 4 GHz above -8 dB at code 15. Kept: 216 fF (12 um square cmim).
 
 **Trim range too small for trim_gain_10g (open).** With 216 fF, S21 at 10 GHz rises from 11.08 dB at
-code 0 to 11.73 dB at code 15 (detector bench, tt, trim state): 0.66 dB across the whole range, against
+code 0 to 11.73 dB at code 15 ([sign-off run] detector bench, tt, trim state): 0.66 dB across the whole range, against
 the plan's >= 2 dB and the row's >= 1.0 dB above code 0 at the trimmed code. Cause: the NCAP's -C is
 limited by C_E, which the S11 at 4 GHz bounds (above), and its tail current saturates C_eff =
--C_E/(1 + a^2). The row stays on signoff/pending; attempts so far: C_E 150 fF, 216 fF, 250 fF (above).
+-C_E/(1 + a^2). An ideal -C across P+/S+ lifts 10 GHz by 0.64 dB at most (the sizing table in
+blocks/ncap_core.sp: model/interwinding.py, the lumped balun cascaded with the stage's 4-port simulated
+on the schematic at tt). The row stays on signoff/pending; attempts so far: C_E 150 fF, 216 fF, 250 fF (above).
 
-**Peaking coil left nothing to trim.** A 2.5 nH load coil gave a band with no droop at 10 GHz, so the
+**Peaking coil left nothing to trim.** [earlier cut, .ac over the band] A 2.5 nH load coil gave a band with no droop at 10 GHz, so the
 trim had nothing to flatten and the technique showed no effect. Fix: 3.5 nH, which leaves the band
-tilting down about 0.4 dB from 4 to 10 GHz at code 0 (0.52 dB in the detector bench at tt).
+tilting down about 0.4 dB from 4 to 10 GHz at code 0 (0.52 dB: [sign-off run] detector bench, tt).
 
-**S21 at 6 GHz short of its budget.** With 200 uA from the bias block (5.5 mA a side) the gain bench gave
+**S21 at 6 GHz short of its budget.** With 200 uA from the bias block (5.5 mA a side) the gain bench
+([sign-off run] with the 20-unit mirror, before the change) gave
 S21(6 GHz) = 12.09 dB against the 12.5 dB budget. Fix: the i_lna mirror output from 20 to 23 units
-(230 uA, 6.3 mA a side): 12.57 dB (gain bench, tt), 19.5 mW supply at code 15 (power bench).
+(230 uA, 6.3 mA a side): 12.57 dB, and 19.5 mW supply at code 15 ([sign-off run] gain and power benches, tt).
 
-**Bias start-up released too early.** The first start-up sensed Vbe on the core's base line with an nMOS
+**Bias start-up released too early.** [earlier cut, startup bench] The first start-up sensed Vbe on the core's base line with an nMOS
 gate (Vth about 0.4 V), below the Vbe at which the core carries current: a kick early in the supply
 ramp left the base line at about 0.46 V with the core off; the sense read that as running, released
 the kick, and the core stayed off at tt. Fix: the start-up senses current, a small slave of the pMOS
-mirror pulling the sense node up against a weak pull-down. Result: startup bench, start_ratio = 1.000
+mirror pulling the sense node up against a weak pull-down. Result: [sign-off run] startup bench, start_ratio = 1.000
 at tt and the three locked corners; start-up branch 0.2 to 0.45 uA after start.
 
-**Detector reading small (open).** Each tone moves V(DETP,DETN) by 2.3 to 2.6 mV at tt (detector bench),
+**Detector reading small (open).** Each tone moves V(DETP,DETN) by 2.3 to 2.6 mV at tt ([sign-off run]
+detector bench),
 against the plan's aim of >= 20 mV for a buffer gain >= 15. The law error is still small (err_code0
 0.002 dB, err_code15 0.009 dB at tt, no mismatch), but a tester reading with mV resolution would not
 do. Next step: the rectifier's tap ratio and the buffer's gain, checked at fast_cold against the
 x <= 0.5 bound.
+
+**Noise figure far over budget (open).** [sign-off run] trimmed bench: nf_avg_db 7.43 dB at tt (code 9),
+9.17 dB at slow_hot, against the 6.0 dB row and the plan's 4.8 dB. A one-off .noise run at code 9, 6 GHz,
+tt (the trimmed bench's noise deck with each device's contribution printed; not kept as a bench) put about
+80 % of the output noise in the amplifier and, of that, 64 % in the NCAP cell (a cross-coupling rppd alone
+19 %, the tail nMOS and the pair's HBTs and base-bias rppd most of the rest), 25 % in the stage and 11 % in
+the balun's series R. Cause: the pair's collectors inject their noise straight into P+ and S+ through
+C_ac, and the 540 ohm damping resistors (the fix for the oscillation above) add theirs at the bases.
+Next step: damping that does not sit at the bases, and the NCAP's noise against its stability.
 
 ## Benches
 
@@ -69,8 +86,8 @@ plot (`setplot previous`) before reading onoise_spectrum. Result: rppd, rsil and
 noise of an ideal resistor of the same value within 0.01 % (res_noise bench, tt), so the kit's poly
 resistors are not silent in .noise.
 
-**Detector law deck, solver tolerance.** benches/detector_law.sp (the detector block alone, driven at
-known amplitudes) read 10 GHz 0.22 dB above 4 GHz at equal amplitude with reltol = 1e-4 and a 1 ps step;
+**Detector law deck, solver tolerance.** benches/detector_law.sp (the detector block alone, schematic,
+typical models, driven at known amplitudes; hand runs of that deck) read 10 GHz 0.22 dB above 4 GHz at equal amplitude with reltol = 1e-4 and a 1 ps step;
 the gap shrank with the step (0.06 dB at 0.25 ps) and went away at reltol = 1e-5 (within 0.006 dB of
 1e-6). Cause: the solver's relative tolerance against a reading that is a small rise on a large DC level.
 Fix: that deck runs at reltol = 1e-5. The whole-circuit detector bench was run once by hand at tt with
