@@ -1,6 +1,6 @@
 # ulu-span: each target sets up what it needs on a fresh machine (the Python venv and its pinned packages).
 #   make run    the whole amplifier at tt (schematic, typical models): production trim on the transistors,
-#               the trimmed code, S21, S11 and NF over the band, and docs/s21_tt.png (S21 at codes 0,
+#               the trimmed code, S21, S11 and NF over the band, and doc/s21_tt.png (S21 at codes 0,
 #               trimmed and 15)
 #   make test   what CI runs: pytest, then `signoff run` on each configuration in signoff/, then the
 #               pending list (signoff/pending)
@@ -19,7 +19,7 @@ $(VENV)/.installed: requirements.txt
 venv: $(VENV)/.installed
 
 run: venv
-	$(PY) benches/trimmed.py --report --plot docs/s21_tt.png
+	$(PY) benches/trimmed.py --report --plot doc/s21_tt.png
 
 pytest: venv
 	$(PY) -m pytest -q tests

@@ -73,17 +73,17 @@ balun and a 70 ohm differential port): S11 is -19.6, -12.4 and -8.5 dB at 4, 6 a
 rppd, rsil and rhigh make the thermal noise of an ideal resistor within 0.01 %.
 
 The budgets of the plan against these runs (tt): S21(6 GHz) 12.5 dB planned, 12.57 dB run; S11 ≤ -10 dB
-planned, -12.16 dB run; NF 4.8 dB planned, 7.43 dB run (missed: docs/design-notes.md); power ≤ 21.6 mW planned,
+planned, -12.16 dB run; NF 4.8 dB planned, 7.43 dB run (missed: doc/design-notes.md); power ≤ 21.6 mW planned,
 19.48 mW run; K ≥ 1.2 planned, 1.150 run (missed).
 
-![S21 at codes 0, trimmed and 15, tt](docs/s21_tt.png)
+![S21 at codes 0, trimmed and 15, tt](doc/s21_tt.png)
 
-docs/s21_tt.png is written by `make run`: schematic, typical models, 1.2 V, 27 C.
+doc/s21_tt.png is written by `make run`: schematic, typical models, 1.2 V, 27 C.
 
 ## Commands
 
     make run     # the whole amplifier at tt: production trim on the transistors, the trimmed code, S21, S11
-                 # and NF over the band, and docs/s21_tt.png
+                 # and NF over the band, and doc/s21_tt.png
     make test    # the test command that CI runs: pytest, then `signoff run` on each configuration in signoff/,
                  # then signoff/pending
 
@@ -109,4 +109,4 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
 - tests/: pytest for the model and measurement code. The project's own test inputs go in tests/cases/ and
   outside files in tests/fixtures/; neither holds a file yet (the tests write their inputs themselves).
 - signoff/: the sign-off configuration, the locked limits (a copy, unchanged) and pending.
-- docs/: design notes (each failure met, with its cause and fix) and the review table (docs/review.md).
+- doc/: design notes (each failure met, with its cause and fix) and the review table (doc/review.md).
