@@ -1,12 +1,3 @@
-"""stability: Rollett's K of the mixed-mode two-port (RFIN, 50 ohm; OUTP-OUTN, 100 ohm) from 0.1 to 30 GHz.
-
-Figure (specification): stability.k_min is the least K at code 15, the worse of the service and trim states,
-on a log grid of 200 points a decade refined around each local minimum (a 2 %-wide dip falls between two
-points of the coarse grid; the refinement sweeps 101 points across the two coarse steps on either side).
-Printed besides: k_min_all_codes (all 16 codes, both states, each code's lowest local minimum refined),
-worst_code, mu_min (Edwards-Sinsky mu over the same grids) and the frequency of the locked minimum.
-"""
-
 import sys
 from pathlib import Path
 
@@ -44,6 +35,14 @@ def k_and_mu(data):
             twoport.mu(data["s11"], data["s12"], data["s21"], data["s22"]))
 
 
+def reflection_above_band(data):
+    """(greatest |S11|, greatest |S22|) from 10 to 30 GHz."""
+    above = data["scale"].real >= 10e9
+    if not np.any(above):
+        raise ValueError("the sweep holds no point from 10 to 30 GHz")
+    return float(np.max(np.abs(data["s11"][above]))), float(np.max(np.abs(data["s22"][above])))
+
+
 def coarse_card():
     return "sp dec 200 0.1g 30g"
 
@@ -71,6 +70,7 @@ def main():
             owners.append((code, test))
     fine = sweep(fine_points, folder)
     worst = {}
+    mu_least = (np.inf, 0.0)
     for (code, test), data in list(zip(states, coarse)) + list(zip(owners, fine)):
         k, m = k_and_mu(data)
         i = int(np.argmin(k))
@@ -78,6 +78,10 @@ def main():
         if k[i] < entry[0]:
             entry[0], entry[1] = float(k[i]), float(data["scale"][i].real)
         entry[2] = min(entry[2], float(np.min(m)))
+        j = int(np.argmin(m))
+        if m[j] < mu_least[0]:
+            mu_least = (float(m[j]), float(data["scale"][j].real))
+    above = [reflection_above_band(data) for data in coarse]
     k15 = min((worst[(15, t)] for t in (0, 1)), key=lambda e: e[0])
     (wcode, wtest), wentry = min(worst.items(), key=lambda item: item[1][0])
     for code in range(16):
@@ -87,7 +91,10 @@ def main():
     print(f"k_min_all_codes = {wentry[0]:.6g}")
     print(f"worst_code = {wcode}")
     print(f"worst_test = {wtest}")
-    print(f"mu_min = {min(e[2] for e in worst.values()):.6g}")
+    print(f"mu_min = {mu_least[0]:.6g}")
+    print(f"mu_min_freq_ghz = {mu_least[1] / 1e9:.6g}")
+    print(f"s11_max_above_band = {max(s11 for s11, _ in above):.6g}")
+    print(f"s22_max_above_band = {max(s22 for _, s22 in above):.6g}")
 
 
 if __name__ == "__main__":

@@ -1,30 +1,3 @@
-"""trimmed: the production trim on the transistors, then the band figures at the code it picks.
-
-Figures (specification, "Figures"):
-  code                   the code that model/trim.py picks from transistor readings of the detector, trim
-                         state (TEST high), codes 0 to 15, tones off, 4 GHz and 10 GHz
-  s21_min_db             least S21 over the band grid, trimmed code, service state (TEST low)
-  ripple_db              greatest less least S21 over the grid, trimmed code; ripple_code0_db: at code 0
-  s21_10g_over_code0_db  S21(10 GHz) at the trimmed code less that at code 0
-  s11_max_db             greatest S11 over the grid, trimmed code
-  nf_avg_db              10 log10 of the mean noise factor over the grid, trimmed code; nf_4g_db, nf_6g_db,
-                         nf_10g_db at those points
-Printed besides: s21_10g_codeN (service state, every code: the trim must move S21(10 GHz) one way from code
-0 to 15), its least and greatest step between neighbouring codes, and dd_codeN_db, each code's D(10 GHz) -
-D(4 GHz) by the detector's law, as the trim saw it.
-
-Detector reading, as benches/detector.sp takes it: source EMF 20 mV peak through 50 ohm (-30 dBm available
-at RFIN), trap, 10 ns transient with a 1 ps step (the tone-off one at 10 ps, as there), reading = average of
-V(DETP,DETN) from 7 to 10 ns. Each code is one ngspice run (its service-state .ac, then its three trim-state
-transients through alterparam and reset) in its own sub-folder; four run at once. The noise run follows at
-the trimmed code.
-
-Noise: F = (input-referred density)^2 / (4 k T0 50 ohm) with the source at T0 = 290 K. The simulated source
-resistor is noiseless and model/rf_figures.py adds its 4 k T0 50 ohm: ngspice 45 puts a resistor given
-temp=T at T + TNOM for its thermal noise (temp=16.85 reads 317 K at TNOM 27), so temp= cannot hold it at T0.
-The 100 ohm load is noiseless (benches/load.sp); every other part is at the corner's temperature.
-"""
-
 import argparse
 import os
 import sys
@@ -74,11 +47,11 @@ def reading(tone):
             f"let reading_{tone} = m_{tone}", f"print reading_{tone}", "destroy all"]
 
 
-def run_code(code, folder):
+def run_code(code, folder, header=None):
     """-> (code, {tone: volts}, freq, V(RFIN), V(OUTP,OUTN)) for one code, from its own sub-folder."""
     sub = folder / f"code{code}"
     sub.mkdir(parents=True, exist_ok=True)
-    log = spice.run(f"trimmed_code{code}", code_deck(code), sub, minutes=20)
+    log = spice.run(f"trimmed_code{code}", code_deck(code), sub, minutes=20, header=header)
     found = spice.values(log)
     readings = {}
     for tone in trim.TONES:
@@ -106,12 +79,12 @@ def run_noise(code, folder):
     return rf.check_band(data["scale"]), data["inoise"]
 
 
-def main(argv=None):
-    args = parse_args(argv)
-    folder = spice.workdir()
+def transistor_trim(folder, header=None):
+    """The production trim on the whole amplifier -> (code, {code: D10 - D4}, {code: (freq, V(RFIN),
+    V(OUTP,OUTN))} in the service state). Each code runs in its own sub-folder, WORKERS at once."""
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        results = list(pool.map(lambda code: run_code(code, folder), trim.CODES))
+        results = list(pool.map(lambda code: run_code(code, folder, header), trim.CODES))
     finally:  # a failed code stops the codes not yet started
         pool.shutdown(wait=True, cancel_futures=True)
     table = {code: readings for code, readings, *_ in results}
@@ -123,6 +96,13 @@ def main(argv=None):
         return table[code][tone]
 
     code, diffs = trim.trim(reader)
+    return code, diffs, service
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    folder = spice.workdir()
+    code, diffs, service = transistor_trim(folder)
 
     s21_db, s11_db = {}, {}
     for c, (freq, vin, vd) in service.items():

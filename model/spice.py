@@ -28,12 +28,16 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed something that voids its results."""
 
 
-def preamble(load=True):
+def preamble(load=True, header=None):
     """The lines that load models and cells (the sign-off tool's at a corner, else typical ones), the top
-    level and the fixture; with load, the 100 ohm output load too."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if bool(header) != bool(netlist):
+    level and the fixture; with load, the 100 ohm output load too. header replaces the sign-off tool's
+    header file (the same corner at another temperature or supply)."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if bool(os.environ.get("SIGNOFF_HEADER")) != bool(netlist):
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
+    if header and not netlist:
+        raise SimulationError("a header of another corner needs the sign-off tool's netlist")
+    header = header or os.environ.get("SIGNOFF_HEADER")
     if header:
         lines = [f'.include "{header}"', f'.include "{netlist}"']
     else:
@@ -52,11 +56,11 @@ def workdir():
     return folder
 
 
-def run(name, body, folder=None, minutes=30, load=True):
+def run(name, body, folder=None, minutes=30, load=True, header=None):
     """Run one deck (a title, the preamble, then body), return the log's text. Any failure raises."""
     folder = Path(folder or workdir())
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{preamble(load)}\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{preamble(load, header)}\n{body}\n.end\n")
     return run_deck(deck, folder, minutes)
 
 

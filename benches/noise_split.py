@@ -1,0 +1,51 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import noise_split as ns  # noqa: E402
+from model import rf_figures as rf  # noqa: E402
+from model import spice, trim  # noqa: E402
+from trimmed import CONTROL_START, SOURCE, transistor_trim  # noqa: E402
+
+# Device groups: the first pattern that matches a device's path wins. The NCAP's coils sit in the top
+# level beside its cell, so they are grouped by their instance names there.
+GROUPS = [
+    ("balun", r"\.xdut\.xt\."),
+    ("input_cap", r"\.xdut\.xcin\."),
+    ("stage", r"\.xdut\.xs\."),
+    ("ncap_pair", r"\.xdut\.xn\.xq"),
+    ("ncap_tails", r"\.xdut\.xn\.xm"),
+    ("ncap_resistors", r"\.xdut\.xn\.xr"),
+    ("ncap_other", r"\.xdut\.xn\."),
+    ("ncap_coils", r"\.xdut\.xl"),
+    ("bias", r"\.xdut\.xb\."),
+    ("detector", r"\.xdut\.xd\."),
+    ("fixture", r"^\w+\.r\w+$"),
+]
+
+
+def main():
+    folder = spice.workdir()
+    trim_folder = folder / "trim"
+    trim_folder.mkdir(parents=True, exist_ok=True)
+    code, _, _ = transistor_trim(trim_folder)
+    body = "\n".join([SOURCE, f".param code={code} test=0", ".options sparse", ".control", *CONTROL_START,
+                      f"alterparam code={code}", "alterparam test=0", "reset",
+                      "noise v(outp,outn) vs lin 2 6g 6.1g 1", "setplot noise1", "set filetype=ascii",
+                      "write noise_split.raw all", ".endc"])
+    spice.run("noise_split", body, folder, minutes=10)
+    split = ns.shares(ns.read_raw_ascii(folder / "noise_split.raw"), GROUPS)
+    print(f"code = {code}")
+    for group, share in split.items():
+        print(f"share_{group}_pct = {100 * share:.4g}")
+    print(f"nf_6g_db = {-10 * math.log10(split['source']):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, trim.TrimError, rf.FigureError, ns.NoiseSplitError, OSError,
+            ValueError) as error:
+        print(f"noise_split: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+"""model/noise_split.py on a raw file of known densities: 3 nV and 4 nV from two devices, a source that
+makes F = 2."""
+
+from pathlib import Path
+
+import pytest
+
+from model import noise_split as ns
+
+KNOWN = Path(__file__).parent / "cases" / "noise_split_known.raw"
+PAIR = ("pair", r"\.xdut\.xn\.xq")
+STAGE = ("stage", r"\.xdut\.xs\.")
+
+
+def test_known_shares():
+    split = ns.shares(ns.read_raw_ascii(KNOWN), [PAIR, STAGE])
+    assert split["source"] == pytest.approx(0.5, rel=1e-6)
+    assert split["pair"] == pytest.approx(0.18, rel=1e-6)
+    assert split["stage"] == pytest.approx(0.32, rel=1e-6)
+
+
+def test_group_order_does_not_move_a_share():
+    split = ns.shares(ns.read_raw_ascii(KNOWN), [STAGE, PAIR])
+    assert (split["pair"], split["stage"]) == pytest.approx((0.18, 0.32), rel=1e-6)
+
+
+def test_components_are_not_counted_twice():
+    totals = ns.device_totals(ns.read_raw_ascii(KNOWN))
+    assert sorted(totals) == ["n.xdut.xs.xrfp.nr1", "q.xdut.xn.xq1.qnpn13g2"]
+
+
+def test_device_in_no_group_fails():
+    with pytest.raises(ns.NoiseSplitError, match="no group"):
+        ns.shares(ns.read_raw_ascii(KNOWN), [PAIR])
+
+
+def test_densities_that_do_not_add_up_fail():
+    vectors = ns.read_raw_ascii(KNOWN)
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
+    with pytest.raises(ns.NoiseSplitError, match="add up"):
+        ns.shares(vectors, [PAIR, STAGE])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ns.NoiseSplitError, match="no such file"):
+        ns.read_raw_ascii(tmp_path / "none.raw")
+
+
+def test_garbled_file_fails(tmp_path):
+    cut = tmp_path / "cut.raw"
+    cut.write_text(KNOWN.read_text()[:-40])
+    with pytest.raises(ns.NoiseSplitError):
+        ns.read_raw_ascii(cut)
+    words = tmp_path / "words.raw"
+    words.write_text(KNOWN.read_text().replace("4.000000000000000e-09", "four", 1))
+    with pytest.raises(ns.NoiseSplitError, match="not a number"):
+        ns.read_raw_ascii(words)
+    with pytest.raises(ns.NoiseSplitError, match="not an ngspice"):
+        ns.read_raw_ascii(Path(__file__))
