@@ -10,25 +10,29 @@ so the interwinding curve  F(w) = -Im[Y12]/w  is  Cc/2 - M/(w^2 D)  when the ser
 negative below its zero, zero at w^2 = (M/D)/(Cc/2), Cc/2 far above it. Two fits read Cc/2 and M/D back:
   line   the straight line w^2 F = (Cc/2) w^2 - M/D (exact only for lossless windings);
   lossy  the whole Y12 above (complex, four parameters), which holds with the series R.
-The windings' series R (9.5 ohm for Q = 12 at 6 GHz) is not small against the leakage reactance
-w (L - M) (3.4 ohm at 1 GHz, 19 ohm at 10 GHz), so the line fit is biased on the real model: both are
-printed with their residuals.
+The windings' series R (the first cut's 9.5 ohm, Q = 12 at 6 GHz) is not small against the leakage
+reactance w (L - M) (3.4 ohm at 1 GHz, 19 ohm at 10 GHz), so the line fit is biased on the real model:
+both are printed with their residuals.
 
 The NCAP is sized by sweeping an ideal capacitance C across P+/S+ in the cascade
     source EMF Vs, 50 ohm -> C_in -> P+ | three-port | S+, S- -> stage (4-port: inp inn outp outn)
     -> 100 ohm across outp/outn,
 printing S21(4 GHz), S21(10 GHz), their difference and the largest S11 over the band for each C, with
 S21 = 2 V(outp, outn)/Vs * sqrt(50/100) and S11 = 2 V(P+ side of the source)/Vs - 1 (mixed mode). The
-ideal -C exists in this script only; the circuit's NCAP is the transistor cell.
+ideal -C exists in this script only; the circuit's NCAP is the transistor cell. With the NCAP's passive
+loading (NcapLoading: C_ac from P+ and S+ to the collectors, each collector's choke, R_par, damper and
+capacitance) the -C sits between the collectors instead.
 
 Command line (python -m model.interwinding -h): runs benches/xfmr_3port.sp in ngspice at the named corners
-(or reads a given .s3p), prints the curve at whole GHz, both fits and the curve's zero crossings, and with
---stage the sizing table. The stage's 4-port comes from benches/stage_4port.sp (its header says how).
+(on blocks/transformer.sp or --transformer, or reads a given .s3p), prints the curve at whole GHz, both fits
+and the curve's zero crossings, and with --stage the sizing table (--loading: with the NCAP's loading).
+The stage's 4-port comes from benches/stage_4port.sp (its header says how).
 """
 
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -195,28 +199,37 @@ def parse_figures(out: str) -> dict[str, float]:
     return figs
 
 
-def corner_deck(cap: str, temp: float, bench: Path = BENCH) -> str:
-    """The bench's text at a corner: its cap section swapped, .temp added, .include made absolute."""
+def corner_deck(cap: str, temp: float, bench: Path = BENCH, transformer: Path | None = None) -> str:
+    """The bench's text at a corner: its cap section swapped, .temp added, .include made absolute, and the
+    transformer subcircuit taken from `transformer` where given."""
     if cap not in CAP_CPARA:
         raise BenchError(f"unknown cap section '{cap}' (one of {', '.join(CAP_CPARA)})")
     text = Path(bench).read_text()
     text, n = re.subn(r"(?im)^\.lib\s+cornerCAP\.lib\s+\w+\s*$", f".lib cornerCAP.lib {cap}", text)
     if n != 1:
         raise BenchError(f"{bench}: expected one '.lib cornerCAP.lib' line, found {n}")
+    if transformer is not None:
+        if not Path(transformer).is_file():
+            raise BenchError(f"{transformer}: no such file")
+        text, n = re.subn(r"(?im)^\.include\s+\S*transformer\.sp\s*$",
+                          f".include {Path(transformer).resolve()}", text)
+        if n != 1:
+            raise BenchError(f"{bench}: expected one .include of transformer.sp, found {n}")
 
     def absolute(m):
         return f".include {(Path(bench).parent / m.group(1)).resolve()}"
-    text = re.sub(r"(?im)^\.include\s+(\S+)\s*$", absolute, text)
+    text = re.sub(r"(?im)^\.include\s+(?!/)(\S+)\s*$", absolute, text)
     text = re.sub(r"(?im)^\.end\s*$", f".temp {temp:g}\n.end", text)
     return text
 
 
-def run_bench(cap: str, temp: float, build: Path) -> tuple[Path, dict[str, float]]:
-    """Run benches/xfmr_3port.sp at (cap section, temperature); write its .s3p; return it and figures."""
+def run_bench(cap: str, temp: float, build: Path, transformer: Path | None = None) -> tuple[Path, dict[str, float]]:
+    """Run benches/xfmr_3port.sp at (cap section, temperature), on blocks/transformer.sp or the given
+    subcircuit; write its .s3p; return it and figures."""
     run = Path(build) / f"xfmr_3port_{cap}_{temp:g}C"
     run.mkdir(parents=True, exist_ok=True)
     deck = run / "xfmr_3port.sp"
-    deck.write_text(corner_deck(cap, temp))
+    deck.write_text(corner_deck(cap, temp, transformer=transformer))
     table = run / "xfmr_3port_s.txt"
     if table.exists():
         table.unlink()
@@ -363,18 +376,68 @@ def y_on(net: rf.Network, f_hz) -> np.ndarray:
     return out
 
 
+@dataclass(frozen=True)
+class NcapLoading:
+    """The NCAP's passive loading, alike on both sides: C_ac from P+ (S+) to a collector node, and at each
+    collector to AC ground the choke (as blocks/coil.sp models a coil), R_par, the series R-C damper and
+    the collector capacitance. The NCAP's -C sits between the two collectors. The defaults are the first
+    cut's, for the NCAP's designer to change."""
+    c_ac: float = 1.0e-12
+    choke: float = 15e-9          # H; math.inf leaves the choke out
+    choke_q: float = 10.0
+    choke_fq: float = 6e9
+    choke_srf: float = 12e9       # Hz; math.inf: no self-capacitance
+    choke_rdc: float = 5.0
+    r_par: float = 2e3            # math.inf leaves it out
+    damper_r: float = 75.0
+    damper_c: float = 120e-15     # 0 leaves the damper out
+    c_collector: float = 40e-15
+
+    def choke_y(self, f_hz) -> np.ndarray:
+        """Admittance of the choke: L with its loss resistor across it, rdc in series, self-C across all."""
+        w = 2 * np.pi * np.asarray(f_hz, float)
+        if math.isinf(self.choke):
+            return np.zeros(w.size, complex)
+        xq = 2 * np.pi * self.choke_fq * self.choke
+        if not xq / self.choke_q > self.choke_rdc:
+            raise ValueError(f"choke: rdc {self.choke_rdc:g} ohm leaves no loss for Q {self.choke_q:g} "
+                             f"at {self.choke_fq / 1e9:g} GHz")
+        r_loss = xq ** 2 / (xq / self.choke_q - self.choke_rdc)
+        z_l = 1j * w * self.choke * r_loss / (r_loss + 1j * w * self.choke)
+        c_self = 1 / ((2 * np.pi * self.choke_srf) ** 2 * self.choke)
+        return 1 / (z_l + self.choke_rdc) + 1j * w * c_self
+
+    def collector_y(self, f_hz) -> np.ndarray:
+        """Admittance from a collector node to AC ground."""
+        w = 2 * np.pi * np.asarray(f_hz, float)
+        jwc = 1j * w * self.damper_c
+        damper = jwc / (1 + jwc * self.damper_r)
+        return self.choke_y(f_hz) + 1 / self.r_par + damper + 1j * w * self.c_collector
+
+
 def cascade(f_hz, y3, y4, c_ncap: float, c_in: float = 1e-12,
-            zs: float = Z_SOURCE, zl: float = Z_LOAD) -> tuple[np.ndarray, np.ndarray]:
+            zs: float = Z_SOURCE, zl: float = Z_LOAD,
+            loading: NcapLoading | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Mixed-mode (S21, S11) of source -> C_in -> three-port (+ C across P+/S+) -> stage -> load.
 
     Nodes: 0 source side of C_in, 1 P+, 2 S+ (inp), 3 S- (inn), 4 outp, 5 outn. The source is its
-    Norton form (Vs/zs into node 0, 1/zs to ground); Vs = 1.
+    Norton form (Vs/zs into node 0, 1/zs to ground); Vs = 1. With loading, the NCAP's collectors are
+    nodes 6 (C_ac to P+) and 7 (C_ac to S+), and c_ncap sits between them instead of across P+/S+.
     """
     w = 2 * np.pi * np.asarray(f_hz, float)
     n = w.size
-    y = np.zeros((n, 6, 6), complex)
+    size = 6 if loading is None else 8
+    y = np.zeros((n, size, size), complex)
     y[:, 0, 0] += 1 / zs
-    for a, b, yy in ((0, 1, 1j * w * c_in), (1, 2, 1j * w * c_ncap)):
+    branches = [(0, 1, 1j * w * c_in)]
+    if loading is None:
+        branches.append((1, 2, 1j * w * c_ncap))
+    else:
+        y_col = loading.collector_y(w / (2 * np.pi))
+        y[:, 6, 6] += y_col
+        y[:, 7, 7] += y_col
+        branches += [(1, 6, 1j * w * loading.c_ac), (2, 7, 1j * w * loading.c_ac), (6, 7, 1j * w * c_ncap)]
+    for a, b, yy in branches:
         y[:, a, a] += yy
         y[:, b, b] += yy
         y[:, a, b] -= yy
@@ -387,7 +450,7 @@ def cascade(f_hz, y3, y4, c_ncap: float, c_in: float = 1e-12,
     i4 = np.array([2, 3, 4, 5])
     y[:, i3[:, None], i3[None, :]] += y3
     y[:, i4[:, None], i4[None, :]] += y4
-    rhs = np.zeros((n, 6), complex)
+    rhs = np.zeros((n, size), complex)
     rhs[:, 0] = 1 / zs
     v = np.linalg.solve(y, rhs[..., None])[..., 0]
     s21 = 2 * (v[:, 4] - v[:, 5]) * math.sqrt(zs / zl)
@@ -411,8 +474,24 @@ class SizingRow:
         return self.s21_10g - self.s21_4g
 
 
+def first_flat(tilts) -> int:
+    """Index of the flattest point met as -C grows from zero, tilts in that order: where the tilt first
+    reaches zero (the nearer of the two points around it), else where it first stops rising."""
+    tilts = [float(x) for x in tilts]
+    if not tilts:
+        raise ValueError("no tilt to search")
+    for i in range(1, len(tilts)):
+        if tilts[i - 1] >= 0:
+            return i - 1
+        if tilts[i] >= 0:
+            return i if abs(tilts[i]) < abs(tilts[i - 1]) else i - 1
+        if tilts[i] < tilts[i - 1]:
+            return i - 1
+    return len(tilts) - 1
+
+
 def sizing(xfmr: rf.Network, stage: rf.Network, c_values, c_in: float = 1e-12,
-           f_band=BAND) -> list[SizingRow]:
+           f_band=BAND, loading: NcapLoading | None = None) -> list[SizingRow]:
     f_band = np.asarray(f_band, float)
     y3, y4 = y_on(xfmr, f_band), y_on(stage, f_band)
     i4 = int(np.argmin(abs(f_band - 4e9)))
@@ -421,7 +500,7 @@ def sizing(xfmr: rf.Network, stage: rf.Network, c_values, c_in: float = 1e-12,
         raise ValueError("the band grid must hold 4 and 10 GHz")
     rows = []
     for c in c_values:
-        s21, s11 = cascade(f_band, y3, y4, float(c), c_in)
+        s21, s11 = cascade(f_band, y3, y4, float(c), c_in, loading=loading)
         rows.append(SizingRow(float(c), float(db(s21[i4])), float(db(s21[i10])), float(db(s11).max())))
     return rows
 
@@ -451,12 +530,32 @@ def _report_curve(name: str, net: rf.Network, fit_from, fit_to) -> dict:
     return {"f": f, "c": c, "line": lf, "lossy": xf}
 
 
-def _report_sizing(name: str, rows: list[SizingRow]):
-    print(f"# {name}: ideal C across P+/S+ in the cascade; S21 mixed mode, dB")
+def ncap_loading(settings) -> NcapLoading:
+    """NcapLoading with the NAME=VALUE settings applied to its first-cut defaults."""
+    names = {f.name for f in dataclasses.fields(NcapLoading)}
+    changes = {}
+    for item in settings:
+        name, _, value = item.partition("=")
+        if name not in names:
+            raise ValueError(f"loading: no value named '{name}' (one of {', '.join(sorted(names))})")
+        try:
+            changes[name] = float(value)
+        except ValueError:
+            raise ValueError(f"loading: '{item}' is not NAME=NUMBER") from None
+    return NcapLoading(**changes)
+
+
+def _report_sizing(name: str, rows: list[SizingRow], loading: NcapLoading | None = None):
+    where = "across P+/S+" if loading is None else f"between the NCAP's collectors ({loading})"
+    print(f"# {name}: ideal C {where} in the cascade; S21 mixed mode, dB")
     print(f"{'C_fF':>8} {'S21_4G':>8} {'S21_10G':>8} {'10G-4G':>8} {'S11max':>8}")
     for r in rows:
         print(f"{r.c * 1e15:8.1f} {r.s21_4g:8.3f} {r.s21_10g:8.3f} {r.tilt:8.3f} {r.s11_max:8.3f}")
-    best = min(rows, key=lambda r: (abs(r.tilt), -r.c))
+    c = [r.c for r in rows]
+    if c[0] == 0 and all(b < a for a, b in zip(c, c[1:])):
+        best = rows[first_flat([r.tilt for r in rows])]
+    else:
+        best = min(rows, key=lambda r: (abs(r.tilt), -r.c))
     print(f"{name}_flattest_c_ff = {best.c * 1e15:.1f}")
     print(f"{name}_flattest_tilt_db = {best.tilt:.3f}")
 
@@ -500,10 +599,16 @@ def main(argv=None) -> int:
     ap.add_argument("--fit-to-ghz", type=float, default=None)
     ap.add_argument("--build", type=Path, default=REPO / "build" / "interwinding")
     ap.add_argument("--plot", type=Path, help="write the curves to this PNG")
+    ap.add_argument("--transformer", type=Path, help="run the bench on this subcircuit, not blocks/transformer.sp")
+    ap.add_argument("--loading", action="store_true",
+                    help="hold the NCAP's passive loading in the sizing (-C between the collectors)")
+    ap.add_argument("--loading-set", action="append", default=[], metavar="NAME=VALUE",
+                    help="change one NcapLoading value, SI units (repeatable; implies --loading)")
     a = ap.parse_args(argv)
     try:
         if (a.cap is None) != (a.temp is None):
             raise ValueError("--cap and --temp go together")
+        loading = ncap_loading(a.loading_set) if (a.loading or a.loading_set) else None
         jobs = []
         if a.s3p is not None:
             jobs.append((a.s3p.stem, None))
@@ -527,12 +632,12 @@ def main(argv=None) -> int:
             if corner is None:
                 net = three_port(a.s3p)
             else:
-                s3p, _ = run_bench(corner[0], corner[1], a.build)
+                s3p, _ = run_bench(corner[0], corner[1], a.build, a.transformer)
                 net = three_port(s3p)
                 print(f"# {name}: {corner[0]}, {corner[1]:g} C -> {s3p}")
             curves[name] = _report_curve(name, net, fit_from, fit_to)
             if stage is not None:
-                _report_sizing(name, sizing(net, stage, c_values, a.cin_pf * 1e-12))
+                _report_sizing(name, sizing(net, stage, c_values, a.cin_pf * 1e-12, loading=loading), loading)
         if a.plot:
             _plot(a.plot, curves)
     except (TouchstoneError, BenchError, spice.SimulationError, ValueError, OSError) as exc:

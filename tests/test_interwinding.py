@@ -14,6 +14,7 @@ from model.touchstone import TouchstoneError
 
 C_SERIES = 30e-15
 F_CHECK = np.array([4e9, 6e9, 10e9, 30e9])
+FIRST_CUT = iw.REPO / "tests" / "cases" / "transformer_first_cut.sp"  # the first cut's blocks/transformer.sp
 
 
 def series_cap_s(f, c, z0=50.0):
@@ -27,7 +28,7 @@ def series_cap_s(f, c, z0=50.0):
 
 @pytest.fixture(scope="module")
 def tv():
-    return iw.transformer_values()
+    return iw.transformer_values(FIRST_CUT)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -67,8 +68,8 @@ def test_port_order_is_kept_in_a_three_port_file(tmp_path):
 # ---------------------------------------------------------------------------------------------------------
 # The lumped balun: Cc/2 - M/(w^2 D)
 
-def test_values_read_from_the_block(tv):
-    # blocks/transformer.sp: L = 3.02 nH each, k = 0.9, Ccp = 95 fF (Cc/2), R = 9.5 ohm, tc1 = 3.5e-3
+def test_values_read_from_a_block(tv):
+    # the first cut's blocks/transformer.sp: L = 3.02 nH each, k = 0.9, Ccp = 95 fF (Cc/2), R = 9.5 ohm, tc1 = 3.5e-3
     assert (tv.lp, tv.ls, tv.k, tv.ccp) == pytest.approx((3.02e-9, 3.02e-9, 0.9, 95e-15), rel=1e-12)
     assert (tv.rp, tv.rs, tv.tc1_p, tv.tc1_s) == pytest.approx((9.5, 9.5, 3.5e-3, 3.5e-3), rel=1e-12)
     assert tv.m == pytest.approx(2.718e-9, rel=1e-12)
@@ -197,7 +198,7 @@ def test_wrdata_table_garbled_fails(tmp_path):
 
 @pytest.mark.parametrize("cap, temp", [("cap_typ", 27.0), ("cap_wcs", 85.0)])
 def test_bench_matches_lumped_model(tmp_path, tv, cap, temp):
-    s3p, figs = iw.run_bench(cap, temp, tmp_path)
+    s3p, figs = iw.run_bench(cap, temp, tmp_path, FIRST_CUT)
     net = iw.three_port(s3p)
     assert net.f[0] == pytest.approx(1e9) and net.f[-1] == pytest.approx(30e9) and len(net.f) == 291
     f, c = iw.curve(net)
@@ -256,6 +257,22 @@ def test_cascade_ncap_sign(c):
     np.testing.assert_allclose(s21, 2 * 100 / (150 + zc) * math.sqrt(0.5), rtol=1e-4)
 
 
+@pytest.mark.parametrize("tilts, index", [
+    ([-1.0, -0.5, -0.1, 0.3, 0.5], 2),      # crosses zero between -0.1 and 0.3: the nearer
+    ([-1.0, -0.5, 0.1, 0.3], 2),            # crosses zero between -0.5 and 0.1: the nearer
+    ([-1.0, -0.5, -0.3, -0.4, 0.2], 2),     # stops rising at -0.3, before a later crossing
+    ([0.2, 0.5, 0.1], 0),                   # flat or rising already with no -C
+    ([-1.0, -0.8, -0.6], 2),                # still rising at the grid's end
+])
+def test_first_flat_known_answers(tilts, index):
+    assert iw.first_flat(tilts) == index
+
+
+def test_first_flat_of_nothing_fails():
+    with pytest.raises(ValueError, match="no tilt"):
+        iw.first_flat([])
+
+
 def test_sizing_rows_order_and_band_grid(tv):
     # C across P+/S+ in both orders of the sweep gives the same rows, reversed; a grid without 4 GHz fails
     f = iw.BAND
@@ -274,6 +291,95 @@ def test_sizing_rows_order_and_band_grid(tv):
     assert len({round(r.tilt, 6) for r in up}) == 3
     with pytest.raises(ValueError, match="4 and 10 GHz"):
         iw.sizing(xfmr, stage, [0.0], f_band=np.linspace(4.05e9, 9.95e9, 5))
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The NCAP's passive loading: C_ac from P+ and S+ to the collectors, choke, R_par, damper, collector C
+
+NO_SHUNT = iw.NcapLoading(c_ac=1e-12, choke=math.inf, choke_srf=math.inf, r_par=math.inf, damper_c=0.0,
+                          c_collector=0.0)
+
+
+@pytest.mark.parametrize("c", [0.0, -200e-15, 150e-15])
+def test_loading_without_shunts_is_the_old_cascade(tv, c):
+    # no choke, R_par, damper or collector C: C_ac, the -C between the collectors and C_ac are one series C
+    # across P+/S+, 1/(1/C_ac + 1/C + 1/C_ac), which the old cascade takes directly
+    f = iw.BAND
+    y3 = iw.lumped_y(f, tv)
+    _, y4 = wire_networks(f.size, p_to_s=False)
+    y4 = y4 * 0.02 / G_BIG + 1e-6 * np.eye(4)
+    chain = 0.0 if c == 0 else 1 / (2 / NO_SHUNT.c_ac + 1 / c)
+    old = iw.cascade(f, y3, y4, chain, c_in=1e-12)
+    new = iw.cascade(f, y3, y4, c, c_in=1e-12, loading=NO_SHUNT)
+    np.testing.assert_allclose(new[0], old[0], rtol=1e-9)
+    np.testing.assert_allclose(new[1], old[1], rtol=1e-9)
+
+
+def loading_branch_y(ld, f):
+    """By hand: C_ac in series with the collector's shunt; the choke as blocks/coil.sp (L parallel to its
+    loss resistor, then rdc, the self-C across both)."""
+    w = 2 * np.pi * f
+    xq = 2 * np.pi * ld.choke_fq * ld.choke
+    r_loss = xq ** 2 / (xq / ld.choke_q - ld.choke_rdc)
+    z_choke = 1 / (1 / (1j * w * ld.choke) + 1 / r_loss) + ld.choke_rdc
+    y_choke = 1 / z_choke + 1j * w / ((2 * np.pi * ld.choke_srf) ** 2 * ld.choke)
+    y_col = (y_choke + 1 / ld.r_par + 1 / (ld.damper_r + 1 / (1j * w * ld.damper_c))
+             + 1j * w * ld.c_collector)
+    return 1 / (1 / (1j * w * ld.c_ac) + 1 / y_col)
+
+
+def test_loading_alone_is_a_hand_nodal_solve():
+    # P+ reaches nothing but its loading branch (no balun, S- grounded, the NCAP's C zero): S11 is that of the
+    # branch to ground, S21 zero
+    f = np.array([4e9, 6e9, 10e9])
+    ld = iw.NcapLoading()
+    y3, y4 = wire_networks(f.size, p_to_s=False)
+    s21, s11 = iw.cascade(f, y3, y4, 0.0, c_in=1e-12, loading=ld)
+    z = 1 / (1j * 2 * np.pi * f * 1e-12) + 1 / loading_branch_y(ld, f)
+    np.testing.assert_allclose(s11, (z - 50) / (z + 50), rtol=1e-9)
+    assert np.max(np.abs(s21)) < 1e-12
+
+
+def test_loading_matches_ngspice_with_the_coil_block(tmp_path):
+    # the loading branch from P+ in ngspice, with blocks/coil.sp as the choke: admittance at 4, 6, 10 GHz
+    ld = iw.NcapLoading()
+    deck = tmp_path / "loading.sp"
+    deck.write_text(f"""* loading branch
+.include {iw.REPO / 'blocks' / 'coil.sp'}
+v1 pp 0 dc 0 ac 1
+cac pp c {ld.c_ac}
+xl c 0 coil l={ld.choke} q={ld.choke_q} fq={ld.choke_fq} srf={ld.choke_srf} rdc={ld.choke_rdc}
+rpar c 0 {ld.r_par}
+rd c d {ld.damper_r}
+cd d 0 {ld.damper_c}
+ccol c 0 {ld.c_collector}
+.control
+set num_threads=1
+ac lin 7 4g 10g
+wrdata loading.txt i(v1)
+.endc
+.end
+""")
+    spice.run_deck(deck, tmp_path, minutes=2, kit=False)
+    data = spice.read_wrdata(tmp_path / "loading.txt", ["i"])
+    y_spice = -data["i"]  # the source's current flows into its + node
+    f = data["scale"].real
+    branch = 1 / (1 / (1j * 2 * np.pi * f * ld.c_ac) + 1 / ld.collector_y(f))
+    np.testing.assert_allclose(branch, y_spice, rtol=1e-4)
+    np.testing.assert_allclose(branch, loading_branch_y(ld, f), rtol=1e-9)
+
+
+def test_loading_with_no_loss_left_fails():
+    with pytest.raises(ValueError, match="no loss"):
+        iw.NcapLoading(choke_rdc=100.0).choke_y(np.array([6e9]))
+
+
+def test_loading_settings_from_the_command_line(capsys):
+    assert iw.ncap_loading(["choke=10e-9", "r_par=1500"]) == iw.NcapLoading(choke=10e-9, r_par=1500.0)
+    with pytest.raises(ValueError, match="no value named 'chokes'"):
+        iw.ncap_loading(["chokes=1e-9"])
+    with pytest.raises(ValueError, match="NAME=NUMBER"):
+        iw.ncap_loading(["choke=ten"])
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -299,8 +405,22 @@ def test_converter_fails_on_missing_table(tmp_path, capsys):
     assert "no such file" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("temp", [27.0, 85.0])
+def test_block_bench_matches_its_lumped_model(tmp_path, temp):
+    # blocks/transformer.sp as it stands, whatever its values
+    block = iw.transformer_values()
+    s3p, _ = iw.run_bench("cap_wcs", temp, tmp_path)
+    net = iw.three_port(s3p)
+    np.testing.assert_allclose(net.s, iw.lumped_network(net.f, block, cap_cpara=1.1, temp=temp).s, atol=1e-3)
+
+
+def test_bench_on_a_missing_transformer_fails(tmp_path):
+    with pytest.raises(iw.BenchError, match="no such file"):
+        iw.run_bench("cap_typ", 27.0, tmp_path, tmp_path / "none.sp")
+
+
 def test_command_line_runs_and_prints_curve_and_fits(tmp_path, capsys):
-    assert iw.main(["--corner", "tt", "--build", str(tmp_path)]) == 0
+    assert iw.main(["--corner", "tt", "--build", str(tmp_path), "--transformer", str(FIRST_CUT)]) == 0
     figs = iw.parse_figures(capsys.readouterr().out)
     assert figs["tt_lossy_cc_half_ff"] == pytest.approx(95.0, abs=0.01)
     assert figs["tt_lossy_m_over_delta_per_nh"] == pytest.approx(1.5685, abs=1e-3)
