@@ -1,17 +1,15 @@
-* balun: the input network alone (design review R2): C_in (1.0 pF cap_cmim) in series at RFIN, then the
-* 1:1 stacked balun (primary to ground), its secondary loaded by a 70 ohm differential port, the stage's planned
-* Rin,diff (standing in for the stage; the whole amplifier's S11 is trimmed.s11_max_db).
-* Prints S11 at RFIN (50 ohm) at 4, 6 and 10 GHz and its greatest value over the band grid (printed only:
-* no row judges it).
+* balun: input network alone, S11 at RFIN
 .include hand_tt.sp
 .param vdd=1.2
 .include ../blocks/transformer.sp
+
+* PORTS AND NETWORK
 vp1 src 0 dc 0 ac 1 portnum 1 z0=50
 rp1 src rfin 1e-3
-xcin rfin pp cap_cmim w=26u l=26u
+xcin rfin pp cap_cmim w=28.2u l=28.2u    ; C_in of the top level
 xt pp 0 sp sm 0 transformer
-* port 2: the 70 ohm differential stand-in, as an S-parameter port across the secondary
-vp2 sp sm dc 0 ac 0 portnum 2 z0=70
+vp2 sp sm dc 0 ac 0 portnum 2 z0=70    ; the stage's planned differential input
+
 .control
 set num_threads=1
 sp lin 61 4g 10g

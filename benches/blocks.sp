@@ -1,4 +1,4 @@
-* The amplifier's blocks for a deck: each leaf block, then the top level.
+* amplifier blocks, leaves first
 .include ../blocks/transformer.sp
 .include ../blocks/coil.sp
 .include ../blocks/ncap_core.sp

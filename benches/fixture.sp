@@ -1,11 +1,9 @@
-* fixture: the whole amplifier with its pins and output port as the specification's "Figures" define them.
-* The deck that includes it adds the RF source at rfin (50 ohm) and sets the parameters code (0 to 15) and
-* test (0: service state, 1: trim state), and the output's termination: load.sp, or an S-parameter port.
-* D[3:0] and TEST come from the tester or a register through 100 ohm; DETP/DETN see the tester's 1 Mohm
-* inputs.
+* fixture: amplifier with its pins
 .param code=8 test=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* SUPPLY AND PINS
 vdd vdd 0 {vdd}
 vtst tsts 0 {test*vdd}
 rtst tsts test 100
@@ -17,6 +15,10 @@ vd2 d2s 0 {bit2*vdd}
 rd2 d2s d2 100
 vd3 d3s 0 {bit3*vdd}
 rd3 d3s d3 100
+
+* AMPLIFIER
 xdut rfin outp outn detp detn test d0 d1 d2 d3 vdd 0 ulu_span
+
+* tester inputs
 rdetp detp 0 1meg
 rdetn detn 0 1meg

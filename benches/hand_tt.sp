@@ -1,5 +1,5 @@
-* Kit models for a hand run at tt (ngspice with the kit's .spiceinit beside the deck). The sign-off tool
-* drops these lines and loads each corner's own sections.
+* kit models at tt for hand runs
+* The sign-off tool drops these lines and loads each corner's own sections.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

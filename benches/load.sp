@@ -1,4 +1,3 @@
-* load: the next stage's 100 ohm differential input across OUTP/OUTN, AC only (a bench DC block), and
-* noiseless (noisy=0), as the NF figure defines it.
+* load: next stage's 100 ohm input, AC only
 rload outp oblk 100 noisy=0
 cblk oblk outn 10n

@@ -1,18 +1,4 @@
-* startup: power-up of the constant-gm reference (blocks/bias.sp) from zero
-*
-* Figure startup.start_ratio: the reference's current (taken as the current delivered to i_dac,
-* read by the 0 V source vmdac) 20 us after the end of a 10 us supply ramp from 0 V (t = 30 us),
-* every node starting at 0 V (uic), over the same current in a second run whose start-up is
-* forced by a 10 uA, 100 ns current kick into the core's base line xbias.nb at the end of the ramp.
-* Both runs hold the block's own start-up circuit, so the bench also prints that circuit's current
-* after start (kick device MSK plus sense pull-down MSD): a branch that never turns off shows there.
-*
-* Loads are kit-device stand-ins for the next stages: i_lna a diode-connected npn13G2 Nx=1 (the
-* LNA replica), i_dac and i_det diode-connected nMOS (DAC and detector inputs). test = vdd.
-*
-* Prints: start_ratio, i_ref_ua, startup_branch_ua, startup_kick_ua, i_lna_ua, i_det_ua, idd_ua
-* (all from the free run at t = 30 us; idd_ua is the whole deck's supply current, loads included,
-* which is the block's current since the loads draw only what the block sources).
+* startup: constant-gm reference from zero
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -23,27 +9,30 @@
 .param vdd=1.2
 .param kick=0
 
-* supply: 0 V to vdd in 10 us; test tied to vdd
+* SUPPLY AND BLOCK
 vdd vdd 0 pwl(0 0 10u {vdd})
 xbias vdd 0 lna dac det vdd bias
 
-* i_lna load: LNA base replica, diode-connected npn13G2 Nx=1
+* LOADS
+* LNA replica
 vmlna lna lnad 0
 xqr lnad lnad 0 0 npn13G2 Nx=1
-* i_dac load: diode-connected nMOS, ~0.45 V at 50 uA
+
+* DAC input
 vmdac dac dacd 0
 xnd dacd dacd 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* i_det load: diode-connected nMOS, ~0.45 V at 20 uA
+
+* detector input
 vmdet det detd 0
 xnt detd detd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* forcing kick into the core's base line, at the end of the ramp (zero in the free run)
+* FORCING KICK
 ikick 0 xbias.nb pulse(0 {kick} 10u 10n 10n 100n 1)
 
 .control
 option method=gear reltol=1e-4
 
-* run 1: free start-up from zero
+* FREE START-UP
 alterparam kick=0
 reset
 save vmdac#branch vmlna#branch vmdet#branch vdd#branch
@@ -63,6 +52,8 @@ else
   echo "startup bench error: no reference current after the free start-up (i_dac = $&i_free A)"
   set i_free_s = "$&i_free"
 end
+
+* results kept across the reset
 let ref_ua = i_free*1e6
 let lna_ua = i_lna_free*1e6
 let det_ua = i_det_free*1e6
@@ -76,7 +67,7 @@ set idd_s = "$&idd_ua_v"
 set kick_s = "$&kick_ua"
 set branch_s = "$&branch_ua"
 
-* run 2: start-up forced by the kick
+* FORCED START-UP
 alterparam kick=10u
 reset
 save vmdac#branch
@@ -88,6 +79,8 @@ if i_forced > 1e-6
 else
   echo "startup bench error: the forced run carries no reference current (i_dac = $&i_forced A)"
 end
+
+* REPORT
 echo "i_ref_ua = $ref_s"
 echo "startup_branch_ua = $branch_s"
 echo "startup_kick_ua = $kick_s"
