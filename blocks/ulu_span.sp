@@ -1,28 +1,36 @@
-* ulu_span: top level of the 4 to 10 GHz LNA.
-* Ports: rfin (50 ohm single-ended input), outp outn (differential output to the next stage's 100 ohm),
-*        detp detn (detector reading, TEST high), test (CMOS, high = trim state), d0..d3 (trim code, d3 MSB),
-*        vdd gnd.
-* RFIN -> C_in -> P+ of the 1:1 stacked balun (P- grounded on chip); S+/S- drive the CE pair's bases; the
-* NCAP sits between P+ and S+ (its coupling capacitors are inside ncap_core). The detector taps the output.
-* Blocks (one a file, included by the benches before this one): transformer.sp, coil.sp, ncap_core.sp,
-* lna_stage.sp, bias.sp, detector.sp.
+* ulu_span
 .subckt ulu_span rfin outp outn detp detn test d0 d1 d2 d3 vdd gnd
-* --- input series capacitor: 1.0 pF cap_cmim (26 um square); with the balun's magnetising inductance it
-*     forms the high-pass match (S11 <= -10 dB over the band at tt in the block run).
-xcin rfin pp cap_cmim w=26u l=26u
-* --- balun: primary pp -> gnd, secondary inp/inn, substrate at gnd
+
+* INPUT MATCH
+* C_in and the balun's magnetising inductance form a high-pass match.
+xcin rfin pp cap_cmim w=28.2u l=28.2u              ; 1.2 pF
+
+* BALUN
 xt pp gnd inp inn gnd transformer
-* --- NCAP between P+ and S+
-xn pp inp vdd gnd i_dac d0 d1 d2 d3 ncap_core
-* --- amplifier
+
+* NCAP ACROSS P+ AND S+
+xn pp inp nc1 nc2 ne1 ne2 nt vdd gnd i_dac d0 d1 d2 d3 ncap_core
+
+* NCAP COILS
+* Chokes and emitter coils are estimated TopMetal2 spirals. The emitter coils resonate with C_E near
+* 1.6 GHz, below the band. Smaller ones move it toward 4 GHz (8 nH costs 1.6 dB of S21 there at tt).
+xlc1 vdd nc1 coil l=10n q=9 fq=4g srf=14g rdc=6    ; 5.5 turns, 6 um wide, 180 um across
+xlc2 vdd nc2 coil l=10n q=9 fq=4g srf=14g rdc=6
+xle1 ne1 nt coil l=25n q=7 fq=4g srf=8g rdc=14     ; 8.5 turns, 6 um wide, 280 um across
+xle2 ne2 nt coil l=25n q=7 fq=4g srf=8g rdc=14
+
+* AMPLIFIER
 xs inp inn outp outn vdd gnd i_lna lna_stage
-* --- bias: constant-gm reference, DAC reference, detector bias (TEST)
+
+* BIAS
 xb vdd gnd i_lna i_dac i_det test bias
-* --- detector on the differential output
+
+* DETECTOR
 xd outp outn detp detn test vdd gnd i_det detector
-* --- estimated wire loads while schematic (0.1 fF/um of top-metal track to the substrate, lengths from the
-*     floor plan: input pad to C_in 100 um, C_in and NCAP to P+ 150 um, secondary to bases 150 um a side,
-*     collectors to the output and detector taps 200 um a side)
+
+* WIRE LOADS
+* Estimated at 0.1 fF per um of top-metal track over the substrate, lengths from the floor plan. They go
+* once the cells are drawn and extracted.
 cwrf rfin gnd 10f
 cwpp pp gnd 15f
 cwip inp gnd 15f
