@@ -3,7 +3,7 @@
 
 * INPUT MATCH
 * C_in and the balun's magnetising inductance form a high-pass match.
-xcin rfin pp cap_cmim w=28.2u l=28.2u              ; 1.2 pF
+xcin rfin pp cap_cmim w=36.5u l=36.5u              ; 2.0 pF
 
 * BALUN
 xt pp gnd inp inn gnd transformer

@@ -2,11 +2,13 @@
 
 Each design failure met while building the first whole circuit: what failed, its cause, and the fix.
 Every figure here is from the schematic (transistors, estimated wire loads); nothing is drawn or extracted
-yet. Two kinds of run are named:
+yet. Three kinds of run are named:
 - [sign-off run]: `signoff sim signoff/ulu_span.toml BENCH --corner C` on the committed blocks, 2026-12-23
   (tt unless a corner is named);
 - [earlier cut]: a hand ngspice run (typical models, 1.2 V, 27 C) of an earlier cut of the whole amplifier,
-  with the bench named; these figures belong to blocks that have since changed and were not run again.
+  with the bench named; these figures belong to blocks that have since changed and were not run again;
+- [hand run]: a hand ngspice run of the whole amplifier (schematic, the corner's models) on the committed
+  blocks, or on a variant of one block as the note says, with S-parameters and .noise over the band.
 
 ## Circuits
 
@@ -30,13 +32,60 @@ inductance. Fix: 5 nH chokes (Q 10, SRF 15 GHz stated).
 **Emitter capacitor C_E, trim range against S11.** [earlier cut, S-parameter sweep over the codes] C_E = 150 fF lifted S21 at 10 GHz by only 0.85 dB at
 the flattest code; 250 fF took S11 at 4 GHz above -8 dB at code 15. Kept: 216 fF (12 um square cmim).
 
-**Trim range too small for trim_gain_10g (open).** With 216 fF, S21 at 10 GHz rises from 11.08 dB at
-code 0 to 11.73 dB at code 15 ([sign-off run] detector bench, tt, trim state): 0.66 dB across the whole range, against
-the plan's >= 2 dB and the row's >= 1.0 dB above code 0 at the trimmed code. Cause: the NCAP's -C is
-limited by C_E, which the S11 at 4 GHz bounds (above), and its tail current saturates C_eff =
--C_E/(1 + a^2). An ideal -C across P+/S+ lifts 10 GHz by 0.64 dB at most (the sizing table in
-blocks/ncap_core.sp: model/interwinding.py, the lumped balun cascaded with the stage's 4-port simulated
-on the schematic at tt). The row stays on signoff/pending; attempts so far: C_E 150 fF, 216 fF, 250 fF (above).
+**Trim range too small for trim_gain_10g.** With 216 fF, S21 at 10 GHz rose from 11.08 dB at
+code 0 to 11.73 dB at code 15 ([sign-off run] detector bench, tt, trim state), 0.66 dB across the whole
+range against the row's 1.0 dB above code 0. Cause: the first balun's interwinding capacitance was small
+(its curve's zero at 19.8 GHz), so an ideal -C could lift 10 GHz by only 0.64 dB, and the first NCAP's
+-C saturated in current. Fix: the balun with 10 um windings (zero at 12.2 GHz, doc/balun.md) and the
+rebuilt NCAP cell (doc/ncap.md). Result: [sign-off run] trimmed bench, tt, s21_10g_over_code0_db 1.75 dB.
+
+**NCAP reach against stability (three attempts, budget open).** The plan asks for a trimmed code of 6
+to 10 at tt, so the cell must flatten the band with codes to spare. Every cell that reaches that far had
+K < 1 at fast_cold. Attempts, each on the schematic with the balun of doc/balun.md:
+1. Series R-C from each collector to ground, 40 ohm and 200 fF, C_E 150 fF ([hand run], four corners):
+   stable (K 1.29 at fast_cold) but the damper cost 1.9 dB at 10 GHz at code 0, and NF at slow_hot was
+   6.84 dB. The tilt at code 15 was still -1.0 dB at tt.
+2. Lighter dampers to ground (75 ohm and 118 fF, 50 ohm and 150 fF) and larger C_E (250 and 400 fF), hand
+   runs of the whole amplifier with ideal damper elements: each one that reached a flat band at tt had
+   K between -0.2 and -24 at fast_cold, near 18 GHz.
+3. A series R-C across the collectors (80 ohm and 118 to 220 fF), C_E 200 and 300 fF, 15 to 45 % more
+   tail current, a series coil with C_E, and a tuned R-L-C damper: the damper across the collectors costs
+   least in the band and was kept; every variant with more reach than the kept cell lost K ≥ 1 at
+   fast_cold (table in doc/ncap.md).
+Cause: the pair's negative conductance tends to gm/2 above the band and is at least about twice ωC_eff at
+10 GHz, and a first-order damper's conductance at 10 GHz is a fixed fraction of its conductance at 20 GHz.
+Result: the trim lands at code 15 at tt and at every corner ([sign-off run] trimmed bench). The locked
+rows are met at the corners listed in the README; the plan's trim window is not.
+
+**Damper node named after a DAC pin.** [hand run, whole amplifier, tt] The first
+netlist of the damper across the collectors named its middle nodes d1 and d2, which are the cell's trim
+pins. The damper's cap then sat between two DAC bits and S21 at 4 GHz fell from 13.2 to 10.2 dB. Fix:
+the nodes are dm1 and dm2.
+
+**NCAP cell broken while being rewired.** [earlier cut, kick and power benches, tt] Runs of the whole
+amplifier with a half-rewired cell (new ports, old damping) gave a kick decay ratio of 34 and a power
+transient that stopped with "timestep too small" at the pair. The cause was not run down, because the
+cell was rebuilt. Result: [sign-off run] kick bench, fast_cold, decay ratio 0.010; power bench, tt,
+19.36 mW.
+
+**Stage noise and gain at slow_hot (budget open).** [hand run, balun and stage without the NCAP cell]
+With the NCAP cell adding about 1 dB of NF at slow_hot, the balun-plus-stage had to be quieter and keep
+more gain there (NF 5.01 dB, S21 at 6 GHz 12.6 dB at slow_hot before). We kept three npn13G2 Nx=10 a
+side at 30 times ibias and resized the passives: RF 277 to 290 ohm, the feedback coil 1.8 to 2.3 nH, the
+feedback cap 1.6 to 1.9 pF, the load 12 ohm and 3.5 nH to 10 ohm and 5 nH, and C_in 1.2 to 2.0 pF. The
+stage alone stays flat within 0.46 dB at tt. Result: NF 4.92 dB and S21 at 6 GHz 13.2 dB at slow_hot,
+least K 1.12 to 1.13 (1.08 at slow_cold). What did not work:
+- RF of 330 or 400 ohm alone bought 0.1 to 0.2 dB of NF, but S11 at slow_hot rose to -7.3 and -6.3 dB
+  and K fell to 1.0. The input resistance follows (RF + RL)/(1 + gm RL), and the 50 ohm external load
+  caps RL.
+- Sixty emitters a side (replica Nx=2, same current) halved the base-resistance noise (NF 4.39 dB at
+  slow_hot), but the doubled Cbe cut S21 at 10 GHz to 8.7 dB at slow_hot and K fell to 1.03.
+- Emitter coils of 30 to 100 pH raised K to 1.19 to 1.29 and cost 1 to 3 dB at 10 GHz at every corner.
+- A larger feedback coil raised K to 1.17 only by making the stage alone rise 1.37 dB across the band,
+  which would leave the trim nothing to do.
+- Base-bias resistors of 4 to 5 kohm gained 0.02 to 0.05 dB of NF.
+K of 1.2 with about 14 dB of gain needs |S12 S21| ≤ 0.48, which a resistive shunt-feedback pair with
+this match does not reach without degeneration or a buffered feedback path.
 
 **Peaking coil left nothing to trim.** [earlier cut, .ac over the band] A 2.5 nH load coil gave a band with no droop at 10 GHz, so the
 trim had nothing to flatten and the technique showed no effect. Fix: 3.5 nH, which leaves the band
