@@ -7,30 +7,30 @@ xcay y c2 cap_cmim w=25.8u l=25.8u
 
 * CHOKE DAMPING
 * The chokes sit in the top level, vdd to c1 and c2. A parallel resistor on each damps its own resonance.
-xrp1 vdd c1 gnd rppd w=1u l=5.6u                   ; 1.5 kohm
-xrp2 vdd c2 gnd rppd w=1u l=5.6u
+xrp1 vdd c1 gnd rppd w=1u l=11.4u                  ; 3 kohm
+xrp2 vdd c2 gnd rppd w=1u l=11.4u
 
 * COLLECTOR DAMPER
 * The pair's negative conductance is differential, so the damper is a series R-C across the collectors.
-* Its corner (12 GHz) lies above the band. Two 40 ohm halves keep the cell mirror-symmetric. The same
-* damping from each collector to ground loads P+ and S+ as well, and cost 0.65 dB more NF at slow_hot.
+* Its corner (40 GHz) lies far above the band, where the pair's conductance is largest. Two 40 ohm halves
+* keep the cell mirror-symmetric.
 xrd1 c1 dm1 gnd rsil w=1u l=4.6u                    ; 40 ohm
-xcd dm1 dm2 cap_cmim w=10.33u l=10.33u               ; 160 fF
+xcd dm1 dm2 cap_cmim w=5.77u l=5.77u                ; 50 fF
 xrd2 c2 dm2 gnd rsil w=1u l=4.6u
 
 * CROSS-COUPLED PAIR
-* Nx=6 from a sweep of 4, 6 and 8, which it leads by 0.1 dB in least S21 at slow_hot, code 15.
-xq1 c1 b1 e1 gnd npn13G2 Nx=6
-xq2 c2 b2 e2 gnd npn13G2 Nx=6
-xcx1 c1 b2 cap_cmim w=26u l=26u                    ; 1 pF, 25x the base's input capacitance
-xcx2 c2 b1 cap_cmim w=26u l=26u
+* Nx=3 keeps the collectors' own capacitance, which loads P+ and S+ at code 0, low at 1 mA a side.
+xq1 c1 b1 e1 gnd npn13G2 Nx=3
+xq2 c2 b2 e2 gnd npn13G2 Nx=3
+xcx1 c1 b2 cap_cmim w=18.26u l=18.26u              ; 0.5 pF, 25x the base's input capacitance
+xcx2 c2 b1 cap_cmim w=18.26u l=18.26u
 xrb1 vdd b1 gnd rppd w=0.5u l=19.4u                ; 10 kohm
 xrb2 vdd b2 gnd rppd w=0.5u l=19.4u
 
 * EMITTER CAPACITOR
-* At the top code a = 2 w C_E / gm is about 0.5 at 10 GHz. A larger C_E gives more -C in the band
-* but more negative conductance at 15 to 25 GHz, which the damper no longer holds at fast_cold.
-xce e1 e2 cap_cmim w=11.55u l=11.55u               ; 200 fF
+* At the top code a = 2 w C_E / gm is about 0.3 at 10 GHz. A larger C_E gives more -C in the band
+* but more negative conductance at 15 to 20 GHz, which the damper no longer holds at fast_cold.
+xce e1 e2 cap_cmim w=8.16u l=8.16u                 ; 100 fF
 
 * TAIL BYPASS
 * The emitter coils (top level, e1 and e2 to t) keep the tail's noise off the emitters. One tail feeds
@@ -38,14 +38,13 @@ xce e1 e2 cap_cmim w=11.55u l=11.55u               ; 200 fF
 xct t gnd cap_cmim w=51.6u l=51.6u                 ; 4 pF
 
 * DAC REFERENCE
-* One unit is an 8 um / 1 um finger, 25 uA at tt. The tail carries 20 units and 6, 12, 24 and 48 for
-* d0 to d3, 0.5 to 2.75 mA for the pair. The top code stops 15 % short of the current that takes K
-* below 1 near 18 GHz at fast_cold.
-xmr ibias ibias gnd gnd sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* One unit is a 4 um / 1 um finger, 12.5 uA at tt. The tail carries 8 units and 10, 20, 40 and 80 for
+* d0 to d3, 0.1 to 2.0 mA for the pair.
+xmr ibias ibias gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=23.36u pd=16.76u
 xcr ibias gnd cap_cmim w=20u l=20u
 
 * OFFSET
-xmo t ibias gnd gnd sg13_lv_nmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xmo t ibias gnd gnd sg13_lv_nmos w=32u l=1u ng=8 as=6.4p ad=6.08p ps=49.2u pd=36.56u
 
 * BIT SWITCHES
 * The switches sit in the gate lines, because the tail has about 0.25 V at slow_cold, code 15.
@@ -63,10 +62,10 @@ xp3 ibias d3 g3 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xn3 g3 d3b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL BITS
-xm0 t g0 gnd gnd sg13_lv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xm1 t g1 gnd gnd sg13_lv_nmos w=96u l=1u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
-xm2 t g2 gnd gnd sg13_lv_nmos w=192u l=1u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
-xm3 t g3 gnd gnd sg13_lv_nmos w=384u l=1u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u
+xm0 t g0 gnd gnd sg13_lv_nmos w=40u l=1u ng=10 as=7.84p ad=7.6p ps=59.84u pd=45.7u
+xm1 t g1 gnd gnd sg13_lv_nmos w=80u l=1u ng=20 as=15.44p ad=15.2p ps=111.7u pd=91.4u
+xm2 t g2 gnd gnd sg13_lv_nmos w=160u l=1u ng=40 as=30.64p ad=30.4p ps=215.3u pd=182.8u
+xm3 t g3 gnd gnd sg13_lv_nmos w=320u l=1u ng=80 as=61.04p ad=60.8p ps=422.6u pd=365.6u
 .ends ncap_core
 
 .subckt ncap_inv a y vdd gnd

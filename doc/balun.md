@@ -32,10 +32,11 @@ d_out:
 - L = K1 μ0 n² d_avg / (1 + K2 ρ) with K1 = 2.34 and K2 = 2.75 for a square spiral (modified Wheeler, Mohan
   et al., "Modeling and Characterization of On-Chip Transformers", slides "Self-inductance calculation" and
   "Stacked transformer model").
-- k = 0.9 - d_norm, d_norm = d_s/d_avg for a lateral shift d_s between the windings (current-sheet
-  expression, slide "k for stacked transformers", where metal and oxide thicknesses have only second-order
-  effects). It holds for d_norm up to 0.7. The chosen balun is aligned, so k = 0.9, the slides' value for
-  stacked windings.
+- k = 0.9 - d_norm, d_norm = d_s/d_avg for a lateral shift d_s between the windings. The slides ("k for
+  stacked transformers") define d_norm and say that metal and oxide thicknesses have only second-order
+  effects, but the text copy we read does not hold the curve of k against d_norm, so the straight line
+  from the slides' stacked value (k about 0.9) is an assumption of the model. The chosen balun is aligned,
+  so its k is 0.9 whatever the line's slope.
 - R = ρ_m l / (w_eff t_eff) with t_eff = δ(1 - e^(-t/δ)), δ the skin depth at 6 GHz, ρ_m the sheet
   resistance times the thickness and w_eff the drawn width plus the kit's line width delta. The sheet
   resistances (11 and 18 mΩ/sq), the line width deltas (-0.14 and -0.10 um) and TC1 come from the kit's
@@ -72,7 +73,8 @@ the stage, without the NCAP (benches/balun_noise.sp, F as model/rf_figures.py co
 
 The stage's 4-port comes from benches/stage_4port.sp, run by the sweep itself, on the stage in the tree at the
 time of the sweep: blocks/lna_stage.sp with 1.8 nH feedback coils and RF = 277 ohm, the cut that is flat on
-its own. Its re-sizing for S21(6 GHz) ≥ 13 dB was not in the tree yet. Everything below is from the model at
+its own. The stage was resized afterwards (RF 290 ohm, 2.3 nH feedback coils, design notes), and the sweep
+was not run again with it. Everything below is from the model at
 tt (27 C, cap_typ) with that stage on the schematic, run by
 
     .venv/bin/python -m model.balun sweep --widths-um 6 7 8 9 10 11 12 13 14 \
@@ -128,16 +130,18 @@ At the flattest point S21 is 14.13 dB or more over the band and flat within 0.24
 -11.1 dB at worst and S21 falls from 13.91 dB at 4 GHz to 12.55 dB at 10 GHz. The stage and balun have an NF
 of 3.87 dB (band mean, no NCAP), within 0.02 dB of the 3-turn row that also meets the budget, in a smaller
 footprint (191 um against 230 um). Note that the margins are small (0.16 GHz on the zero, 0.09 dB on the
-lift), so the stage's re-sizing can move the choice by a micron or two of outer diameter. The two commands
-above must then be run again.
+lift), so the stage's resizing can move the choice by a micron or two of outer diameter. The two commands
+above have not been run again since.
 
 The block itself, run in ngspice as a three-port (`.venv/bin/python -m model.interwinding --corner all`,
 benches/xfmr_3port.sp), gives the same curve: C_c/2 = 205.5 fF and its zero at 12.16 GHz at tt. With cap_wcs
 the zero falls to 11.66 GHz at -20 C and to 11.38 GHz at 85 C, where the windings' R has risen. The budget's
 window holds at tt, and the NCAP's trim range must cover the -C that the corners need.
 
-C_in should become 1.2 pF (cap_cmim, 28.2 um square) instead of 1.0 pF. At 1.0 pF the flattest point still
-meets the budget (lift 1.60 dB, S11 -14.4 dB), but S11 with no -C is -10.4 dB.
+The sweep picked C_in = 1.2 pF instead of 1.0 pF. At 1.0 pF the flattest point still meets the budget (lift
+1.60 dB, S11 -14.4 dB), but S11 with no -C is -10.4 dB. With the resized stage the top level now takes
+2.0 pF (cap_cmim, 36.5 um square), which gains 0.7 to 0.9 dB of S11 and a few hundredths of a dB of NF over
+1.2 pF at every corner (design notes).
 
 ## With the NCAP's passive loading
 
@@ -146,4 +150,5 @@ rising at -0.69 dB there. The loading alone costs 0.6 dB of S21 at 4 GHz and 1.6
 S11 with no -C to -9.1 dB (the collector's capacitance, damper and choke seen through C_ac shunt P+ and S+).
 At the flattest point S21 is 12.88 dB at worst and S11 is -11.9 dB. So the NCAP's loading, not the balun, now
 limits how flat the band gets, and the NCAP must give about -260 fF between its collectors at 10 GHz at tt. By
-the cell's bound |C_eff| ≤ gm/(4ω), that needs gm ≥ 65 mS, about 1.7 mA a side at a = 1.
+the cell's bound |C_eff| ≤ gm/(4ω), that needs gm ≥ 65 mS, about 1.7 mA a side at a = 1. The built cell
+reaches less than that, because its damper holds it back (doc/ncap.md).

@@ -1,13 +1,14 @@
 # NCAP
 
-The NCAP cell (blocks/ncap_core.sp) puts a trimmable negative capacitance across P+ and S+ of the balun,
-where it cancels part of the interwinding capacitance that makes S21 droop toward 10 GHz. It is a
-cross-coupled npn13G2 pair (Nx=6 a side) whose emitters are joined by C_E = 200 fF. Each collector reaches
-its balun node through C_ac = 1 pF. The bases are cross-coupled through 1 pF and biased from VDD through
-10 kohm rppd. The collectors take their current through 10 nH chokes and the emitters through 25 nH coils
-to a shared tail node, which is bypassed with 4 pF. The coils are placed in the top level
-(blocks/ulu_span.sp), because the kit has no inductor model and the drawn cell holds none. The tail is a
-binary-weighted nMOS DAC fed from the constant-gm reference.
+The NCAP cell (blocks/ncap_core.sp) puts a trimmable negative capacitance and conductance across P+ and S+
+of the balun, where it works against the interwinding capacitance that makes S21 droop toward 10 GHz. It
+is a cross-coupled npn13G2 pair (Nx=3 a side) whose emitters are joined by C_E = 100 fF. Each collector
+reaches its balun node through C_ac = 1 pF. The bases are cross-coupled through 0.5 pF and biased from
+VDD through 10 kohm rppd. The collectors take their current through 10 nH chokes, each with 3 kohm across
+it, and the emitters through 25 nH coils to a shared tail node, which is bypassed with 4 pF. A series
+R-C (2 x 40 ohm, 50 fF) across the collectors damps the pair above the band. The coils are placed in the
+top level (blocks/ulu_span.sp), because the kit has no inductor model and the drawn cell holds none. The
+tail is a binary-weighted nMOS DAC fed from the constant-gm reference.
 
 ## Ports
 
@@ -21,12 +22,12 @@ binary-weighted nMOS DAC fed from the constant-gm reference.
 | d0 to d3 | trim code pins | CMOS levels, d3 is the MSB |
 | vdd, gnd | supply | |
 
-## Negative capacitance
+## Trim
 
 Between the collectors the pair shows Z = -2/gm - 1/(jωC_E), so C_eff = -C_E/(1 + a²) with
-a = 2ωC_E/gm, and |C_eff| ≤ gm/(4ω). At code 15 the pair carries 1.4 mA a side at tt, and a is about 0.5
-at 10 GHz. The tail carries an offset of 20 units and 6, 12, 24 and 48 units for d0 to d3, with one unit
-25 uA at tt, so the pair runs from 0.5 to 2.75 mA.
+a = 2ωC_E/gm, and |C_eff| ≤ gm/(4ω). Its real part is a negative conductance that grows toward gm/2 well
+above the band. The tail carries an offset of 8 units and 10, 20, 40 and 80 units for d0 to d3, with one
+unit 12.5 uA at tt, so the pair runs from 0.1 to 2.0 mA. At code 15, a is about 0.3 at 10 GHz at tt.
 
 The block bench (benches/ncap_block.sp) reads the floating capacitance Im(-Y12)/ω and conductance
 Re(-Y12) between x and y, with the top level's coils in place. It checks its own reading against a known
@@ -35,69 +36,67 @@ Re(-Y12) between x and y, with the top level's coils in place. It checks its own
 
 | code | C at 4 GHz (fF) | C at 6 GHz (fF) | C at 10 GHz (fF) | G at 10 GHz (mS) |
 |---|---|---|---|---|
-| 0 | 128.8 | 104.8 | 86.8 | 0.37 |
-| 4 | 72.6 | 52.5 | 53.8 | -1.25 |
-| 8 | 52.4 | 21.1 | 23.9 | -1.81 |
-| 12 | 44.2 | 3.9 | 0.9 | -1.83 |
-| 15 | 40.9 | -4.0 | -12.4 | -1.68 |
+| 0 | 79.6 | 63.4 | 52.7 | -0.29 |
+| 4 | 30.1 | 13.8 | 26.2 | -2.37 |
+| 8 | 20.7 | -7.5 | 2.9 | -2.75 |
+| 12 | 17.9 | -15.8 | -11.0 | -2.64 |
+| 15 | 16.9 | -19.1 | -17.7 | -2.50 |
 
-The cell's capacitance stays positive over most of the codes, because the damper (below) adds about
-150 fF across the collectors. What the trim uses is the swing, 99 fF at 10 GHz from code 0 to 15, and
-the negative conductance that grows with it. The supply current is 0.53 mA at code 0 and 2.80 mA at
-code 15 (same run). At slow_cold the tail has only 0.26 V at code 15, and the DAC gives 1.96 mA instead
-(`signoff sim signoff/ulu_span.toml ncap_block --corner slow_cold`).
+The capacitance swings 70 fF at 10 GHz from code 0 to 15, and the negative conductance grows with it.
+Both saturate in current, so the top codes move S21 little. The supply current is 0.11 mA at code 0 and
+1.99 mA at code 15 (same run). At slow_cold the tail sits at 0.25 V at code 15 and carries 1.39 mA,
+because the constant-gm reference gives less current when cold (`signoff sim signoff/ulu_span.toml
+ncap_block --corner slow_cold`).
 
-In the whole amplifier, S21 at 10 GHz rises at every code step, from 10.66 dB at code 0 to 12.41 dB at
-code 15 at tt, by 0.04 to 0.18 dB a step (`signoff sim signoff/ulu_span.toml trimmed --corner tt`,
-schematic). The steps shrink toward the top, as the saturation of C_eff in current predicts.
+In the whole amplifier S21 at 10 GHz rises at every code step. The trimmed bench prints it at each code
+(README). The band is flat near code 4 at fast_cold, but at tt and the slow corners it still tilts down
+at code 15, so the trim selects code 15 there.
 
 ## Damping
 
-The pair's negative conductance tends to gm/2 well above the band. The embedding has too little loss
-there once the source is taken away, so without a damper the amplifier has K < 1 near 18 GHz at every
-code above 8. The damper must take out that conductance above the band and cost as little as possible
-inside it. A series R-C has the corner as its only selectivity, so its conductance at 10 GHz is a fixed
-fraction of its conductance at 20 GHz.
+The pair's negative conductance is broadband above the band. The embedding has too little loss there
+once the source is removed, so without a damper the amplifier has K < 1 near 17 to 18 GHz. A series R-C
+has only its corner for selectivity, so its conductance in the band is a fixed fraction of what it takes
+out above the band, and its capacitance adds to the interwinding capacitance that the cell must cancel.
+We therefore placed the damper across the collectors, where it acts on the differential mode alone, and
+made the cell small enough that a light damper holds it.
 
-The negative conductance is differential, so we place the damper across the collectors as two 40 ohm
-rsil halves and a 160 fF cap_cmim between them. Damping each collector to ground does the same for the
-differential mode but also loads P+ and S+ with its conductance. Hand runs of the whole amplifier with
-ideal R and C in the damper and the pair as built otherwise (schematic, least K over 0.1 to 30 GHz at
-fast_cold over codes 0, 8 and 15; the other figures at code 15):
+Hand runs of the whole amplifier with ideal R and C in the damper and the pair as built otherwise
+(schematic; K is the least over 0.1 to 30 GHz at fast_cold over codes 0, 8 and 15, the other figures at
+code 15; the current is the pair's at code 15 at tt):
 
-| damper | C_E | K at fast_cold | S21(10 GHz) tt, code 0 to 15 | NF tt | least S21 slow_hot | NF slow_hot |
+| cell | damper | K at fast_cold | S21(10 GHz) at tt, code 0 to 15 | NF at tt | least S21 at slow_hot | NF at slow_hot |
 |---|---|---|---|---|---|---|
-| 40 ohm + 200 fF, each collector to ground | 150 fF | 1.29 | 10.6 to 12.0 dB | 5.28 dB | 9.63 dB | 6.84 dB |
-| 75 ohm + 118 fF, each collector to ground | 150 fF | -2.18 | 11.2 to 12.8 dB | 4.86 dB | | |
-| 50 ohm + 150 fF, each collector to ground | 150 fF | 1.04 | 11.0 to 12.5 dB | 4.99 dB | 10.5 dB | 6.26 dB |
-| 80 ohm + 118 fF, across the collectors | 150 fF | 1.23 | 10.9 to 12.3 dB | 4.78 dB | 10.2 dB | 6.02 dB |
-| 80 ohm + 160 fF, across the collectors | 200 fF | 1.20 | 10.7 to 12.4 dB | 4.91 dB | 10.2 dB | 6.19 dB |
-| 80 ohm + 160 fF, across the collectors | 300 fF | -15.9 | | | | |
-| 80 ohm + 118 fF, across the collectors | 200 fF | -14.4 | | | | |
-| none | 150 fF | -12.5 | 12.5 to 14.2 dB | | | |
+| Nx=6, C_E 150 fF, 2.75 mA | 40 ohm + 200 fF, each collector to ground | 1.29 | 10.6 to 12.0 dB | 5.28 dB | 9.63 dB | 6.84 dB |
+| Nx=6, C_E 150 fF, 2.75 mA | 75 ohm + 118 fF, each collector to ground | -2.18 | 11.2 to 12.8 dB | 4.86 dB | | |
+| Nx=6, C_E 200 fF, 2.75 mA | 80 ohm + 160 fF, across the collectors | 1.20 | 10.7 to 12.4 dB | 4.91 dB | 10.2 dB | 6.19 dB |
+| Nx=6, C_E 300 fF, 2.75 mA | 80 ohm + 160 fF, across the collectors | -15.9 | | | | |
+| Nx=6, C_E 150 fF, 2.75 mA | none | -12.5 | 12.5 to 14.2 dB | | | |
+| Nx=3, C_E 100 fF, 0.71 mA | none | 1.17 | 12.6 to 13.7 dB | 4.31 dB | 11.2 dB | 5.53 dB |
+| Nx=3, C_E 100 fF, 0.83 mA | none | 0.68 | 12.6 to 13.8 dB | 4.29 dB | 11.4 dB | 5.51 dB |
+| Nx=3, C_E 100 fF, 2.14 mA | 80 ohm + 50 fF, across the collectors | 1.21 | 12.0 to 13.3 dB | 4.47 dB | 11.1 dB | 5.68 dB |
+| Nx=3, C_E 120 fF, 2.14 mA | 80 ohm + 50 fF, across the collectors | -3.68 | 12.0 to 13.6 dB | 4.45 dB | 11.3 dB | 5.69 dB |
+| Nx=3, C_E 100 fF, 1.98 mA, 3 kohm across the chokes | 80 ohm + 50 fF, across the collectors | 1.18 | 12.1 to 13.4 dB | 4.34 dB | 11.2 dB | 5.56 dB |
+| the same at 2.61 mA | 80 ohm + 50 fF, across the collectors | 1.05 | 12.2 to 13.5 dB | 4.32 dB | 11.3 dB | 5.52 dB |
+| the same at 3.08 mA | 80 ohm + 50 fF, across the collectors | 0.80 | 12.2 to 13.5 dB | 4.32 dB | 11.3 dB | 5.50 dB |
 
-The last built row (200 fF, 80 ohm and 160 fF) gives the largest swing that keeps K ≥ 1.2 at fast_cold.
-The margin is narrow. With the same cell and 15 % more tail current at every code, K at fast_cold falls
-to -0.74 near 18 GHz. The emitter coils' own capacitance takes part in that mode. A coil with half the
-self-capacitance raised K to 0.77 there, but a 25 nH spiral cannot be drawn with it.
+These runs used the stage as it is now and C_in of 2.0 pF, except the first five rows, which used the
+earlier stage and 1.2 pF. The first five rows had 1.5 kohm across each choke. The built cell is the row
+at 1.98 mA. Its 3 kohm across each choke gives 0.14 dB less NF than 1.5 kohm at tt and at slow_hot, for
+a least K of 1.18 instead of 1.21. It keeps K ≥ 1.05 at fast_cold up to 1.3 times its own current. A
+larger C_E is what the trim window needs, and it is what loses K first.
 
-We tried a series coil with C_E (0.5 and 1 nH) and a series R-L-C damper tuned near 18 GHz. The first
-enlarges C_eff in the band but makes the negative conductance peak at the series resonance. The second
-moves the instability to 22 to 30 GHz, because the pair's negative conductance is broadband. Neither was
-kept.
+We also tried a series coil with C_E (0.5 and 1 nH), a series R-L-C damper tuned near 18 GHz, a resistor
+between each C_ac and its collector, smaller cross-coupling caps, and a capacitor across the stage's
+feedback coils. The series coil enlarges C_eff in the band but makes the negative conductance peak at the
+series resonance. The tuned damper moves the instability to 22 to 30 GHz. The series resistor gives a
+large reach but the cell oscillates near 20 GHz at every code above 0 without a damper. Smaller
+cross-coupling caps trade -C for K at the same rate as less current. The capacitor across the feedback
+coils peaks the stage. None was kept.
 
 ## Noise
 
-The cell adds noise through the damper's and the chokes' resistors and the pair's shot noise, and through
-the loss it puts on P+ and S+. Without the cell (the top level with the NCAP and its coils removed) the
-amplifier has a band-mean NF of 3.95 dB at tt and 5.01 dB at slow_hot. With the cell at code 15 it has
-4.87 dB at tt (trimmed bench) and 6.08 dB at slow_hot (hand run), against the plan's 1.0 dB for the cell.
-The noise_split bench prints the shares at the trimmed code.
-
-## Net effect
-
-At code 0 the cell lowers S21 at 10 GHz from 12.5 dB (no cell) to 10.7 dB at tt, because the damper's
-capacitance adds to the interwinding capacitance. At code 15 it is back to 12.4 dB. So the trim spans
-1.75 dB, which the row trim_gain_10g measures, but the cell gives no more gain at 10 GHz than leaving it
-out. A cell with more reach needs a damper that is selective above the band, and a first-order damper
-is not.
+The cell adds noise through its resistors and the pair's shot noise, and through the loss it puts on P+
+and S+. Without the cell (the top level with the NCAP and its coils removed) the amplifier has a band-mean
+NF of 3.87 dB at tt and 4.92 dB at slow_hot (hand runs). The noise_split bench prints each group's share
+at the trimmed code at every corner (README).
