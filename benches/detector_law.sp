@@ -1,30 +1,7 @@
-* detector_law: block bench of blocks/detector.sp, TEST high.
-* The detector's outp/outn are driven through 50 ohm a side from a differential source biased at 1.1 V (the
-* LNA output's DC level), standing in for the stage; the 20 uA bias is a current source into ibias.
-* Runs (trap, 1 ps maximum step, 10 ns each, every reading the mean of V(DETP,DETN) over 8 to 10 ns, a whole
-* number of periods of both tones and of their 2f ripple):
-*   off; 4 GHz at amp_a; 10 GHz at amp_b; 4 GHz at amp_b; 10 GHz at amp_a (the two orders of a pair 4.4 dB
-*   apart, amp_b = amp_a 10^(-4.4/20));
-*   4 GHz at amp_a with a common-mode 4 GHz tone of cm_ratio x amp_a a side added (common-mode rejection);
-*   TEST low with no bias current (service-state supply current).
-* Law: D = 10 log10(V_on - V_off) (model/trim.py, law_db).  The known amplitudes are those at the pins:
-* the source amplitude times |V(outp,outn)/V_source| from an .ac at 4 and 10 GHz (the tap's few fF).
-* Prints (name = number):
-*   law_err_db      worst |(D_4 - D_10) - 20 log10(A_4/A_10)| over the two orders
-*   law_err_ab_db, law_err_ba_db   each order (amp_a at 4 GHz; amp_a at 10 GHz)
-*   read_off_mv     tone-off reading;  read_4g_a_mv read_10g_b_mv read_4g_b_mv read_10g_a_mv  tone-on less off
-*   cm_err_db       |D(4 GHz, with common mode) - D(4 GHz, without)|
-*   settle_ns       worst over the 4 and 10 GHz amp_a runs: time after the tone starts from which every 0.5 ns
-*                   mean stays within 0.02 dB of the 8 to 10 ns reading (7.75, the last window checked, means
-*                   not settled by then)
-*   pin_10g_4g_db   |V(outp,outn)| at 10 GHz over that at 4 GHz, same source (tap loading)
-*   idd_test_ma     detector supply current, TEST high, tone off (the 20 uA into ibias comes from the bias block)
-*   idd_off_ua      detector supply current, TEST low, ibias 0
-*   amp_a_mv amp_b_mv   the pair's source amplitudes (peak differential)
-* Kit .lib lines below serve hand runs; the sign-off tool replaces them and sets vdd and the temperature.
-
+* detector law at known amplitudes
 .include ../blocks/detector.sp
 
+* kit models for hand runs, replaced by the sign-off tool at each corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -33,52 +10,61 @@
 .param vdd=1.2
 .param a4=0 a10=0 acm=0 ten=1
 
-Vdd vdd 0 {vdd}
-Vtest test 0 {vdd*ten}
-Ibias 0 ib {20u*ten}
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vtest test 0 {vdd*ten}
+ibias 0 ib {20u*ten}
 
-* differential source: 4 GHz and 10 GHz tones of peak differential amplitude a4 and a10, plus an optional
-* 4 GHz common-mode tone (acm a side, 60 degrees from the differential one); 50 ohm a side
-Vcp cp 0 dc 1.1 ac 0.5
-V4p t4p cp sin(0 {a4/2} 4g 0 0 0)
-V10p t10p t4p sin(0 {a10/2} 10g 0 0 0)
-Vcmp sp t10p sin(0 {acm} 4g 0 0 60)
-Vcn cn 0 dc 1.1 ac 0.5 180
-V4n t4n cn sin(0 {-a4/2} 4g 0 0 0)
-V10n t10n t4n sin(0 {-a10/2} 10g 0 0 0)
-Vcmn sn t10n sin(0 {acm} 4g 0 0 60)
-Rp sp outp 50
-Rn sn outn 50
+* SOURCE
+* Differential tones at 4 and 10 GHz (a4, a10 peak differential) on the LNA's 1.1 V output level, an
+* optional common-mode 4 GHz tone (acm a side, 60 degrees off), 50 ohm a side.
+vcp cp 0 dc 1.1 ac 0.5
+v4p t4p cp sin(0 {a4/2} 4g 0 0 0)
+v10p t10p t4p sin(0 {a10/2} 10g 0 0 0)
+vcmp sp t10p sin(0 {acm} 4g 0 0 60)
+vcn cn 0 dc 1.1 ac 0.5 180
+v4n t4n cn sin(0 {-a4/2} 4g 0 0 0)
+v10n t10n t4n sin(0 {-a10/2} 10g 0 0 0)
+vcmn sn t10n sin(0 {acm} 4g 0 0 60)
+rp sp outp 50
+rn sn outn 50
 
-Xdet outp outn detp detn test vdd 0 ib detector
+* DETECTOR AND TESTER
+xdet outp outn detp detn test vdd 0 ib detector
+rdetp detp 0 1meg
+rdetn detn 0 1meg
 
-.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-15
-* reltol 1e-5: at 1e-4 the readings carry a bias that grows with the tone's frequency and falls with the
-* step and with reltol (Newton's iterations stopped short on the rectifier's exponential, by the same sign
-* at every step); with 1 ps steps it read 10 GHz 0.22 dB above 4 GHz at equal pin amplitude (0.06 dB at
-* 0.25 ps). At 1e-5 the readings at 1 ps agree with reltol 1e-6 within 0.006 dB.
+* thermal voltage at the run's temperature, for x only
+bvt vt 0 v=8.617333e-5*(temper+273.15)
+rvt vt 0 1k
+
+* A reltol of 1e-4 leaves a bias in the readings that grows with the tone's frequency (0.22 dB at 10 GHz
+* with 1 ps steps), so these transients run at 1e-5.
+.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 .control
 set num_threads=1
-* peak differential amplitudes of the pair (4.4 dB apart), and the common-mode tone a side over amp_a
 let amp_a = 0.08
 let amp_b = 0.08*10^(-4.4/20)
 let cm_ratio = 0.3
-save detp detn vdd#branch outp outn
+save detp detn vdd#branch outp outn vt xdet.a xdet.b
 
-* --- pin amplitude against the source (small signal) ---
+* PIN AND TAP TRANSFER
 ac lin 7 4g 10g
 let hp = mag(v(outp)-v(outn))
 let h4 = hp[0]
 let h10 = hp[6]
+let tap = mag(v(xdet.a)-v(xdet.b))/hp
+let k4 = tap[0]
 set g_h4 = "$&h4"
 set g_h10 = "$&h10"
+set g_k4 = "$&k4"
 if h4 < 0.9 | h10 < 0.9
   echo "ERROR: pin amplitude below 0.9 of the source: tap or source wiring broken"
   quit 1
 end
 
-* --- tone-off reading and supply current, TEST high ---
+* TONE OFF
 alterparam a4=0
 alterparam a10=0
 alterparam acm=0
@@ -86,32 +72,35 @@ reset
 tran 1p 10n 0 1p
 let vd = v(detp) - v(detn)
 meas tran v_off avg vd from=8n to=10n
-set g_v_off = "$&v_off"
 meas tran i_test avg vdd#branch from=8n to=10n
+meas tran v_t avg v(vt) from=8n to=10n
+set g_v_off = "$&v_off"
 set g_i_test = "$&i_test"
+set g_v_t = "$&v_t"
 
-* --- the pair, amp_a at 4 GHz and amp_b at 10 GHz ---
+* AMP_A AT 4 GHZ
 alterparam a4=$&amp_a
 reset
 tran 1p 10n 0 1p
 let vd = v(detp) - v(detn)
 meas tran v_4a avg vd from=8n to=10n
 set g_v_4a = "$&v_4a"
-* settling of this run
-let vfin = v_4a
+
+* settling: the last 0.5 ns window, stepped by 0.25 ns, whose mean is off by more than 0.02 dB
 let tol = 0.0046*abs(v_4a - ($g_v_off))
 let ts = 0
 let t1 = 0.5n
 while t1 < 7.49n
   let t2 = t1 + 0.5n
   meas tran vw avg vd from=$&t1 to=$&t2
-  if abs(vw - vfin) > tol
+  if abs(vw - v_4a) > tol
     let ts = t2
   end
   let t1 = t1 + 0.25n
 end
 set g_settle_4 = "$&ts"
 
+* AMP_B AT 10 GHZ
 alterparam a4=0
 alterparam a10=$&amp_b
 reset
@@ -120,7 +109,7 @@ let vd = v(detp) - v(detn)
 meas tran v_10b avg vd from=8n to=10n
 set g_v_10b = "$&v_10b"
 
-* --- the other order, amp_b at 4 GHz and amp_a at 10 GHz ---
+* AMP_B AT 4 GHZ
 alterparam a4=$&amp_b
 alterparam a10=0
 reset
@@ -129,6 +118,7 @@ let vd = v(detp) - v(detn)
 meas tran v_4b avg vd from=8n to=10n
 set g_v_4b = "$&v_4b"
 
+* AMP_A AT 10 GHZ
 alterparam a4=0
 alterparam a10=$&amp_a
 reset
@@ -136,21 +126,20 @@ tran 1p 10n 0 1p
 let vd = v(detp) - v(detn)
 meas tran v_10a avg vd from=8n to=10n
 set g_v_10a = "$&v_10a"
-let vfin = v_10a
 let tol = 0.0046*abs(v_10a - ($g_v_off))
 let ts = 0
 let t1 = 0.5n
 while t1 < 7.49n
   let t2 = t1 + 0.5n
   meas tran vw avg vd from=$&t1 to=$&t2
-  if abs(vw - vfin) > tol
+  if abs(vw - v_10a) > tol
     let ts = t2
   end
   let t1 = t1 + 0.25n
 end
 set g_settle_10 = "$&ts"
 
-* --- common mode added to the 4 GHz amp_a tone ---
+* COMMON MODE ADDED
 let acm_v = cm_ratio*amp_a
 alterparam a4=$&amp_a
 alterparam a10=0
@@ -161,17 +150,16 @@ let vd = v(detp) - v(detn)
 meas tran v_4cm avg vd from=8n to=10n
 set g_v_4cm = "$&v_4cm"
 
-* --- TEST low, no bias current ---
+* TEST LOW
 alterparam a4=0
 alterparam acm=0
 alterparam ten=0
 reset
 tran 1p 10n 0 1p
-let vd = v(detp) - v(detn)
 meas tran i_off avg vdd#branch from=8n to=10n
 set g_i_off = "$&i_off"
 
-* --- law ---
+* LAW
 let h4 = ($g_h4)
 let h10 = ($g_h10)
 let d4a = ($g_v_4a) - ($g_v_off)
@@ -196,7 +184,11 @@ let settle_ns = settle_4*1e9
 if settle_10 > settle_4
   let settle_ns = settle_10*1e9
 end
+
+* PRINTED FIGURES
 let pin_10g_4g_db = 20*log10(h10/h4)
+let tap_ratio = $g_k4
+let x_80mv = tap_ratio*0.04/($g_v_t)
 let read_off_mv = ($g_v_off)*1000
 let idd_test_ma = -($g_i_test)*1000
 let idd_off_ua = -($g_i_off)*1e6
@@ -206,7 +198,6 @@ let read_4g_b_mv = d4b*1000
 let read_10g_a_mv = d10a*1000
 let amp_a_mv = amp_a*1000
 let amp_b_mv = amp_b*1000
-
 echo "law_err_db = $&law_err_db"
 echo "law_err_ab_db = $&law_err_ab_db"
 echo "law_err_ba_db = $&law_err_ba_db"
@@ -218,6 +209,8 @@ echo "read_10g_a_mv = $&read_10g_a_mv"
 echo "cm_err_db = $&cm_err_db"
 echo "settle_ns = $&settle_ns"
 echo "pin_10g_4g_db = $&pin_10g_4g_db"
+echo "tap_ratio = $&tap_ratio"
+echo "x_80mv = $&x_80mv"
 echo "idd_test_ma = $&idd_test_ma"
 echo "idd_off_ua = $&idd_off_ua"
 echo "amp_a_mv = $&amp_a_mv"

@@ -1,12 +1,4 @@
-"""The detector's fixed law D = 10 log10(V_on - V_off) (model/trim.law_db) on the transistor detector.
-
-benches/detector_law.sp drives blocks/detector.sp (tt, TEST high) with known differential amplitudes,
-amp_a and amp_b = amp_a 10^(-4.4/20), at 4 and 10 GHz in both orders (amp_a at 4 GHz with amp_b at
-10 GHz, and the reverse), and prints each reading less the tone-off reading. The law's difference of two
-readings must equal 20 log10 of the ratio of the pin amplitudes (source amplitude times the .ac pin
-transfer, pin_10g_4g_db) within 0.05 dB, each order: a law of 20 log10, or a swapped tone-off
-subtraction, misses by 4.4 dB or gives no value.
-"""
+"""The detector's fixed law D = 10 log10(V_on - V_off) on blocks/detector.sp, read through benches/detector_law.sp."""
 
 import math
 
@@ -76,8 +68,7 @@ def test_deck_and_python_law_agree(figs):
 
 @pytest.mark.parametrize("amp", ["a", "b"])
 def test_reading_flat_from_4_to_10_ghz(figs, amp):
-    # one amplitude at both tones: D(10 GHz) - D(4 GHz) is the pins' own ratio within 0.05 dB. With the
-    # deck at reltol 1e-4 this read +0.22 dB (a simulator bias, not the detector): the bench's settings
-    # are part of what this checks.
+    # one amplitude at both tones: D(10 GHz) - D(4 GHz) is the pins' own ratio within 0.05 dB. At reltol
+    # 1e-4 the deck read +0.22 dB here, a simulator bias, so the bench's settings are checked too.
     got = d(figs, f"read_10g_{amp}_mv") - d(figs, f"read_4g_{amp}_mv")
     assert got == pytest.approx(figs["pin_10g_4g_db"], abs=TOL_DB)
