@@ -6,7 +6,7 @@
 * PORTS AND NETWORK
 vp1 src 0 dc 0 ac 1 portnum 1 z0=50
 rp1 src rfin 1e-3
-xcin rfin pp cap_cmim w=28.2u l=28.2u    ; C_in of the top level
+xcin rfin pp cap_cmim w=36.5u l=36.5u    ; C_in of the top level
 xt pp 0 sp sm 0 transformer
 vp2 sp sm dc 0 ac 0 portnum 2 z0=70    ; the stage's planned differential input
 

@@ -21,7 +21,7 @@ GROUPS = [
     ("ncap_coils", r"\.xdut\.xl"),
     ("bias", r"\.xdut\.xb\."),
     ("detector", r"\.xdut\.xd\."),
-    ("fixture", r"^\w+\.r\w+$"),
+    ("fixture", r"^r\w+$"),
 ]
 
 

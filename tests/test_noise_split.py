@@ -57,3 +57,30 @@ def test_garbled_file_fails(tmp_path):
         ns.read_raw_ascii(words)
     with pytest.raises(ns.NoiseSplitError, match="not an ngspice"):
         ns.read_raw_ascii(Path(__file__))
+
+
+# device names as ngspice 45 writes them for the whole amplifier: top-level fixture resistors bare, the
+# amplifier's devices behind their kind letter
+BENCH_NAMES = {
+    "rd0": "fixture",
+    "rtst": "fixture",
+    "r.xdut.xt.rp1": "balun",
+    "n.xdut.xcin.c1": "input_cap",
+    "q.xdut.xs.xq1a.qnpn13g2": "stage",
+    "q.xdut.xn.xq1.qnpn13g2": "ncap_pair",
+    "n.xdut.xn.xm3.nsg13_lv_nmos": "ncap_tails",
+    "n.xdut.xn.xrd1.nr1": "ncap_resistors",
+    "r.xdut.xlc1.rloss": "ncap_coils",
+    "q.xdut.xb.xq2a.qnpn13g2": "bias",
+    "n.xdut.xd.xmp1m.nsg13_lv_pmos": "detector",
+}
+
+
+@pytest.mark.parametrize("device, group", sorted(BENCH_NAMES.items()))
+def test_bench_groups_take_the_names_ngspice_writes(device, group):
+    import re
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import noise_split as bench
+    found = next(name for name, pattern in bench.GROUPS if re.search(pattern, device))
+    assert found == group

@@ -73,7 +73,7 @@ and no start_ratio, so the row fails.
 
 ## Input network and kit checks
 
-**balun.** C_in (cap_cmim, 28.2 um square, about 1.2 pF, as in the top level) is in series at RFIN, then the
+**balun.** C_in (cap_cmim, 36.5 um square, about 2.0 pF, as in the top level) is in series at RFIN, then the
 balun with its primary to ground. The secondary is loaded by a 70 ohm differential S-parameter port, the
 stage's planned differential input resistance, standing in for the stage. Port 1 is 50 ohm. S11 is printed
 at 4, 6 and 10 GHz with its greatest value over the band grid. The whole amplifier's S11 is

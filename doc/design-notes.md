@@ -20,10 +20,12 @@ base's input capacitance it rolls the loop gain off above the band) and 1.1 kohm
 (4 kohm still left K below 1 above 20 GHz). Result: [sign-off run] stability bench, tt, K_min = 1.150 at 13.6 GHz,
 code 15, trim state.
 
-**Stability margin short of the 1.2 budget (open).** [sign-off run] The stability bench at tt gives a least K of 1.15 to
-1.19 at every code, near 13.6 GHz, code 0 included: the dip belongs to the stage and balun, not to the
-NCAP (code 0 is 1.178, code 15 1.150). The locked row (K >= 1) is met; the plan's 1.2 budget is not.
-Next step: the stage's feedback and peaking coil's SRF (25 GHz) against the dip, at fast_cold.
+**Stability margin short of the 1.2 budget (open).** [sign-off run] The first cut's stability bench at tt
+gave a least K of 1.15 to 1.19 at every code near 13.6 GHz, code 0 included, so the dip belonged to the
+stage and balun, not to the NCAP. With the present blocks the least K lies in the band (6.2 to 7.1 GHz) and
+is 1.13 to 1.19 over the corners and codes ([sign-off run] stability bench), again at code 0 as much as at
+code 15. The locked row (K ≥ 1) is met and the plan's 1.2 is not. The stage's attempts on it are in the
+note on the stage below.
 
 **NCAP choke loaded the input match.** [earlier cut, S-parameter sweep] A 3 nH choke, seen at P+ through C_ac, took S11 at 4 GHz to
 -4 dB. Cause: its reactance (75 ohm at 4 GHz) shunts the primary in parallel with the magnetising
@@ -39,23 +41,33 @@ range against the row's 1.0 dB above code 0. Cause: the first balun's interwindi
 -C saturated in current. Fix: the balun with 10 um windings (zero at 12.2 GHz, doc/balun.md) and the
 rebuilt NCAP cell (doc/ncap.md). Result: [sign-off run] trimmed bench, tt, s21_10g_over_code0_db 1.75 dB.
 
-**NCAP reach against stability (three attempts, budget open).** The plan asks for a trimmed code of 6
-to 10 at tt, so the cell must flatten the band with codes to spare. Every cell that reaches that far had
-K < 1 at fast_cold. Attempts, each on the schematic with the balun of doc/balun.md:
-1. Series R-C from each collector to ground, 40 ohm and 200 fF, C_E 150 fF ([hand run], four corners):
-   stable (K 1.29 at fast_cold) but the damper cost 1.9 dB at 10 GHz at code 0, and NF at slow_hot was
-   6.84 dB. The tilt at code 15 was still -1.0 dB at tt.
-2. Lighter dampers to ground (75 ohm and 118 fF, 50 ohm and 150 fF) and larger C_E (250 and 400 fF), hand
-   runs of the whole amplifier with ideal damper elements: each one that reached a flat band at tt had
-   K between -0.2 and -24 at fast_cold, near 18 GHz.
-3. A series R-C across the collectors (80 ohm and 118 to 220 fF), C_E 200 and 300 fF, 15 to 45 % more
-   tail current, a series coil with C_E, and a tuned R-L-C damper: the damper across the collectors costs
-   least in the band and was kept; every variant with more reach than the kept cell lost K ≥ 1 at
-   fast_cold (table in doc/ncap.md).
-Cause: the pair's negative conductance tends to gm/2 above the band and is at least about twice ωC_eff at
-10 GHz, and a first-order damper's conductance at 10 GHz is a fixed fraction of its conductance at 20 GHz.
-Result: the trim lands at code 15 at tt and at every corner ([sign-off run] trimmed bench). The locked
-rows are met at the corners listed in the README; the plan's trim window is not.
+**NCAP reach against stability (four attempts, budget open).** The plan asks for a trimmed code of 6
+to 10 at tt and 2 to 13 at every corner, so the cell must flatten the band with codes to spare. Every
+cell that reaches that far had K < 1 at fast_cold. Attempts, each on the schematic with the balun of
+doc/balun.md (tables in doc/ncap.md):
+1. Series R-C from each collector to ground, 40 ohm and 200 fF, C_E 150 fF, Nx=6, 2.75 mA ([hand run],
+   four corners): stable (K 1.29 at fast_cold), but the damper cost 1.9 dB at 10 GHz at code 0 and NF at
+   slow_hot was 6.84 dB. The tilt at code 15 was still -1.0 dB at tt.
+2. Lighter dampers to ground (75 ohm and 118 fF, 50 ohm and 150 fF) and larger C_E (250 and 400 fF),
+   [hand run] with ideal damper elements: each cell that reached a flat band at tt had K between -0.2
+   and -24 at fast_cold, near 18 GHz.
+3. A series R-C across the collectors (80 ohm, 118 to 220 fF), C_E 200 and 300 fF, up to 45 % more tail
+   current, a series coil with C_E and a tuned R-L-C damper ([hand run]): the damper across the
+   collectors costs least in the band, but its capacitance adds to the interwinding capacitance, so the
+   cell's swing went into cancelling its own damper. Kept for a while (Nx=6, C_E 200 fF, 80 ohm and
+   160 fF): [sign-off run] trimmed bench, code 15 at every corner, tilt -0.85 dB at tt.
+4. A small cell with a light damper (Nx=3, C_E 100 fF, 80 ohm and 50 fF across the collectors, 2 mA at
+   code 15), kept: [sign-off run] trimmed bench, NF 0.45 dB lower at tt than attempt 3, the band flat at
+   code 4 at fast_cold, but tilting -0.4 dB at code 15 at tt and -1.6 dB at slow_hot.
+Cause: the pair's negative conductance tends to gm/2 above the band, and a first-order damper's
+conductance in the band is a fixed fraction of what it takes out above it. The corners also pull apart.
+Without the cell's lift the band tilts -1.2 dB at fast_cold, -1.5 dB at tt, -2.3 dB at slow_cold and
+-2.7 dB at slow_hot (code 0, [hand run]), because the balun's droop grows with cap wcs, heat and the slow
+HBT's input capacitance, while the cell's gm, which sets its -C, is lowest at slow_hot and highest at
+fast_cold (the constant-gm reference makes gm track 1/R). To flatten slow_hot by code 13 the cell would
+need, by these figures, about twice its present lift there (2.7 dB against 1.25 dB), and fast_cold would
+get as much more, where 1.3 times the present current already takes K down to 1.05. The trim window stays
+open, and the trim selects code 15 at tt and at both slow corners.
 
 **Damper node named after a DAC pin.** [hand run, whole amplifier, tt] The first
 netlist of the damper across the collectors named its middle nodes d1 and d2, which are the cell's trim
@@ -122,14 +134,16 @@ failed gmin and source stepping at slow_cold and fell back to a transient operat
 finished after 10 minutes. Fix: abstol = 1e-13, with which the operating point converges directly. The bench
 was not run again at slow_cold after this change.
 
-**Noise figure far over budget (open).** [sign-off run] trimmed bench: nf_avg_db 7.43 dB at tt (code 9),
+**Noise figure far over budget.** [sign-off run] trimmed bench: nf_avg_db 7.43 dB at tt (code 9),
 9.17 dB at slow_hot, against the 6.0 dB row and the plan's 4.8 dB. A one-off .noise run at code 9, 6 GHz,
 tt (the trimmed bench's noise deck with each device's contribution printed; not kept as a bench) put about
 80 % of the output noise in the amplifier and, of that, 64 % in the NCAP cell (a cross-coupling rppd alone
 19 %, the tail nMOS and the pair's HBTs and base-bias rppd most of the rest), 25 % in the stage and 11 % in
 the balun's series R. Cause: the pair's collectors inject their noise straight into P+ and S+ through
 C_ac, and the 540 ohm damping resistors (the fix for the oscillation above) add theirs at the bases.
-Next step: damping that does not sit at the bases, and the NCAP's noise against its stability.
+Fix: no resistor at the bases, a coil from each emitter to the tail (the tail's noise stays off the emitters), the
+damper across the collectors, and a smaller cell at less current (doc/ncap.md). Result: [sign-off run] trimmed
+bench, NF 4.32 dB at tt and 5.52 dB at slow_hot.
 
 ## Benches
 
@@ -172,3 +186,8 @@ the sign-off run of the trimmed bench (code 8: -0.050 against -0.142 dB), and so
 reading, though the same code (9). Cause: hand runs took ngspice's default reltol (1e-3), sign-off runs the
 configuration's 1e-4. Fix: model/spice.py gives hand runs the configuration's reltol = 1e-4; `make run`
 now prints the sign-off run's figures at tt to the last digit.
+
+**noise_split bench, device groups.** The bench's first sign-off run stopped on "device rd0 is in no
+group". Cause: ngspice names the fixture's top-level resistors bare (rd0, rtst), while the group pattern
+expected a prefix. Fix: the fixture group takes a bare name starting with r, and tests/test_noise_split.py
+checks each group against the names that ngspice writes for the whole amplifier.
