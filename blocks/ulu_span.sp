@@ -12,8 +12,9 @@ xt pp gnd inp inn gnd transformer
 xn pp inp nc1 nc2 ne1 ne2 nt vdd gnd i_dac d0 d1 d2 d3 ncap_core
 
 * NCAP COILS
-* Chokes and emitter coils are estimated TopMetal2 spirals. The emitter coils resonate with C_E near
-* 1.6 GHz, below the band. Smaller ones move it toward 4 GHz (8 nH costs 1.6 dB of S21 there at tt).
+* Chokes and emitter coils are estimated TopMetal2 spirals. The emitter coils must stay near 2.5 times
+* the chokes. At 1.6 times (16 nH emitter coils, or 15 nH chokes) the pair oscillates near 1.2 GHz at mid
+* codes, and 8 nH emitter coils cost about 1.5 dB of S21 at 4 GHz.
 xlc1 vdd nc1 coil l=10n q=9 fq=4g srf=14g rdc=6    ; 5.5 turns, 6 um wide, 180 um across
 xlc2 vdd nc2 coil l=10n q=9 fq=4g srf=14g rdc=6
 xle1 ne1 nt coil l=25n q=7 fq=4g srf=8g rdc=14     ; 8.5 turns, 6 um wide, 280 um across

@@ -69,6 +69,14 @@ need, by these figures, about twice its present lift there (2.7 dB against 1.25 
 get as much more, where 1.3 times the present current already takes K down to 1.05. The trim window stays
 open, and the trim selects code 15 at tt and at both slow corners.
 
+**Chokes against emitter coils, a mode near 1.2 GHz.** [hand run, whole amplifier, tt, slow_hot and
+fast_cold, codes 0 to 15 in five or three steps] With the present cell, 15 nH chokes (tried for S11 at 4 GHz at fast_cold) or 16 nH
+emitter coils gave K between -0.3 and -211 near 1 to 1.3 GHz at mid codes. Cause: the collector and emitter
+networks resonate close together below the band, and the cross-coupled pair oscillates between them. Fix:
+none needed in the kept values (10 nH chokes and 25 nH emitter coils, a ratio of 2.5, and 12 nH or 20 nH
+each keep K ≥ 1.18). The ratio may fall by a factor between 1.25 and 1.5 before the mode starts, which the
+drawn coils' tolerance must respect, and the stability bench's sweep from 0.1 GHz covers the mode.
+
 **Damper node named after a DAC pin.** [hand run, whole amplifier, tt] The first
 netlist of the damper across the collectors named its middle nodes d1 and d2, which are the cell's trim
 pins. The damper's cap then sat between two DAC bits and S21 at 4 GHz fell from 13.2 to 10.2 dB. Fix:

@@ -87,28 +87,35 @@ both mirror gates off and the block draws leakage only (0.03 uA).
 ## Results
 
 Law bench, block alone with a 20 uA source for ibias (`signoff sim signoff/ulu_span.toml detector_law
---corner C`, schematic). Readings are less the tone-off reading, at 80 mV and 48.2 mV peak differential.
+--corner C --samples 0`, schematic). Readings are less the tone-off reading, at 80 mV and 48.2 mV peak
+differential.
 
-| corner | 4 GHz, 80 mV | 10 GHz, 48.2 mV | law error | settle | tap ratio | TEST high | TEST low |
-|---|---|---|---|---|---|---|---|
-| tt | 52.4 mV | 19.1 mV | 0.031 dB | 5.75 ns | 0.207 | 0.289 mA | 0.034 uA |
-| slow_hot | 40.0 mV | 14.5 mV | 0.021 dB | 6.0 ns | 0.204 | 0.274 mA | 0.12 uA |
-| fast_cold | 80.4 mV | 29.4 mV | 0.052 dB | 5.5 ns | 0.231 | 0.305 mA | 0.011 uA |
+| corner | 4 GHz, 80 mV | 10 GHz, 48.2 mV | law error | settle | tap ratio | x at 80 mV | TEST high | TEST low |
+|---|---|---|---|---|---|---|---|---|
+| tt | 52.5 mV | 19.1 mV | 0.029 dB | 5.75 ns | 0.207 | 0.32 | 0.289 mA | 0.034 uA |
+| slow_cold | 79.5 mV | 29.0 mV | 0.036 dB | 4.5 ns | 0.204 | 0.37 | 0.267 mA | 0.001 uA |
+| slow_hot | 40.0 mV | 14.5 mV | 0.021 dB | 6.0 ns | 0.204 | 0.26 | 0.274 mA | 0.12 uA |
+| fast_cold | 80.4 mV | 29.4 mV | 0.052 dB | 5.5 ns | 0.231 | 0.42 | 0.305 mA | 0.011 uA |
 
 At fast_cold the 80 mV tone gives x = 0.42, and the pair's law error (0.052 dB) is the rectifier's own
-x^2/16 term plus the tap's 0.013 dB, just above the 0.05 dB the law test holds at tt. slow_cold did not
-complete in this run (see the design notes). Ten mismatch samples at tt (`--samples 10`) give a tone-off
-reading of -190 to +98 mV (sigma 99 mV), a law error of 0.013 to 0.056 dB and a common-mode error
-(`cm_err_db`, 0.3 of the tone a side) of up to 0.12 dB.
+x^2/16 term plus the tap's 0.013 dB, just above the 0.05 dB that the law test holds at tt. The whole
+amplifier gives that corner less than 80 mV (x_max 0.41 below). Ten mismatch samples of the law bench at
+tt (`--samples 10`) give a tone-off reading of -190 to +98 mV (sigma 99 mV), a 4 GHz reading of 50.9 to
+54.8 mV at 80 mV, a law error of 0.013 to 0.056 dB, a common-mode error (`cm_err_db`, 0.3 of the tone a
+side) of up to 0.12 dB, and a settling time of 5.25 to 5.75 ns.
 
-Whole amplifier, -30 dBm at RFIN, trim state (`signoff sim signoff/ulu_span.toml detector --corner C`,
-schematic, top level and NCAP as in the working tree of the same run).
+Whole amplifier, -30 dBm at RFIN, trim state (`signoff sim signoff/ulu_span.toml detector --corner C
+--samples 0`, schematic, the committed blocks):
 
 | corner | rise 4 GHz code 0 | rise 10 GHz code 0 | rise 4 GHz code 15 | rise 10 GHz code 15 | err code 0 | err code 15 | x_max |
 |---|---|---|---|---|---|---|---|
-| tt | 37.3 mV | 22.8 mV | 37.8 mV | 33.7 mV | 0.001 dB | 0.008 dB | 0.27 |
-| slow_cold | 40.5 mV | 19.9 mV | 41.5 mV | 29.8 mV | 0.013 dB | 0.017 dB | 0.31 |
-| slow_hot | 23.9 mV | 11.9 mV | 24.5 mV | 17.4 mV | 0.031 dB | 0.030 dB | 0.20 |
-| fast_cold | 63.3 mV | 39.0 mV | 63.5 mV | 63.6 mV | 0.002 dB | 0.016 dB | 0.39 |
+| tt | 38.1 mV | 27.0 mV | 39.5 mV | 36.3 mV | 0.007 dB | 0.015 dB | 0.28 |
+| slow_cold | 41.2 mV | 24.5 mV | 43.2 mV | 33.8 mV | 0.014 dB | 0.021 dB | 0.32 |
+| slow_hot | 24.6 mV | 13.3 mV | 25.6 mV | 17.8 mV | 0.015 dB | 0.041 dB | 0.20 |
+| fast_cold | 64.4 mV | 48.8 mV | 66.4 mV | 70.5 mV | 0.012 dB | 0.021 dB | 0.41 |
 
-The whole-amplifier bench was not run over mismatch.
+Ten mismatch samples at tt (`--samples 10`) give err_code0 0.015 to 0.395 dB and err_code15 0.025 to
+0.142 dB against the 0.5 dB rows. The worst sample is the same at both codes. The common-mode gain at
+10 GHz is +3.2 dB at code 0 and +0.7 dB at code 15 at tt (and up to +5.1 dB at fast_cold), because the
+balun is not balanced at 10 GHz and the stage has no tail. That common mode meets the difference of the two
+main tap ratios, which is the term named above, so the code 0 margin is the one to watch.

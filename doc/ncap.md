@@ -94,6 +94,11 @@ large reach but the cell oscillates near 20 GHz at every code above 0 without a 
 cross-coupling caps trade -C for K at the same rate as less current. The capacitor across the feedback
 coils peaks the stage. None was kept.
 
+The coils set a second mode below the band. With 10 nH chokes the emitter coils must stay near 25 nH:
+16 nH emitter coils, or 15 nH chokes with 25 nH emitter coils, make the pair oscillate near 1.2 GHz at mid
+codes (K below -0.3), while 12 nH chokes or 20 nH emitter coils keep K at 1.18 or more (hand runs, tt,
+slow_hot and fast_cold).
+
 ## Noise
 
 The cell adds noise through its resistors and the pair's shot noise, and through the loss it puts on P+
