@@ -170,7 +170,8 @@ def plot(path, freq, s21_db, code):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for c, style in ((0, "--"), (code, "-"), (15, ":")):
+    for c in dict.fromkeys((0, code, 15)):  # the trimmed code once, even when it is 0 or 15
+        style = "-" if c == code else ("--" if c == 0 else ":")
         label = f"code {c}" + (" (trimmed)" if c == code else "")
         ax.plot(freq / 1e9, s21_db[c], style, label=label)
     ax.set_xlabel("frequency (GHz)")

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed before design work (R1 to R11). It was reviewed again after the first transistor
+cut, when it was revised (R12 to R18). The table keeps each finding's failing case, its severity, the fix
+or the reason for none, and the test or run that covers it, with that run's result.
+
+Every result is from the schematic (transistors, lumped coils and balun, estimated wire loads). Nothing is
+drawn yet. A run named ``BENCH, CORNER`` is ``signoff sim signoff/ulu_span.toml BENCH --corner CORNER
+--samples 0`` on the committed blocks, and "10 seeds" is the same command with the configuration's ten
+fixed mismatch samples at tt. Tests are ``pytest tests``. The corners are tt, slow_cold, slow_hot and
+fast_cold as the locked limits define them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 22 17 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - One npn13G2 Nx=10 at 6.5 mA has gm_eff near 0.145 S, and a DC load resistor caps RL near 50 ohm,
+       so S21 is 4 to 9 dB against 10 dB.
+     - serious
+     - Three Nx=10 a side, and a peaked load with a small series R.
+     - gain, every corner (s21_6g_db, av_db, gm_eff)
+     - S21(6 GHz) 14.13 dB at tt (av 17.61 dB, gm_eff 0.183 S), 13.83 dB at slow_cold, 12.90 dB at
+       slow_hot, 14.88 dB at fast_cold. The row function is met at every corner.
+   * - R2
+     - With L near 2 nH and the NCAP choke on P+, S11 at 4 GHz is -3.5 to -7 dB.
+     - serious
+     - L near 3 nH with k 0.9, a series C_in forming a high-pass match, chokes of 5 nH or more.
+     - trimmed, every corner (s11_max_db); balun, tt
+     - S11 over the band at the trimmed code: -11.42 dB at tt, -11.15 dB at slow_cold, -10.37 dB at
+       slow_hot, -8.79 dB at fast_cold, where the trim lands at code 7 (C_in 2.0 pF, chokes 10 nH). S11
+       worsens toward code 0 (-8.4 dB at fast_cold, hand run). Chokes of 8 to 15 nH move the code 7
+       figure only between -8.6 and -8.9 dB, and 15 nH chokes start an oscillation near 1.2 GHz
+       (doc/design-notes.md).
+   * - R3
+     - -Im[Y12]/ω of the grounded P+/S+ pair is C_c/2 - M/(ω²Δ), not C_c, so a -C sized to the curve has
+       the wrong value or sign.
+     - serious
+     - model/interwinding.py reads the three-port and fits C_c/2 and M/Δ. The -C is sized by sweeping an
+       ideal -C in the cascade with the stage.
+     - tests/test_interwinding.py; the balun sweep (doc/balun.md)
+     - Tests pass (a lone capacitor gives C exactly, the lumped balun gives the formula within 1 %). The
+       chosen balun's zero is at 12.16 GHz, C_c/2 205.5 fF.
+   * - R4
+     - A linear tail DAC saturates C_eff, so the first steps are large and the top codes do nothing, and
+       the negative conductance peaks at mid codes.
+     - serious
+     - Offset and LSB chosen from -C against current, with S21(10 GHz) monotonic and ≤ 0.3 dB a step.
+       Stability printed at every code.
+     - trimmed, every corner (S21(10 GHz) at each code); stability, every corner (k_min_all_codes,
+       worst code)
+     - S21(10 GHz) rises at every step at every corner, by 0.013 to 0.246 dB (tt: 12.12 dB at code 0,
+       13.39 dB at code 15). Least K over every code and state: 1.187 (tt, code 6), 1.129 (slow_cold,
+       code 8), 1.223 (slow_hot, code 8), 1.186 (fast_cold, code 5).
+   * - R5
+     - At -30 dBm the rectifier sees x near 1.2 to 1.6 at fast_cold, outside the square law.
+     - serious
+     - A capacitive tap keeps x small, a DC buffer gives each tone a reading of 10 mV or more, and the
+       tone-off reading is subtracted.
+     - detector, every corner and 10 seeds; tests/test_detector_law.py
+     - Each tone moves the reading by 13.3 mV or more at every corner (least at slow_hot, 10 GHz, code 0).
+       err_code0 and err_code15 at most 0.015 and 0.041 dB over the corners, and 0.395 and 0.142 dB over
+       the ten seeds. The law test passes.
+   * - R6
+     - Gear at a 5 ps step reads a 10 GHz tone about 0.3 GHz high, which biases D10 - D4 by about one
+       trim step.
+     - moderate
+     - Tone transients use trap with a 1 ps maximum step.
+     - tests/test_timestep.py (a known RLC's transient ratio at 10 and 4 GHz against .ac)
+     - Passes: at 1 ps the transient is within 0.02 dB of .ac (about 0.006 dB), and at 4 ps it misses by
+       more than 0.02 dB (about 0.09 dB), as the test requires.
+   * - R7
+     - A trim written again inside the bench would test a second implementation, not the production
+       trim.
+     - moderate
+     - The trimmed bench runs model/trim.py on readings simulated through the sign-off header and netlist.
+     - tests/test_trim.py; trimmed, every corner
+     - Tests pass. The bench prints its code: 15 at tt, slow_cold and slow_hot, 7 at fast_cold.
+   * - R8
+     - Re-trimming at each corner hides how a code trimmed once at the tester drifts with temperature and
+       supply.
+     - moderate
+     - Project rows with the code trimmed at 27 C and 1.2 V on the corner's process, then held.
+     - held, every corner (rows held_s21_min and held_ripple)
+     - Held code 15 at tt and both slow corners, 12 at fast_cold. Least S21 13.39, 12.51, 11.09 and
+       14.43 dB, ripple 0.74, 1.36, 1.88 and 0.56 dB (tt, slow_cold, slow_hot, fast_cold). Both rows are
+       met at every corner.
+   * - R9
+     - Stability was judged where the NCAP is not worst, on too coarse a grid, by K alone, and with gear.
+     - serious
+     - fast_cold takes cap wcs; K on 200 points a decade refined at each minimum; μ printed; kick with trap;
+       the ff, res bcs, cap wcs crossing run once.
+     - stability and kick, every corner and 10 seeds; ``make crossings``
+     - Least K at code 15: 1.190 (tt), 1.130 (slow_cold), 1.225 (slow_hot), 1.192 (fast_cold); 10 seeds
+       1.173 to 1.213. Least μ 1.216 (slow_cold). Kick decay ratio 0.006 to 0.008 at code 15. ``make crossings``
+       (doc/crossings.md): every block's bench ran at the five crossings and met its rows; least K 1.142
+       (tt with res wcs and cap bcs), 1.256 at fast and hot at 1.14 V, 1.274 at ff with res bcs and cap
+       wcs at 85 C.
+   * - R10
+     - Common mode from the unbalanced balun and the tail-less pair reaches a detector that rectifies each
+       output.
+     - moderate
+     - The detector rectifies V(OUTP) - V(OUTN) with a matched replica, and the stage's common-mode gain is
+       printed.
+     - detector, every corner (err_code0_db, err_code15_db, cm_gain)
+     - Errors as R5. The common-mode gain at 10 GHz is +3.2 dB at code 0 and +0.7 dB at code 15 at tt,
+       up to +5.1 dB at fast_cold, against -9.6 dB in the first cut: the 10 um balun is less balanced at
+       10 GHz. doc/detector.md names the term through which common mode reaches the reading under
+       mismatch. The worst of the ten seeds is 0.395 dB at code 0, a margin of 0.1 dB.
+   * - R11
+     - start_ratio compares two runs that both hold the start-up circuit, so a branch that never turns off
+       passes.
+     - minor
+     - The start-up branch's current after start is printed and bounded by the project row startup_branch.
+     - startup, every corner
+     - start_ratio 1.000 at every corner; start-up branch 0.30, 0.28, 0.20 and 0.45 uA (limit 1 uA).
+   * - R12
+     - The -C is bounded by gm/(4ω), so with 3.5 mA no DAC trims at codes 6 to 10 at tt and still reaches
+       both slow corners.
+     - serious
+     - The cell is sized from the bound, up to 2.2 mA a side at code 15 within 22.7 mW.
+     - ncap_block, tt and slow_cold; trimmed, every corner
+     - Not met. Every cell with more reach than the built one loses K ≥ 1 at fast_cold, and the corners
+       need the most lift where the cell is weakest. The built cell's -C swings 70 fF at 10 GHz from code 0
+       to 15 (doc/ncap.md), S21(10 GHz) rises 1.27 dB at tt, and the trim lands at code 15 at tt and both
+       slow corners and at code 7 at fast_cold. Every locked row is met. Four attempts are in
+       doc/design-notes.md.
+   * - R13
+     - At slow_cold a series tail filter resistor can be at most about 50 ohm and makes as much noise as
+       the tail, so the NCAP adds about 1.5 dB.
+     - serious
+     - A coil from each emitter to the tail, the tail bypassed, the coils in the top level.
+     - noise_split, every corner; trimmed, every corner (nf_avg_db)
+     - NF 4.32 dB (tt), 4.03 dB (slow_cold), 5.52 dB (slow_hot), 3.64 dB (fast_cold). The NCAP's share
+       of the output noise at 6 GHz, trimmed code: 5.7 % at tt (coils 2.4 %, resistors 2.0 %, pair
+       1.3 %, tails under 0.01 %), 5.3 % at slow_cold, 6.3 % at slow_hot, 5.4 % at fast_cold. Without the
+       cell NF is 3.87 dB at tt (hand run), so the cell adds 0.45 dB.
+   * - R14
+     - A resistor in series with C_E lowers the -C bound, a resistor across a choke is a flat shunt on P+
+       and S+, and without base resistors the negative conductance is 20 to 30 mS above the band at
+       fast_cold.
+     - serious
+     - A series R-C per collector to ground with its corner above the band, and 1.5 kohm or more across
+       each choke. We placed the series R-C across the collectors instead (2 x 40 ohm, 50 fF), because
+       the negative conductance is differential, and made the cell small enough for that light damper
+       (doc/ncap.md). 3 kohm is across each choke.
+     - stability and kick, every corner; ``make crossings``
+     - K as R9. Greatest \|S11\| from 10 to 30 GHz 0.874 to 0.939, \|S22\| 0.44 to 0.52.
+   * - R15
+     - The sizing cascade left out the NCAP's passive loading, which moves S11 at 4 GHz and unbalances the
+       secondary.
+     - serious
+     - The cascade holds the chokes, C_ac, collector parasitics and the pair's common mode, and the chokes
+       are sized from S11 at 4 GHz.
+     - model.balun sweep with the loading (doc/balun.md); trimmed, every corner (s11_max_db)
+     - The cascade with the first-cut loading needs -260 fF between the collectors for a flat band at tt.
+       The chokes (10 nH) were then set by S11 at 4 GHz in the whole amplifier and by the mode near 1.2 GHz
+       that larger chokes start (8, 10, 12 and 15 nH tried). S11 at the trimmed code as R2.
+   * - R16
+     - At x = 0.5 the rectifier's law errs 0.068 dB, not ≤ 0.05 dB.
+     - minor
+     - x ≤ 0.43 at the strongest corner.
+     - detector_law, every corner; detector, fast_cold
+     - x at the tap is at most 0.41 in the whole amplifier at fast_cold. The law bench's 80 mV pair
+       gives x = 0.42 and a law error of 0.052 dB there, 0.021 to 0.036 dB at the other corners.
+   * - R17
+     - The zero quoted for twice the C_c is the lossy curve's, and a wider winding also lowers L.
+     - minor
+     - Both zeros given, and the NCAP range sized from the chosen balun's own sweep.
+     - the balun sweep (doc/balun.md)
+     - Zero at 12.16 GHz lossy, 12.66 GHz lossless, for the chosen balun.
+   * - R18
+     - About 280 tone transients over four corners and ten seeds could take the whole CI time.
+     - minor
+     - The hold settles fast, the codes run in parallel with one thread a run, and the CI time is printed.
+     - .ci/run prints its time
+     - .ci/run ends with ``ci: make test took N s``. The time of the CI run on a clean clone of the
+       committed tree is in the README.
