@@ -26,7 +26,7 @@ capacitance) the -C sits between the collectors instead.
 Command line (python -m model.interwinding -h): runs benches/xfmr_3port.sp in ngspice at the named corners
 (on blocks/transformer.sp or --transformer, or reads a given .s3p), prints the curve at whole GHz, both fits
 and the curve's zero crossings, and with --stage the sizing table (--loading: with the NCAP's loading).
-The stage's 4-port comes from benches/stage_4port.sp (its header says how).
+The stage's 4-port comes from benches/stage_4port.sp (doc/benches.md says how it is run).
 """
 
 from __future__ import annotations
