@@ -29,13 +29,15 @@ below is from the schematic. The rows that are not met or not built are on signo
 
 ## Results
 
-Schematic. "tt" is typical models, 1.2 V, 27 C. The other three columns are the locked corners
-(slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 85 C; fast_cold: ff, HBT and res bcs, cap
-wcs, 1.26 V, -20 C). Each figure comes from `signoff sim signoff/ulu_span.toml BENCH --corner C --samples 0`,
-one bench at one corner at a time, run on 2026-12-24 on the committed blocks. Mismatch rows come from the
-same command with `--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every
-bench that a row judges, and its report (build/signoff/ulu_span/report.json) is the record. The benches that
-judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
+Schematic. "tt" is typical models, 1.2 V, 27 C. The other three columns are the locked corners (slow_cold: ss,
+wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 85 C; fast_cold: ff, HBT and res bcs, cap wcs, 1.26 V, -20 C).
+Each figure comes from `signoff sim signoff/ulu_span.toml BENCH --corner C --samples 0`, one bench at one
+corner at a time, run on 2026-12-24 on the committed blocks. Mismatch rows come from the same command with
+`--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every bench that a row
+judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone of this tree
+.ci/run took 13 min 38 s on 8 cores (make test 818 s, of which pytest 43 s and signoff run 745 s), and its
+worst figure of every row equals the table's. The benches that judge no row (balun, res_noise, ncap_block,
+detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
