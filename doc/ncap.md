@@ -49,8 +49,8 @@ because the constant-gm reference gives less current when cold (`signoff sim sig
 ncap_block --corner slow_cold`).
 
 In the whole amplifier S21 at 10 GHz rises at every code step. The trimmed bench prints it at each code
-(README). The band is flat near code 4 at fast_cold, but at tt and the slow corners it still tilts down
-at code 15, so the trim selects code 15 there.
+(README). At fast_cold the trim selects code 7, where the detector reads the band flattest. At tt and the
+slow corners the band still tilts down at code 15, so the trim selects code 15 there.
 
 ## Damping
 
