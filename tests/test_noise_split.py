@@ -1,5 +1,5 @@
 """model/noise_split.py on a raw file of known densities: 3 nV and 4 nV from two devices, a source that
-makes F = 2."""
+makes F = 2. The raw file is written by the test itself."""
 
 from pathlib import Path
 
@@ -7,35 +7,55 @@ import pytest
 
 from model import noise_split as ns
 
-KNOWN = Path(__file__).parent / "cases" / "noise_split_known.raw"
+# ngspice's ASCII raw format, written by the test: two points with the same densities. 3 nV and 4 nV
+# from two devices (the pair's _ic component is inside its total), 5 nV in all, and an input-referred
+# density whose square is 4 k T0 50 ohm, so that the source's share is one half (F = 2).
+DEVICES = [("q.xdut.xn.xq1.qnpn13g2", 3e-9), ("q.xdut.xn.xq1.qnpn13g2_ic", 2.9e-9), ("n.xdut.xs.xrfp.nr1", 4e-9)]
+INOISE = 8.948611177160397e-10
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    names = ["inoise_spectrum", "onoise_spectrum"] + [f"onoise_{name}" for name, _ in DEVICES]
+    values = [INOISE, 5e-9] + [density for _, density in DEVICES]
+    lines = ["Title: * known noise split", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names) + 1}", "No. Points: 2", "Variables:",
+             "\t0\tfrequency\tvoltage-density"]
+    lines += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names, 1)]
+    lines += ["Values:"]
+    for point, freq in enumerate((6e9, 6.1e9)):
+        lines += [f" {point}\t{freq:.15e}"] + [f"\t{value:.15e}" for value in values]
+    path = tmp_path_factory.mktemp("noise_split") / "known.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 PAIR = ("pair", r"\.xdut\.xn\.xq")
 STAGE = ("stage", r"\.xdut\.xs\.")
 
 
-def test_known_shares():
-    split = ns.shares(ns.read_raw_ascii(KNOWN), [PAIR, STAGE])
+def test_known_shares(known):
+    split = ns.shares(ns.read_raw_ascii(known), [PAIR, STAGE])
     assert split["source"] == pytest.approx(0.5, rel=1e-6)
     assert split["pair"] == pytest.approx(0.18, rel=1e-6)
     assert split["stage"] == pytest.approx(0.32, rel=1e-6)
 
 
-def test_group_order_does_not_move_a_share():
-    split = ns.shares(ns.read_raw_ascii(KNOWN), [STAGE, PAIR])
+def test_group_order_does_not_move_a_share(known):
+    split = ns.shares(ns.read_raw_ascii(known), [STAGE, PAIR])
     assert (split["pair"], split["stage"]) == pytest.approx((0.18, 0.32), rel=1e-6)
 
 
-def test_components_are_not_counted_twice():
-    totals = ns.device_totals(ns.read_raw_ascii(KNOWN))
+def test_components_are_not_counted_twice(known):
+    totals = ns.device_totals(ns.read_raw_ascii(known))
     assert sorted(totals) == ["n.xdut.xs.xrfp.nr1", "q.xdut.xn.xq1.qnpn13g2"]
 
 
-def test_device_in_no_group_fails():
+def test_device_in_no_group_fails(known):
     with pytest.raises(ns.NoiseSplitError, match="no group"):
-        ns.shares(ns.read_raw_ascii(KNOWN), [PAIR])
+        ns.shares(ns.read_raw_ascii(known), [PAIR])
 
 
-def test_densities_that_do_not_add_up_fail():
-    vectors = ns.read_raw_ascii(KNOWN)
+def test_densities_that_do_not_add_up_fail(known):
+    vectors = ns.read_raw_ascii(known)
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
     with pytest.raises(ns.NoiseSplitError, match="add up"):
         ns.shares(vectors, [PAIR, STAGE])
@@ -46,13 +66,13 @@ def test_missing_file_fails(tmp_path):
         ns.read_raw_ascii(tmp_path / "none.raw")
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails(known, tmp_path):
     cut = tmp_path / "cut.raw"
-    cut.write_text(KNOWN.read_text()[:-40])
+    cut.write_text(known.read_text()[:-40])
     with pytest.raises(ns.NoiseSplitError):
         ns.read_raw_ascii(cut)
     words = tmp_path / "words.raw"
-    words.write_text(KNOWN.read_text().replace("4.000000000000000e-09", "four", 1))
+    words.write_text(known.read_text().replace("4.000000000000000e-09", "four", 1))
     with pytest.raises(ns.NoiseSplitError, match="not a number"):
         ns.read_raw_ascii(words)
     with pytest.raises(ns.NoiseSplitError, match="not an ngspice"):

@@ -123,9 +123,9 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
   two-port and RF figures, and the ngspice runner for the command benches.
 - crossings/: the crossing corners (a configuration that includes signoff/ulu_span.toml) and the script
   behind `make crossings`.
-- tests/: pytest for the model and measurement code. The project's own test inputs are in tests/cases/ (a
-  raw .noise file of known densities and the first cut's lumped balun); there are no outside files
-  (tests/fixtures/ does not exist). The other tests write their inputs themselves.
+- tests/: pytest for the model and measurement code. The project's own test input in tests/cases/ is the
+  first cut's lumped balun; there are no outside files (tests/fixtures/ does not exist). The other tests,
+  the noise split's raw file of known densities among them, write their inputs themselves.
 - signoff/: the sign-off configuration, the locked limits (a copy, unchanged) and pending.
 - doc/: the design review table (design_review.rst), design notes (each failure met, with its cause and
   fix), and one note per block: balun.md (geometry sweep and choice), ncap.md (sizing and damping),
