@@ -22,7 +22,7 @@ xrd2 c2 dm2 gnd rsil w=1u l=4.6u
 * Nx=3 keeps the collectors' own capacitance, which loads P+ and S+ at code 0, low at 1 mA a side.
 xq1 c1 b1 e1 gnd npn13G2 Nx=3
 xq2 c2 b2 e2 gnd npn13G2 Nx=3
-xcx1 c1 b2 cap_cmim w=18.26u l=18.26u              ; 0.5 pF, 25x the base's input capacitance
+xcx1 c1 b2 cap_cmim w=18.26u l=18.26u              ; 0.5 pF, as good as 1 pF in the sweep
 xcx2 c2 b1 cap_cmim w=18.26u l=18.26u
 xrb1 vdd b1 gnd rppd w=0.5u l=19.4u                ; 10 kohm
 xrb2 vdd b2 gnd rppd w=0.5u l=19.4u
@@ -40,11 +40,11 @@ xct t gnd cap_cmim w=51.6u l=51.6u                 ; 4 pF
 * DAC REFERENCE
 * One unit is a 4 um / 1 um finger, 12.5 uA at tt. The tail carries 8 units and 10, 20, 40 and 80 for
 * d0 to d3, 0.1 to 2.0 mA for the pair.
-xmr ibias ibias gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=23.36u pd=16.76u
+xmr ibias ibias gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xcr ibias gnd cap_cmim w=20u l=20u
 
 * OFFSET
-xmo t ibias gnd gnd sg13_lv_nmos w=32u l=1u ng=8 as=6.4p ad=6.08p ps=49.2u pd=36.56u
+xmo t ibias gnd gnd sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * BIT SWITCHES
 * The switches sit in the gate lines, because the tail has about 0.25 V at slow_cold, code 15.
@@ -62,10 +62,10 @@ xp3 ibias d3 g3 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xn3 g3 d3b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL BITS
-xm0 t g0 gnd gnd sg13_lv_nmos w=40u l=1u ng=10 as=7.84p ad=7.6p ps=59.84u pd=45.7u
-xm1 t g1 gnd gnd sg13_lv_nmos w=80u l=1u ng=20 as=15.44p ad=15.2p ps=111.7u pd=91.4u
-xm2 t g2 gnd gnd sg13_lv_nmos w=160u l=1u ng=40 as=30.64p ad=30.4p ps=215.3u pd=182.8u
-xm3 t g3 gnd gnd sg13_lv_nmos w=320u l=1u ng=80 as=61.04p ad=60.8p ps=422.6u pd=365.6u
+xm0 t g0 gnd gnd sg13_lv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xm1 t g1 gnd gnd sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xm2 t g2 gnd gnd sg13_lv_nmos w=160u l=1u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xm3 t g3 gnd gnd sg13_lv_nmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
 .ends ncap_core
 
 .subckt ncap_inv a y vdd gnd

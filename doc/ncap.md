@@ -8,7 +8,8 @@ VDD through 10 kohm rppd. The collectors take their current through 10 nH chokes
 it, and the emitters through 25 nH coils to a shared tail node, which is bypassed with 4 pF. A series
 R-C (2 x 40 ohm, 50 fF) across the collectors damps the pair above the band. The coils are placed in the
 top level (blocks/ulu_span.sp), because the kit has no inductor model and the drawn cell holds none. The
-tail is a binary-weighted nMOS DAC fed from the constant-gm reference.
+tail is a binary-weighted nMOS DAC fed from the constant-gm reference. Every figure here is from the
+schematic, and each names the run that made it.
 
 ## Ports
 
