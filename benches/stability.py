@@ -74,10 +74,9 @@ def main():
     for (code, test), data in list(zip(states, coarse)) + list(zip(owners, fine)):
         k, m = k_and_mu(data)
         i = int(np.argmin(k))
-        entry = worst.setdefault((code, test), [np.inf, 0.0, np.inf])
+        entry = worst.setdefault((code, test), [np.inf, 0.0])
         if k[i] < entry[0]:
             entry[0], entry[1] = float(k[i]), float(data["scale"][i].real)
-        entry[2] = min(entry[2], float(np.min(m)))
         j = int(np.argmin(m))
         if m[j] < mu_least[0]:
             mu_least = (float(m[j]), float(data["scale"][j].real))
