@@ -182,4 +182,4 @@ fast_cold as the locked limits define them.
      - The hold settles fast, the codes run in parallel with one thread a run, and the CI time is printed.
      - .ci/run prints its time
      - .ci/run ends with ``ci: make test took N s``. On a clean clone of the committed tree it took
-       13 min 38 s on 8 cores (make test 818 s, signoff run 745 s), within the 30 minutes.
+       11 min 10 s on 8 cores (make test 670 s, signoff run 612 s), within the 30 minutes.

@@ -35,7 +35,7 @@ Each figure comes from `signoff sim signoff/ulu_span.toml BENCH --corner C --sam
 corner at a time, run on 2026-12-24 on the committed blocks. Mismatch rows come from the same command with
 `--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every bench that a row
 judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone of this tree
-.ci/run took 13 min 38 s on 8 cores (make test 818 s, of which pytest 43 s and signoff run 745 s), and its
+.ci/run took 11 min 10 s on 8 cores (make test 670 s, of which pytest 36 s and signoff run 612 s), and its
 worst figure of every row equals the table's. The benches that judge no row (balun, res_noise, ncap_block,
 detector_law) run under `signoff sim` alone.
 
