@@ -4,14 +4,21 @@
 #               trimmed and 15)
 #   make crossings  each block's shortest bench once at the crossings of the specification's ranges
 #               (outside CI), written to doc/crossings.md
-#   make test   what CI runs: pytest, then `signoff run` on each configuration in signoff/, then the
-#               pending list (signoff/pending)
+#   make gds    build/gds/ncap_core.gds from layout/ncap_core.py (never committed)
+#   make netlist  build/netlist/ncap_core.spice: Magic's extraction of that GDS (signoff extract) with the
+#               DAC's parallel fingers merged, which the whole amplifier's benches simulate
+#   make rules  layout/rules.py on that GDS: LU.b and the spacing beside wide lines
+#   make picture  doc/ncap_core_layout.png, a picture of that layout
+#   make test   what CI runs: pytest, the GDS and layout/rules.py on it, then `signoff run` on each
+#               configuration in signoff/, then the pending list (signoff/pending)
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/ncap_core.gds
+NETLIST := build/netlist/ncap_core.spice
 
-.PHONY: run test pytest signoff crossings venv clean
+.PHONY: run test pytest signoff crossings venv clean gds netlist rules picture
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -26,10 +33,28 @@ run: venv
 crossings: venv
 	$(PY) crossings/run.py
 
+$(GDS): layout/ncap_core.py layout/ncap_dac.py $(VENV)/.installed
+	$(PY) layout/ncap_core.py $@
+
+gds: $(GDS)
+
+$(NETLIST): $(GDS) blocks/ncap_core.sp layout/merge_fingers.py
+	signoff extract signoff/ncap_core.toml ncap_core
+	@mkdir -p $(dir $@)
+	$(PY) layout/merge_fingers.py build/extracted/ncap_core.spice $@
+
+netlist: $(NETLIST)
+
+rules: $(GDS)
+	$(PY) layout/rules.py $(GDS)
+
+picture: $(GDS)
+	$(PY) layout/picture.py $(GDS) doc/ncap_core_layout.png
+
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds netlist
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -39,7 +64,7 @@ signoff: venv
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
 	rm -rf build

@@ -1,28 +1,42 @@
 import math
+import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model import noise_split as ns  # noqa: E402
 from model import rf_figures as rf  # noqa: E402
 from model import spice, trim  # noqa: E402
 from trimmed import CONTROL_START, SOURCE, transistor_trim  # noqa: E402
 
-# Device groups: the first pattern that matches a device's path wins. The NCAP's coils sit in the top
-# level beside its cell, so they are grouped by their instance names there.
-GROUPS = [
+# Device groups: the first pattern that matches a device's path wins. The NCAP cell's devices are grouped
+# by their models, read from the netlist, because the extracted cell names them X0, X1 and so on. Its
+# coils sit in the top level beside the cell, so they are grouped by their instance names there.
+HEAD = [
     ("balun", r"\.xdut\.xt\."),
     ("input_cap", r"\.xdut\.xcin\."),
     ("stage", r"\.xdut\.xs\."),
-    ("ncap_pair", r"\.xdut\.xn\.xq"),
-    ("ncap_tails", r"\.xdut\.xn\.xm"),
-    ("ncap_resistors", r"\.xdut\.xn\.xr"),
+]
+NCAP_KINDS = {"npn13g2": "ncap_pair", "sg13_lv_nmos": "ncap_dac", "sg13_lv_pmos": "ncap_dac",
+              "rppd": "ncap_resistors", "rsil": "ncap_resistors"}
+TAIL = [
     ("ncap_other", r"\.xdut\.xn\."),
     ("ncap_coils", r"\.xdut\.xl"),
     ("bias", r"\.xdut\.xb\."),
     ("detector", r"\.xdut\.xd\."),
     ("fixture", r"^r\w+$"),
 ]
+
+
+def groups(netlist):
+    """The device groups for a netlist's text (the sign-off tool's, schematic or extracted)."""
+    return HEAD + ns.instance_groups(netlist, "ncap_core", ".xdut.xn.", NCAP_KINDS) + TAIL
+
+
+def netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST") or ROOT / "blocks" / "ncap_core.sp"
+    return Path(path).read_text()
 
 
 def main():
@@ -35,7 +49,7 @@ def main():
                       "noise v(outp,outn) vs lin 2 6g 6.1g 1", "setplot noise1", "set filetype=ascii",
                       "write noise_split.raw all", ".endc"])
     spice.run("noise_split", body, folder, minutes=10)
-    split = ns.shares(ns.read_raw_ascii(folder / "noise_split.raw"), GROUPS)
+    split = ns.shares(ns.read_raw_ascii(folder / "noise_split.raw"), groups(netlist_text()))
     print(f"code = {code}")
     for group, share in split.items():
         print(f"share_{group}_pct = {100 * share:.4g}")

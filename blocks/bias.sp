@@ -13,7 +13,7 @@ xq2f pg nb ne gnd npn13G2 Nx=1
 xq2g pg nb ne gnd npn13G2 Nx=1
 xq2h pg nb ne gnd npn13G2 Nx=1
 
-xrref ne gnd gnd rppd w=1u l=21.15u b=0    ; sets i_dac to 50 uA at tt
+xrref ne gnd gnd rppd w=1u l=21.15u b=0    ; sets a unit to 10 uA at tt
 
 * PMOS MIRROR
 xmp1 nb pg vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u    ; mirror unit, long for matching
@@ -21,7 +21,7 @@ xmp2 pg pg vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.
 
 * OUTPUTS
 xmlna i_lna pg vdd vdd sg13_lv_pmos w=920u l=2u ng=184 as=176.3p ad=174.8p ps=1000.5u pd=989.9u    ; 23 units
-xmdac i_dac pg vdd vdd sg13_lv_pmos w=200u l=2u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u    ; 5 units
+xmdac i_dac pg vdd vdd sg13_lv_pmos w=360u l=2u ng=72 as=69.9p ad=68.4p ps=397.96u pd=387.36u    ; 9 units, 90 uA
 xmdet ndet pg vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u    ; 2 units
 
 * test switch

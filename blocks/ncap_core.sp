@@ -13,9 +13,10 @@ xrp2 vdd c2 gnd rppd w=1u l=11.4u
 * COLLECTOR DAMPER
 * The pair's negative conductance is differential, so the damper is a series R-C across the collectors.
 * Its corner (40 GHz) lies far above the band, where the pair's conductance is largest. Two 40 ohm halves
-* keep the cell mirror-symmetric.
+* keep the cell mirror-symmetric, and the 50 fF is two anti-parallel halves so each side gets one top plate.
 xrd1 c1 dm1 gnd rsil w=1u l=4.6u                    ; 40 ohm
-xcd dm1 dm2 cap_cmim w=5.77u l=5.77u                ; 50 fF
+xcda dm1 dm2 cap_cmim w=4.08u l=4.08u               ; 25 fF
+xcdb dm2 dm1 cap_cmim w=4.08u l=4.08u
 xrd2 c2 dm2 gnd rsil w=1u l=4.6u
 
 * CROSS-COUPLED PAIR
@@ -28,9 +29,11 @@ xrb1 vdd b1 gnd rppd w=0.5u l=19.4u                ; 10 kohm
 xrb2 vdd b2 gnd rppd w=0.5u l=19.4u
 
 * EMITTER CAPACITOR
-* At the top code a = 2 w C_E / gm is about 0.3 at 10 GHz. A larger C_E gives more -C in the band
+* At the top code a = 2 w C_E / gm is about 0.17 at 10 GHz. A larger C_E gives more -C in the band
 * but more negative conductance at 15 to 20 GHz, which the damper no longer holds at fast_cold.
-xce e1 e2 cap_cmim w=8.16u l=8.16u                 ; 100 fF
+* Two anti-parallel halves, so e1 and e2 each see one top plate.
+xcea e1 e2 cap_cmim w=5.77u l=5.77u                ; 50 fF
+xceb e2 e1 cap_cmim w=5.77u l=5.77u
 
 * TAIL BYPASS
 * The emitter coils (top level, e1 and e2 to t) keep the tail's noise off the emitters. One tail feeds
@@ -38,8 +41,9 @@ xce e1 e2 cap_cmim w=8.16u l=8.16u                 ; 100 fF
 xct t gnd cap_cmim w=51.6u l=51.6u                 ; 4 pF
 
 * DAC REFERENCE
-* One unit is a 4 um / 1 um finger, 12.5 uA at tt. The tail carries 8 units and 10, 20, 40 and 80 for
-* d0 to d3, 0.1 to 2.0 mA for the pair.
+* One unit is a 4 um / 1 um finger, 22.5 uA at tt from a 90 uA reference. The tail carries 8 units and
+* 10, 20, 40 and 80 for d0 to d3, 0.18 to 3.6 mA for the pair. The extracted cell needed the 3.6 mA to
+* keep the band flat at slow_hot; at 2 mA its wiring left 2.14 dB of ripple there.
 xmr ibias ibias gnd gnd sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xcr ibias gnd cap_cmim w=20u l=20u
 

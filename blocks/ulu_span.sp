@@ -30,8 +30,9 @@ xb vdd gnd i_lna i_dac i_det test bias
 xd outp outn detp detn test vdd gnd i_det detector
 
 * WIRE LOADS
-* Estimated at 0.1 fF per um of top-metal track over the substrate, lengths from the floor plan. They go
-* once the cells are drawn and extracted.
+* Estimated at 0.1 fF per um of top-metal track over the substrate, lengths from the floor plan. They are
+* the tracks between blocks (pad to C_in, C_in and the NCAP cell to P+, the secondary to the bases, the
+* collectors to the output). The NCAP cell's own wiring comes from its extraction.
 cwrf rfin gnd 10f
 cwpp pp gnd 15f
 cwip inp gnd 15f

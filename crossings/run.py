@@ -52,8 +52,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
     args = parser.parse_args(argv)
     lines = ["# Crossings", "",
-             "Each block's shortest bench run once at the crossings of the specification's ranges, on the "
-             "schematic. Written by `make crossings` (crossings/run.py); each run is "
+             "Each block's shortest bench run once at the crossings of the specification's ranges, with the "
+             "NCAP cell extracted from its layout and the other blocks as schematic. Written by `make crossings` (crossings/run.py); each run is "
              f"`signoff sim {CONFIG} BENCH --corner C --samples 0`. A row named in the last column is one of "
              "the sign-off configuration's rows, judged at that crossing; a bench with no row is printed only.",
              "", "| crossing | models, supply, temperature |", "|---|---|"]

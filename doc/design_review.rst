@@ -5,8 +5,9 @@ The plan was reviewed before design work (R1 to R11). It was reviewed again afte
 cut, when it was revised (R12 to R18). The table keeps each finding's failing case, its severity, the fix
 or the reason for none, and the test or run that covers it, with that run's result.
 
-Every result is from the schematic (transistors, lumped coils and balun, estimated wire loads). Nothing is
-drawn yet. A run named ``BENCH, CORNER`` is ``signoff sim signoff/ulu_span.toml BENCH --corner CORNER
+Every result is from the schematic (transistors, lumped coils and balun, estimated wire loads), run before
+the NCAP cell was drawn and its DAC reference raised from 50 to 90 uA. The same benches on the drawn and
+extracted cell are in the README. A run named ``BENCH, CORNER`` is ``signoff sim signoff/ulu_span.toml BENCH --corner CORNER
 --samples 0`` on the committed blocks, and "10 seeds" is the same command with the configuration's ten
 fixed mismatch samples at tt. Tests are ``pytest tests``. The corners are tt, slow_cold, slow_hot and
 fast_cold as the locked limits define them.

@@ -86,3 +86,27 @@ def shares(vectors, groups, index=0):
     power["source"] = 4 * K_BOLTZMANN * T0 * Z_SOURCE * total / referred
     whole = sum(power.values())
     return {group: value / whole for group, value in power.items()}
+
+
+def instance_groups(netlist, cell, path, kinds):
+    """[(group, regex)] for each device instance of subcircuit `cell` in a netlist's text, grouped by its
+    model as `kinds` ({model: group}) gives it; path is the instance's place (".xdut.xn."). Names come
+    from the netlist, so a schematic and an extracted cell (X0, X1, ...) are grouped alike."""
+    found, inside = [], False
+    for line in netlist.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside = True
+        elif inside and word.startswith(".ends"):
+            return found
+        elif inside and word[0] == "x":
+            models = [field.lower() for field in fields[1:] if "=" not in field]
+            if not models:
+                raise NoiseSplitError(f"garbled instance line '{line}' in {cell}")
+            group = kinds.get(models[-1])
+            if group:
+                found.append((group, re.escape(path) + re.escape(word) + r"\."))
+    raise NoiseSplitError(f"no complete .subckt {cell} in the netlist")

@@ -1,6 +1,7 @@
 """model/noise_split.py on a raw file of known densities: 3 nV and 4 nV from two devices, a source that
 makes F = 2. The raw file is written by the test itself."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -88,7 +89,7 @@ BENCH_NAMES = {
     "n.xdut.xcin.c1": "input_cap",
     "q.xdut.xs.xq1a.qnpn13g2": "stage",
     "q.xdut.xn.xq1.qnpn13g2": "ncap_pair",
-    "n.xdut.xn.xm3.nsg13_lv_nmos": "ncap_tails",
+    "n.xdut.xn.xm3.nsg13_lv_nmos": "ncap_dac",
     "n.xdut.xn.xrd1.nr1": "ncap_resistors",
     "r.xdut.xlc1.rloss": "ncap_coils",
     "q.xdut.xb.xq2a.qnpn13g2": "bias",
@@ -96,11 +97,61 @@ BENCH_NAMES = {
 }
 
 
-@pytest.mark.parametrize("device, group", sorted(BENCH_NAMES.items()))
-def test_bench_groups_take_the_names_ngspice_writes(device, group):
-    import re
+def bench_group(netlist, device):
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import noise_split as bench
-    found = next(name for name, pattern in bench.GROUPS if re.search(pattern, device))
-    assert found == group
+    return next(name for name, pattern in bench.groups(netlist) if re.search(pattern, device))
+
+
+@pytest.mark.parametrize("device, group", sorted(BENCH_NAMES.items()))
+def test_bench_groups_take_the_names_ngspice_writes(device, group):
+    schematic = (Path(__file__).resolve().parents[1] / "blocks" / "ncap_core.sp").read_text()
+    assert bench_group(schematic, device) == group
+
+
+# the same groups from an extracted cell, whose devices Magic numbers
+EXTRACTED_NAMES = {
+    "q.xdut.xn.x0.qnpn13g2": "ncap_pair",
+    "n.xdut.xn.x4.nr1": "ncap_resistors",
+    "n.xdut.xn.x90.nsg13_lv_nmos": "ncap_dac",
+    "n.xdut.xn.x12.ncap": "ncap_other",
+    "q.xdut.xs.xq1a.qnpn13g2": "stage",
+}
+
+
+@pytest.mark.parametrize("device, group", sorted(EXTRACTED_NAMES.items()))
+def test_bench_groups_of_an_extracted_cell(device, group):
+    assert bench_group(EXTRACTED, device) == group
+
+
+EXTRACTED = """* cell, extracted
+.subckt ncap_core x y gnd
+X0 c1 b1 e1 gnd npn13g2 nx=3
+X4 c1 vdd gnd rppd l=11.4u w=1u b=0
+X90 t g3 gnd gnd sg13_lv_nmos w=320u l=1u ng=80
+X12 x c1 cap_cmim l=25.8u w=25.8u
+Cw0 c1 gnd 1e-15
+.ends ncap_core
+.subckt other a b
+X0 a b rppd w=1u l=1u
+.ends other
+"""
+KINDS = {"npn13g2": "pair", "rppd": "resistors", "sg13_lv_nmos": "tails"}
+
+
+def test_instances_grouped_by_model():
+    groups = ns.instance_groups(EXTRACTED, "ncap_core", ".xdut.xn.", KINDS)
+    assert [group for group, _ in groups] == ["pair", "resistors", "tails"]
+    pair, resistor, tail = (pattern for _, pattern in groups)
+    assert re.search(pair, "q.xdut.xn.x0.qnpn13g2")
+    assert re.search(resistor, "n.xdut.xn.x4.nr1")
+    assert not re.search(resistor, "n.xdut.xn.x40.nr1")
+    assert not re.search(tail, "m.xdut.xs.x90.nmos")
+
+
+def test_instances_of_a_missing_or_cut_cell_fail():
+    with pytest.raises(ns.NoiseSplitError, match="no complete"):
+        ns.instance_groups(EXTRACTED, "nocell", ".xdut.xn.", KINDS)
+    with pytest.raises(ns.NoiseSplitError, match="no complete"):
+        ns.instance_groups(EXTRACTED.split(".ends ncap_core")[0], "ncap_core", ".xdut.xn.", KINDS)

@@ -61,7 +61,7 @@ line (xbias.nb) at the end of the ramp.
 The outputs are loaded by kit-device stand-ins for the next stages:
 
 - i_lna by a diode-connected npn13G2 Nx=1 (the LNA replica);
-- i_dac by a diode-connected nMOS, w 5 um, l 0.5 um (about 0.45 V at 50 uA);
+- i_dac by a diode-connected nMOS, w 5 um, l 0.5 um;
 - i_det by a diode-connected nMOS, w 2 um, l 0.5 um.
 
 Both runs hold the block's own start-up circuit, so the bench also prints that circuit's current after the

@@ -19,16 +19,17 @@ Every output is a whole number of mirror units. The current is the startup bench
 | port | units | current at tt | load |
 |---|---|---|---|
 | i_lna | 23 | 229.8 uA | the LNA's diode-connected npn13G2 replica (0.85 to 0.95 V) |
-| i_dac | 5 | 50.9 uA | the NCAP DAC's diode-connected nMOS (0.4 to 0.6 V) |
+| i_dac | 9 | 91.5 uA | the NCAP DAC's diode-connected nMOS |
 | i_det | 2 | 20.3 uA with TEST high, leakage with TEST low | the detector's diode-connected nMOS |
 
-The same run draws 321.4 uA from VDD, loads included.
+The same run draws 361.9 uA from VDD, loads included. i_dac had 5 units until the NCAP cell was drawn
+(design notes).
 
 ## Sizing
 
 - Q1 at 10 uA runs at low current density (Vbe about 0.79 V at -20 C), which leaves MP1 at least 0.3 V
   of |Vds| at 1.14 V.
-- R_ref is 1 um wide to keep its mismatch low. Its length sets i_dac to 50 uA at tt.
+- R_ref is 1 um wide to keep its mismatch low. Its length sets the mirror unit to 10 uA at tt.
 - The mirror unit is w 40 um, l 2 um, 8 fingers, at about 10 uA. The 2 um length gives a 4 % change of
   current per 0.5 V of Vds and twice the matching of 1 um. At w/l = 20 the unit sits near moderate
   inversion and is saturated from |Vds| of about 0.12 V at ss, -20 C.

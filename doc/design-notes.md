@@ -1,10 +1,12 @@
 # ulu-span design notes
 
-Each design failure met while building the first whole circuit: what failed, its cause, and the fix.
-Every figure here is from the schematic (transistors, estimated wire loads); nothing is drawn or extracted
-yet. Three kinds of run are named:
+Each design failure met while building the whole circuit: what failed, its cause, and the fix. The
+notes up to the drawn cell are from the schematic (transistors, estimated wire loads). Four kinds of run
+are named:
 - [sign-off run]: `signoff sim signoff/ulu_span.toml BENCH --corner C` on the committed blocks, 2026-12-23
-  (tt unless a corner is named);
+  (tt unless a corner is named), with every block as schematic;
+- [extracted run]: the same command from 2026-12-24 on, with ncap_core simulated from its extracted layout
+  (build/netlist/ncap_core.spice) and the other blocks as schematic;
 - [earlier cut]: a hand ngspice run (typical models, 1.2 V, 27 C) of an earlier cut of the whole amplifier,
   with the bench named; these figures belong to blocks that have since changed and were not run again;
 - [hand run]: a hand ngspice run of the whole amplifier (schematic, the corner's models) on the committed
@@ -152,6 +154,35 @@ C_ac, and the 540 ohm damping resistors (the fix for the oscillation above) add 
 Fix: no resistor at the bases, a coil from each emitter to the tail (the tail's noise stays off the emitters), the
 damper across the collectors, and a smaller cell at less current (doc/ncap.md). Result: [sign-off run] trimmed
 bench, NF 4.32 dB at tt and 5.52 dB at slow_hot.
+
+**Ripple at slow_hot with the extracted cell.** [extracted run] trimmed bench at slow_hot, with the cell
+drawn and its DAC reference at 50 uA: ripple 2.14 dB against the 2 dB row (1.88 dB on the schematic), S11
+-9.09 dB. Cause: the drawn cell's wiring loads the NCAP's inner nodes (about 20 fF on each collector, most
+of it C_ac's Metal5 plate, 9 fF on each base, 8 fF on each emitter), so the cell's reach at code 15 falls,
+and slow_hot is where the trim is already at code 15. Attempts, each the trimmed bench at slow_hot with a
+variant of the netlist or of one block:
+1. Wiring taken out of the extracted netlist, to size the layout's share: the collectors' capacitance to
+   ground removed gave 2.04 dB, the bases' 2.07 dB, the emitters' 2.15 dB. Turning C_ac over (its Metal5
+   plate on P+ and S+, 4.6 fF moved off each collector) gave 1.907 against 1.912 dB at the final current.
+   The layout alone cannot recover the row.
+2. A larger feedback coil in the stage (2.6 and 2.9 nH for 2.3 nH) raises the stage toward 10 GHz at every
+   corner: ripple 1.98 and 1.84 dB at slow_hot, but S11 at fast_cold went to -8.07 and -7.73 dB. Not kept.
+3. A larger load coil (6 nH for 5 nH): ripple 2.18 dB. Not kept.
+4. More DAC current, every unit scaled: 1.1, 1.3, 1.6 and 2.0 times gave 2.08, 1.99, 1.94 and 1.89 dB,
+   with K at fast_cold 1.19 up to 1.6 times and 1.12 at 2.0 times. With 1.2 times and the 2.45 nH feedback
+   coil: 1.95 dB and S11 -8.43 dB at fast_cold.
+Fix: the bias block's i_dac output from 5 to 9 mirror units (90 uA), which scales the whole DAC by 1.8
+without touching the drawn cell, so the pair runs at 0.18 to 3.6 mA at tt. Result: [extracted run]
+ripple 1.91 dB at slow_hot, S11 -9.91 dB there, K 1.18 at fast_cold over every code (least μ 1.10); the
+other corners in the README. The cost is margin on the schematic: with the cell as schematic at 90 uA the
+least K at fast_cold is 1.017 at 26.4 GHz, a mode of the pair above the band ([sign-off run] with a copy
+of the configuration that has no layout key for ncap_core), which the extracted wiring's capacitance
+lifts to 1.18. The extraction holds capacitance only, no wire resistance or inductance.
+
+**Extracted DAC, simulation time.** [extracted run] Magic extracts the DAC finger by finger (198 devices
+with the dummies), and the trimmed bench took 7.5 minutes at tt against 2.0 minutes with the schematic
+DAC. The parallel fingers are now merged into one device per group before simulation
+(layout/merge_fingers.py, doc/layout.md), which gave the same figures to 0.001 dB in 2.3 minutes.
 
 ## Benches
 

@@ -8,8 +8,10 @@ VDD through 10 kohm rppd. The collectors take their current through 10 nH chokes
 it, and the emitters through 25 nH coils to a shared tail node, which is bypassed with 4 pF. A series
 R-C (2 x 40 ohm, 50 fF) across the collectors damps the pair above the band. The coils are placed in the
 top level (blocks/ulu_span.sp), because the kit has no inductor model and the drawn cell holds none. The
-tail is a binary-weighted nMOS DAC fed from the constant-gm reference. Every figure here is from the
-schematic, and each names the run that made it.
+tail is a binary-weighted nMOS DAC fed from the constant-gm reference. The cell is drawn (doc/layout.md).
+Each figure here names the run that made it and whether the cell was schematic or extracted. The
+sizing studies below were run on the schematic with a 50 uA DAC reference, before the cell was drawn;
+the drawn cell runs from 90 uA (design notes).
 
 ## Ports
 
@@ -19,7 +21,7 @@ schematic, and each names the run that made it.
 | c1, c2 | chokes to VDD (top level) | collectors |
 | e1, e2 | emitter coils to t (top level) | emitters |
 | t | emitter coils | tail, bypassed in the cell |
-| ibias | i_dac of the bias block | DAC reference, 50 uA at tt |
+| ibias | i_dac of the bias block | DAC reference, 90 uA at tt |
 | d0 to d3 | trim code pins | CMOS levels, d3 is the MSB |
 | vdd, gnd | supply | |
 
@@ -28,29 +30,29 @@ schematic, and each names the run that made it.
 Between the collectors the pair shows Z = -2/gm - 1/(jωC_E), so C_eff = -C_E/(1 + a²) with
 a = 2ωC_E/gm, and |C_eff| ≤ gm/(4ω). Its real part is a negative conductance that grows toward gm/2 well
 above the band. The tail carries an offset of 8 units and 10, 20, 40 and 80 units for d0 to d3, with one
-unit 12.5 uA at tt, so the pair runs from 0.1 to 2.0 mA. At code 15, a is about 0.3 at 10 GHz at tt.
+unit 22.5 uA at tt, so the pair runs from 0.18 to 3.6 mA. At code 15, a is about 0.17 at 10 GHz at tt.
 
 The block bench (benches/ncap_block.sp) reads the floating capacitance Im(-Y12)/ω and conductance
 Re(-Y12) between x and y, with the top level's coils in place. It checks its own reading against a known
-100 fF and 1 kohm first. Hand run, `ngspice -b benches/ncap_block.sp` in benches/ (typical models, 1.2 V,
-27 C, schematic):
+100 fF and 1 kohm first. `signoff sim signoff/ulu_span.toml ncap_block --corner tt` (extracted cell,
+typical models, 1.2 V, 27 C):
 
 | code | C at 4 GHz (fF) | C at 6 GHz (fF) | C at 10 GHz (fF) | G at 10 GHz (mS) |
 |---|---|---|---|---|
-| 0 | 79.6 | 63.4 | 52.7 | -0.29 |
-| 4 | 30.1 | 13.8 | 26.2 | -2.37 |
-| 8 | 20.7 | -7.5 | 2.9 | -2.75 |
-| 12 | 17.9 | -15.8 | -11.0 | -2.64 |
-| 15 | 16.9 | -19.1 | -17.7 | -2.50 |
+| 0 | 67.8 | 54.0 | 47.9 | -0.70 |
+| 4 | 15.3 | -6.2 | 5.9 | -2.61 |
+| 8 | 10.3 | -19.7 | -15.6 | -2.46 |
+| 12 | 8.8 | -24.2 | -25.4 | -2.18 |
+| 15 | 8.3 | -25.9 | -29.5 | -2.01 |
 
-The capacitance swings 70 fF at 10 GHz from code 0 to 15, and the negative conductance grows with it.
-Both saturate in current, so the top codes move S21 little. The supply current is 0.11 mA at code 0 and
-1.99 mA at code 15 (same run). At slow_cold the tail sits at 0.25 V at code 15 and carries 1.39 mA,
-because the constant-gm reference gives less current when cold (`signoff sim signoff/ulu_span.toml
-ncap_block --corner slow_cold`).
+The capacitance swings 77 fF at 10 GHz from code 0 to 15, and the negative conductance grows with it.
+Both saturate in current, so the top codes move S21 little. The cell draws 0.18 mA at code 0 and 3.45 mA
+at code 15 (same run), with its tail at 0.30 V at code 15. At slow_cold the tail sits at 0.22 V at code 15
+and carries 2.44 mA, because the constant-gm reference gives less current when cold (the same command at
+slow_cold).
 
 In the whole amplifier S21 at 10 GHz rises at every code step. The trimmed bench prints it at each code
-(README). At fast_cold the trim selects code 7, where the detector reads the band flattest. At tt and the
+(README). At fast_cold the trim selects code 8, where the detector reads the band flattest. At tt and the
 slow corners the band still tilts down at code 15, so the trim selects code 15 there.
 
 ## Damping
