@@ -3,7 +3,8 @@
 Every bench in benches/ is a plain ngspice deck or a Python command bench. The decks below print each figure
 as "name = number", and the sign-off tool judges every printed name that a row names. Hand runs take the
 kit's typical sections from hand_tt.sp. The sign-off tool drops those lines and the deck's own copies of the
-blocks, and loads the corner's sections, temperature and cells instead. Run from another folder, a deck
+blocks, and loads the corner's sections, temperature and cells instead. Its ncap_core is the extracted
+layout (build/netlist/ncap_core.spice), while a hand run takes blocks/ncap_core.sp. Run from another folder, a deck
 must be given by its absolute path, because its includes are relative to benches/.
 
 | bench | what it runs | what it prints | row |
