@@ -38,7 +38,7 @@ def mos(fields, where):
 # perimeters added (drain and source taken in the first finger's order) and ng set to the count. A device
 # with drain, gate and source on one net (a dummy) is dropped. Every other line is copied unchanged.
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() in MOS_MODELS:
@@ -49,7 +49,6 @@ def merge(lines):
             key = (model, params["l"], gate, bulk) + tuple(sorted((drain, source)))
             if key not in groups:
                 groups[key] = (fields[0], nets, model, params, [])
-                order.append(key)
                 out.append(key)
             if (drain, source) != (groups[key][1][0], groups[key][1][2]):
                 params = dict(params, **{"as": params["ad"], "ad": params["as"],

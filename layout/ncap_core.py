@@ -2,13 +2,10 @@
 import os
 import sys
 
-PCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [PCELLS, os.path.join(PCELLS, "pycell4klayout-api", "source", "python"),
-                os.path.dirname(os.path.abspath(__file__))]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import ncap_dac  # noqa: E402  (puts the kit's PCell library on the path and registers SG13_dev)
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
-import ncap_dac  # noqa: E402
 
 LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126}
 STACK = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M5": "Metal5", "TM1": "TopMetal1"}
