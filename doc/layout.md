@@ -61,8 +61,9 @@ The DAC array is extracted finger by finger, 198 devices with the dummies. layou
 parallel fingers of equal nets and length into one device (widths, junction areas and perimeters added)
 and drops the dummies, which have drain, gate and source on gnd. The whole amplifier's benches simulate
 that netlist (`make netlist`), because the finger-by-finger netlist made the trimmed bench 3.3 times slower
-for the same figures (13.205 dB least S21 and 0.917 dB ripple at tt both ways). The sign-off tool checks
-that netlist against the schematic, and its capacitors are Magic's, unchanged.
+for the same figures (13.205 dB least S21 and 0.917 dB ripple both ways, from `signoff sim
+signoff/ulu_span.toml trimmed --corner tt` on the extracted cell with the earlier 50 uA DAC reference).
+The sign-off tool checks that netlist against the schematic, and its capacitors are Magic's, unchanged.
 
 Results on the committed layout: `signoff run signoff/ncap_core.toml` passes (README). `make rules`
 prints a least margin of 17.05 um for LU.b (the worst N+ area lies 2.95 um from a tie), 0.03 um for M1.e,
