@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vtest test 0 0
 
 * SOURCE
-* The 50 ohm is noiseless: model/rf_figures.noise_factor adds its 4 k T0 50 ohm.
+* The 50 ohm is noiseless: rfsim/rf_figures.noise_factor adds its 4 k T0 50 ohm.
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import rf_figures as rf  # noqa: E402
-from model import spice, trim  # noqa: E402
+from rfsim import rf_figures as rf  # noqa: E402
+from rfsim import spice  # noqa: E402
+from model import trim  # noqa: E402
 from trimmed import BAND_CARD, CONTROL_START, SOURCE, transistor_trim  # noqa: E402
 
 TRIM_TEMP = 27.0

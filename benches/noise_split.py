@@ -6,8 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import noise_split as ns  # noqa: E402
-from model import rf_figures as rf  # noqa: E402
-from model import spice, trim  # noqa: E402
+from rfsim import rf_figures as rf  # noqa: E402
+from rfsim import spice  # noqa: E402
+from model import trim  # noqa: E402
 from trimmed import CONTROL_START, SOURCE, transistor_trim  # noqa: E402
 
 # Device groups: the first pattern that matches a device's path wins. The NCAP cell's devices are grouped

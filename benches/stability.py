@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice, twoport  # noqa: E402
+from rfsim import spice, twoport  # noqa: E402
 
 PORTS = """
 vsp1 src 0 dc 0 ac 1 portnum 1 z0=50

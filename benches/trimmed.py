@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import rf_figures as rf  # noqa: E402
-from model import spice, trim  # noqa: E402
+from rfsim import rf_figures as rf  # noqa: E402
+from rfsim import spice  # noqa: E402
+from model import trim  # noqa: E402
 
 WORKERS = 4  # ngspice runs at once, one thread each
 TONE_AMP = "20m"  # source EMF, V peak: -30 dBm available into 50 ohm
@@ -16,7 +17,7 @@ TONE_HZ = {"4g": "4g", "10g": "10g"}
 BAND_CARD = "lin 61 4g 10g"  # the band grid, 4.0 to 10.0 GHz in 0.1 GHz steps
 
 # RF source: EMF vs (AC 1 for .ac and .noise, a sine for the tones) behind the 50 ohm port resistor, which
-# is noiseless (its 4 k T0 50 ohm is added in model/rf_figures.noise_factor).
+# is noiseless (its 4 k T0 50 ohm is added in rfsim/rf_figures.noise_factor).
 SOURCE = """.param amp=0 ftone=4g
 vs src 0 dc 0 ac 1 sin(0 {amp} {ftone})
 rs src rfin 50 noisy=0"""

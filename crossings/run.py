@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from rfsim import spice  # noqa: E402
 
 CONFIG = "crossings/ulu_span_crossings.toml"
 NAME = "ulu_span_crossings"

@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from model import interwinding as iw
-from model import rf_figures, spice, touchstone
-from model.touchstone import TouchstoneError
+from rfsim import rf_figures, spice, touchstone
+from rfsim.touchstone import TouchstoneError
 
 REPO = Path(__file__).resolve().parents[1]
 NOISE_BENCH = REPO / "benches" / "balun_noise.sp"

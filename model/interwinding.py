@@ -42,8 +42,8 @@ from pathlib import Path
 import numpy as np
 import skrf as rf
 
-from model import spice, touchstone
-from model.touchstone import TouchstoneError
+from rfsim import spice, touchstone
+from rfsim.touchstone import TouchstoneError
 
 REPO = Path(__file__).resolve().parents[1]
 BENCH = REPO / "benches" / "xfmr_3port.sp"

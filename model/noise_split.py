@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.rf_figures import K_BOLTZMANN, T0, Z_SOURCE
+from rfsim.rf_figures import K_BOLTZMANN, T0, Z_SOURCE
 
 
 class NoiseSplitError(ValueError):

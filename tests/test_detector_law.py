@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from model import spice
+from rfsim import spice
 from model.interwinding import REPO, parse_figures
 from model.trim import law_db
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import held  # noqa: E402
-from model import spice  # noqa: E402
+from rfsim import spice  # noqa: E402
 
 HEADER = """* slow_hot
 .lib /kit/cornerHBT.lib hbt_wcs

@@ -1,4 +1,4 @@
-"""model/interwinding.py and model/touchstone.py: the interwinding curve -Im[Y12]/w, its fits, the lumped
+"""model/interwinding.py and rfsim/touchstone.py: the interwinding curve -Im[Y12]/w, its fits, the lumped
 balun model against blocks/transformer.sp in ngspice, and Touchstone files that cannot be used."""
 
 import dataclasses
@@ -9,8 +9,8 @@ import pytest
 import skrf as rf
 
 from model import interwinding as iw
-from model import spice, touchstone
-from model.touchstone import TouchstoneError
+from rfsim import spice, touchstone
+from rfsim.touchstone import TouchstoneError
 
 C_SERIES = 30e-15
 F_CHECK = np.array([4e9, 6e9, 10e9, 30e9])

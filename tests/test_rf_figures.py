@@ -1,4 +1,4 @@
-"""Known answers for model/rf_figures.py (the trimmed bench's arithmetic) and for its noise source card."""
+"""Known answers for rfsim/rf_figures.py (the trimmed bench's arithmetic) and for its noise source card."""
 
 import importlib.util
 import math
@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import rf_figures as rf  # noqa: E402
+from rfsim import rf_figures as rf  # noqa: E402
 
 K = 1.380649e-23
 

@@ -1,8 +1,8 @@
-"""model/spice.py's reading of ngspice logs: what voids a run and what does not, and 'name = number' values."""
+"""rfsim/spice.py's reading of ngspice logs: what voids a run and what does not, and 'name = number' values."""
 
 import pytest
 
-from model import spice
+from rfsim import spice
 
 CONVERGED = """Note: Starting dynamic gmin stepping
 Warning: singular matrix:  check node xdut.xn.xm1

@@ -13,8 +13,8 @@ import math
 import numpy as np
 import pytest
 
-from model import spice
-from model.waveform import amplitude
+from rfsim import spice
+from rfsim.waveform import amplitude
 
 DECK = """* known RLC for the time-step test
 .param f=4g

@@ -1,9 +1,9 @@
-"""model/twoport.py: Rollett's K, mu and local minima against answers worked by hand."""
+"""rfsim/twoport.py: Rollett's K, mu and local minima against answers worked by hand."""
 
 import numpy as np
 import pytest
 
-from model.twoport import local_minima, mu, rollett_k
+from rfsim.twoport import local_minima, mu, rollett_k
 
 
 def test_matched_attenuator():

@@ -1,11 +1,11 @@
-"""model/waveform.py: amplitude of a sampled sine over whole periods."""
+"""rfsim/waveform.py: amplitude of a sampled sine over whole periods."""
 
 import math
 
 import numpy as np
 import pytest
 
-from model.waveform import WaveformError, amplitude, sine_fit
+from rfsim.waveform import WaveformError, amplitude, sine_fit
 
 
 def uneven_times(t_end, n, seed=1):

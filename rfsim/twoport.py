@@ -1,4 +1,4 @@
-"""Two-port figures of merit from S-parameters: Rollett's K, mu, and the local minima of a curve.
+"""Two-port figures of merit from S-parameters: Rollett's K (scikit-rf's), mu, and the local minima of a curve.
 
 Each takes S11, S12, S21, S22 as numbers or equal-length arrays over frequency. Data that would make a
 figure meaningless (a non-finite value, no reverse or forward transmission for K) raises ValueError rather
@@ -6,6 +6,7 @@ than giving NaN or inf, which a later `k < 1` test would silently pass.
 """
 
 import numpy as np
+import skrf
 
 
 def _s_params(s11, s12, s21, s22):
@@ -21,12 +22,14 @@ def _s_params(s11, s12, s21, s22):
 
 
 def rollett_k(s11, s12, s21, s22):
-    """K = (1 - |S11|^2 - |S22|^2 + |S11 S22 - S12 S21|^2) / (2 |S12 S21|)."""
+    """K = (1 - |S11|^2 - |S22|^2 + |S11 S22 - S12 S21|^2) / (2 |S12 S21|), as scikit-rf's Network.stability."""
     s11, s12, s21, s22 = _s_params(s11, s12, s21, s22)
     if np.any(s12 * s21 == 0):
         raise ValueError("S12 S21 = 0 at some point: Rollett's K is undefined (a unilateral two-port)")
-    delta = s11 * s22 - s12 * s21
-    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    s = np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2).reshape(-1, 2, 2)
+    frequency = skrf.Frequency.from_f(np.arange(1, len(s) + 1, dtype=float), unit="Hz")  # K needs no frequency
+    k = skrf.Network(frequency=frequency, s=s).stability
+    return k.reshape(s11.shape) if s11.ndim else float(k[0])
 
 
 def mu(s11, s12, s21, s22):

@@ -4,7 +4,7 @@ read() loads a Touchstone file through scikit-rf and turns every way it can fail
 wrong port count, non-finite data) into one TouchstoneError with a one-line message. write() writes
 Touchstone v1 (S, real/imaginary, Hz) with the port order stated in its header. read_wrdata() reads the
 table that ngspice's `wrdata` writes after an `sp` analysis (with wr_singlescale and wr_vecnames set).
-python -m model.touchstone TABLE NPORTS OUT.sNp [Z0] turns such a table into a Touchstone file.
+python -m rfsim.touchstone TABLE NPORTS OUT.sNp [Z0] turns such a table into a Touchstone file.
 """
 
 from __future__ import annotations
@@ -110,11 +110,11 @@ def read_wrdata(path, nports: int):
 
 
 def main(argv=None) -> int:
-    """python -m model.touchstone TABLE NPORTS OUT.sNp [Z0]: an ngspice wrdata S table to Touchstone."""
+    """python -m rfsim.touchstone TABLE NPORTS OUT.sNp [Z0]: an ngspice wrdata S table to Touchstone."""
     import argparse
     import sys
 
-    ap = argparse.ArgumentParser(prog="python -m model.touchstone", description=main.__doc__.split(": ", 1)[1])
+    ap = argparse.ArgumentParser(prog="python -m rfsim.touchstone", description=main.__doc__.split(": ", 1)[1])
     ap.add_argument("table", type=Path, help="wrdata output: frequency, then re/im of S_1_1 .. S_N_N")
     ap.add_argument("nports", type=int)
     ap.add_argument("out", type=Path, help="the .sNp file to write")
@@ -122,7 +122,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         f, s = read_wrdata(a.table, a.nports)
-        write(a.out, f, s, a.z0, comments=[f"converted by model/touchstone.py from {a.table.name}"])
+        write(a.out, f, s, a.z0, comments=[f"converted by rfsim/touchstone.py from {a.table.name}"])
     except TouchstoneError as exc:
         print(f"touchstone: error: {exc}", file=sys.stderr)
         return 2

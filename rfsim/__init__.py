@@ -1,0 +1,1 @@
+"""The ngspice runner and the RF figures that the benches and the model share."""

@@ -69,7 +69,7 @@ The lift is S21(10 GHz) there less S21(10 GHz) with no -C. C_in is taken from 0.
 NCAP's passive loading at its first-cut values (C_ac 1.0 pF, choke 15 nH with Q 10 at 6 GHz, SRF 12 GHz and
 5 ohm DC, R_par 2 kΩ, damper 75 ohm with 120 fF, collector C 40 fF) and the -C between the two collectors.
 NF is the band mean of an ngspice .noise run of C_in (cap_cmim), the balun with the geometry's values and
-the stage, without the NCAP (benches/balun_noise.sp, F as model/rf_figures.py computes it).
+the stage, without the NCAP (benches/balun_noise.sp, F as rfsim/rf_figures.py computes it).
 
 The stage's 4-port comes from benches/stage_4port.sp, run by the sweep itself, on the stage in the tree at the
 time of the sweep: blocks/lna_stage.sp with 1.8 nH feedback coils and RF = 277 ohm, the cut that is flat on

@@ -109,4 +109,4 @@ NCAP core's own loading of P+ and S+. i_dac is left open, since the stage's 230 
 Each port reaches its pin through a 10 nF bench DC block (4 mohm at 4 GHz), so the ports' 50 ohm take no DC
 and the bases keep the replica's bias. The bench prints the stage's DC pin voltages and supply current and
 writes stage_4port_s.txt (frequency, then the real and imaginary parts of S_1_1 to S_4_4, row by row).
-`python -m model.touchstone stage_4port_s.txt 4 stage_4port.s4p` makes the Touchstone file.
+`python -m rfsim.touchstone stage_4port_s.txt 4 stage_4port.s4p` makes the Touchstone file.
