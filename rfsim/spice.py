@@ -28,10 +28,11 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed something that voids its results."""
 
 
-def preamble(load=True, header=None):
+def preamble(load=True, header=None, whole=True):
     """The lines that load models and cells (the sign-off tool's at a corner, else typical ones), the top
     level and the fixture; with load, the 100 ohm output load too. header replaces the sign-off tool's
-    header file (the same corner at another temperature or supply)."""
+    header file (the same corner at another temperature or supply). whole=False loads the models and the
+    leaf cells alone, for a block run that places its own instances."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if bool(os.environ.get("SIGNOFF_HEADER")) != bool(netlist):
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
@@ -45,6 +46,8 @@ def preamble(load=True, header=None):
         lines = [f'.include "{ROOT}/benches/hand_tt.sp"', ".param vdd=1.2", ".options reltol=1e-4"]
         lines += [line.replace("../blocks/", f"{ROOT}/blocks/") for line in
                   (ROOT / "benches/blocks.sp").read_text().splitlines() if line.startswith(".include") and "ulu_span" not in line]
+    if not whole:
+        return "\n".join(lines)
     lines += [f'.include "{ROOT}/blocks/ulu_span.sp"', f'.include "{ROOT}/benches/fixture.sp"']
     return "\n".join(lines + [f'.include "{ROOT}/benches/load.sp"'] * load)
 
@@ -56,11 +59,11 @@ def workdir():
     return folder
 
 
-def run(name, body, folder=None, minutes=30, load=True, header=None):
+def run(name, body, folder=None, minutes=30, load=True, header=None, whole=True):
     """Run one deck (a title, the preamble, then body), return the log's text. Any failure raises."""
     folder = Path(folder or workdir())
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{preamble(load, header)}\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{preamble(load and whole, header, whole)}\n{body}\n.end\n")
     return run_deck(deck, folder, minutes)
 
 
