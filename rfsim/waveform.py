@@ -57,3 +57,52 @@ def sine_fit(t, v, f_hz: float, periods: int | None = None):
 def amplitude(t, v, f_hz: float, periods: int | None = None) -> float:
     """Peak amplitude of the tone at f_hz in the samples (t, v), fitted over the last whole periods."""
     return sine_fit(t, v, f_hz, periods)[0]
+
+
+def tones_fit(t, v, freqs_hz, window_s: float) -> dict:
+    """{frequency: complex phasor P} of v = offset + sum over the tones of Re(P exp(j 2 pi f t)), fitted by
+    least squares over the last window_s of the record (t = 0 is the record's own time origin).
+
+    Every tone in the samples that is left out of freqs_hz leaks into the fit unless window_s holds a
+    whole number of its periods, so the caller passes whole common periods and fits the strong tones."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise WaveformError(f"time and value arrays differ in shape: {t.shape} and {v.shape}")
+    freqs = [float(f) for f in freqs_hz]
+    if not freqs:
+        raise WaveformError("no tone frequencies given")
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise WaveformError(f"tone frequencies must be positive numbers, not {freqs}")
+    ordered = sorted(freqs)
+    if any(b - a <= 1e-9 * b for a, b in zip(ordered, ordered[1:])):
+        raise WaveformError(f"duplicate tone frequencies in {freqs}")
+    if not (isinstance(window_s, (int, float)) and math.isfinite(window_s) and window_s > 0):
+        raise WaveformError(f"the window must be a positive time, not {window_s!r}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise WaveformError("the samples hold a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise WaveformError("sample times do not increase")
+    if t.size < 2 or window_s > (t[-1] - t[0]) * (1 + 1e-9):
+        raise WaveformError(f"the window ({window_s:.4g} s) is longer than the record")
+
+    # whole-window selection
+    # The tolerance keeps the first point of a record that is exactly one window long.
+    sel = t >= t[-1] - window_s * (1 + 1e-12)
+    ts, vs = t[sel], v[sel]
+    unknowns = 1 + 2 * len(freqs)
+    if ts.size < 2 * unknowns or ts.size < 4 * window_s * ordered[-1]:
+        raise WaveformError(f"{ts.size} samples in the window: too few for {len(freqs)} tones up to "
+                            f"{ordered[-1]:.4g} Hz")
+
+    # least squares
+    columns = [np.ones_like(ts)]
+    for f in freqs:
+        columns += [np.cos(2 * math.pi * f * ts), np.sin(2 * math.pi * f * ts)]
+    matrix = np.vstack(columns).T
+    solution, _, rank, _ = np.linalg.lstsq(matrix, vs, rcond=None)
+    if rank < unknowns:
+        raise WaveformError(f"the window cannot separate the tones {freqs} (rank {rank} of {unknowns})")
+
+    # a cos + b sin = Re((a - j b) exp(j w t))
+    return {f: complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k, f in enumerate(freqs)}

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from rfsim.waveform import WaveformError, amplitude, sine_fit
+from rfsim.waveform import WaveformError, amplitude, sine_fit, tones_fit
 
 
 def uneven_times(t_end, n, seed=1):
@@ -76,3 +76,66 @@ def test_garbled_input_fails(case):
         periods = 9                       # the record holds 8
     with pytest.raises(WaveformError):
         sine_fit(t, v, f, periods)
+
+
+# MULTI-TONE FIT
+
+TONES = {6.0e9: 0.3 * np.exp(0.4j), 6.1e9: 0.12 * np.exp(-2.1j), 5.9e9: 2e-3 * np.exp(1.3j), 6.2e9: 5e-4j}
+
+
+def multitone(t, tones, offset=0.05):
+    return offset + sum((p * np.exp(2j * math.pi * f * t)).real for f, p in tones.items())
+
+
+def test_multitone_phasors_uneven_steps():
+    # two strong tones and two weak products, 1 ps mean step over 15 ns, the last 10 ns fitted
+    t = uneven_times(15e-9, 15000)
+    found = tones_fit(t, multitone(t, TONES), list(TONES), 10e-9)
+    assert set(found) == set(TONES)
+    for f, p in TONES.items():
+        assert abs(found[f] - p) <= 1e-6 * abs(p), f"{f:.4g} Hz: {found[f]} against {p}"
+
+
+def test_multitone_order_does_not_matter():
+    t = uneven_times(12e-9, 12000, seed=2)
+    v = multitone(t, TONES)
+    forward = tones_fit(t, v, sorted(TONES), 10e-9)
+    backward = tones_fit(t, v, sorted(TONES, reverse=True), 10e-9)
+    for f in TONES:
+        assert backward[f] == pytest.approx(forward[f], rel=1e-9, abs=1e-15)
+
+
+def test_multitone_reads_the_end_of_the_record():
+    # a start-up transient (decaying 1 GHz ring) before the window does not reach the fit
+    t = uneven_times(20e-9, 20000, seed=3)
+    v = multitone(t, TONES) + np.where(t < 9e-9, np.sin(2 * math.pi * 1e9 * t), 0.0)
+    found = tones_fit(t, v, list(TONES), 10e-9)
+    assert abs(found[6.1e9] - TONES[6.1e9]) <= 1e-6 * abs(TONES[6.1e9])
+
+
+@pytest.mark.parametrize("case", ["nan", "order", "shape", "window_long", "window_zero", "few", "duplicate",
+                                  "freq0", "no_freqs"])
+def test_multitone_garbled_input_fails(case):
+    t = np.linspace(0, 12e-9, 12001)
+    v = multitone(t, TONES)
+    freqs, window = list(TONES), 10e-9
+    if case == "nan":
+        v[5000] = np.nan
+    elif case == "order":
+        t[100], t[101] = t[101], t[100]
+    elif case == "shape":
+        v = v[:-1]
+    elif case == "window_long":
+        window = 13e-9
+    elif case == "window_zero":
+        window = 0.0
+    elif case == "few":
+        t, v = t[::400], v[::400]        # 26 points in the window: fewer than four a period at 6.2 GHz
+    elif case == "duplicate":
+        freqs = [6.0e9, 6.1e9, 6.0e9]
+    elif case == "freq0":
+        freqs = [0.0, 6.0e9]
+    elif case == "no_freqs":
+        freqs = []
+    with pytest.raises(WaveformError):
+        tones_fit(t, v, freqs, window)

@@ -1,0 +1,339 @@
+"""Block simulations behind the model: each block of ulu-span run alone at the run's corner.
+
+Every run goes through rfsim.spice with whole=False, so it loads the sign-off tool's corner header and cell
+netlist (the NCAP cell as extracted) or, by hand, the kit's typical models and the schematic blocks. The
+blocks are placed here by the model's own wiring, never by blocks/ulu_span.sp's: only element values
+(C_in's size, the NCAP's coils, the wire loads) are read from the top level, by instance name.
+
+Y-parameters come from ngspice's .sp (its Y_i_j vectors). Noise comes as the correlation matrix of the
+short-circuit noise currents at the ports, C_ij = <I_i I_j*> (one-sided, A^2/Hz), read from .noise with
+each port shorted by a 0 V source and a current-controlled output for each combination:
+
+    <|I_i|^2>,  <|I_i + I_j|^2> = S_i + S_j + 2 Re C_ij,
+    <|I_i + a(-j) I_j|^2> = S_i + a^2 S_j - 2 a Im C_ij,   a = 1/(w C_q),
+
+the quadrature term from I_j driven into a capacitor C_q (its voltage is -j I_j/(w C_q)).
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from rfsim import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "blocks" / "ulu_span.sp"
+CODES = range(16)
+
+# 3.9 to 10.1 GHz in 0.1 GHz steps: the band grid and the third-order products of tones at its ends
+GRID_CARD = "lin 63 3.9g 10.1g"
+GRID_HZ = np.linspace(3.9e9, 10.1e9, 63)
+BAND_CARD = "lin 61 4g 10g"
+C_QUADRATURE = 26.5e-12      # 1/(w C_q) = 1 ohm at 6 GHz
+C_BLOCK = "10n"              # DC block of a port whose node is biased inside the block
+DETECTOR_AMPLITUDES = (0.025, 0.04, 0.06, 0.09, 0.135)   # V peak, differential at OUTP/OUTN
+DETECTOR_TONES = {"4g": 4e9, "10g": 10e9}
+
+CONTROL = ["set num_threads=1", "set numdgt=12"]
+# the stage with its bias block and the detector on its outputs; the DAC output into a stand-in diode
+STAGE_TEXT = """.param test=0
+vdd vdd 0 {vdd}
+vtest testpin 0 {test*vdd}
+rtest testpin test 100
+xs inp inn outp outn vdd 0 i_lna lna_stage
+xb vdd 0 i_lna i_dac i_det test bias
+xd outp outn detp detn test vdd 0 i_det detector
+rdetp detp 0 1meg
+rdetn detn 0 1meg
+xqdac i_dac i_dac 0 0 npn13G2 Nx=1
+"""
+
+
+class BlockError(RuntimeError):
+    """A block run that failed, or a top level that lacks an element the model needs."""
+
+
+# ------------------------------------------------------------------------------------------------
+# TOP-LEVEL VALUES
+
+@dataclass(frozen=True)
+class TopValues:
+    c_in: str                 # C_in's instance line, nodes a b
+    coils: tuple[str, ...]    # the NCAP's four coils, nodes as in the top level
+    wires: dict               # wire load name -> farads
+
+
+def top_values(path=TOP) -> TopValues:
+    """C_in, the NCAP's coils and the wire loads, by instance name, from the top level."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file")
+    lines = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and not words[0].startswith("*"):
+            lines[words[0].lower()] = words
+    need = ["xcin", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"]
+    missing = [name for name in need if name not in lines]
+    if missing:
+        raise BlockError(f"{path}: no {', '.join(missing)} in the top level")
+    xcin = lines["xcin"]
+    if len(xcin) < 4 or xcin[3] != "cap_cmim":
+        raise BlockError(f"{path}: xcin is not a cap_cmim")
+    c_in = " ".join(["xcin", "a", "b"] + xcin[3:])
+    coils = tuple(" ".join(lines[name]) for name in ("xlc1", "xlc2", "xle1", "xle2"))
+    wires = {name: spice_number(lines[name][3], name) for name in need[5:]}
+    return TopValues(c_in, coils, wires)
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text, where=""):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.lower())
+    if not match:
+        raise BlockError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+# ------------------------------------------------------------------------------------------------
+# READERS
+
+def y_matrix(path, nports, scale=None):
+    """(f, Y[f, n, n]) from a wrdata file of Y_1_1 .. Y_n_n, row-major."""
+    names = [f"y{i}{j}" for i in range(nports) for j in range(nports)]
+    data = spice.read_wrdata(path, names)
+    f = data["scale"].real
+    y = np.stack([data[name] for name in names], axis=-1).reshape(len(f), nports, nports)
+    if scale is not None and (len(f) != len(scale) or np.max(np.abs(f - scale)) > 1.0):
+        raise BlockError(f"{Path(path).name}: not the model's frequency grid")
+    return f, y
+
+
+def y_vectors(nports):
+    return " ".join(f"Y_{i}_{j}" for i in range(1, nports + 1) for j in range(1, nports + 1))
+
+
+def sp_ports(ports, z0=50, dc_block=False):
+    """Lines that put an .sp port on each node (DC-blocked where the node is biased inside the block)."""
+    lines = []
+    for n, node in enumerate(ports, 1):
+        if dc_block:
+            lines += [f"vsp{n} sp{n} 0 dc 0 ac 1 portnum {n} z0={z0}", f"cspb{n} sp{n} {node} {C_BLOCK}"]
+        else:
+            lines += [f"vsp{n} {node} 0 dc 0 ac 1 portnum {n} z0={z0}"]
+    return lines
+
+
+# ------------------------------------------------------------------------------------------------
+# NOISE CORRELATION
+
+def noise_probes(ports, dc_block=False):
+    """Sense sources, one per port, and the outputs whose noise gives the correlation matrix."""
+    lines = ["vdn dn 0 dc 0 ac 1", "rdn dn 0 1k noisy=0"]
+    outputs = []
+    for i, node in enumerate(ports):
+        if dc_block:
+            lines += [f"vns{i} ns{i} 0 dc 0", f"cnb{i} {node} ns{i} {C_BLOCK}"]
+        else:
+            lines += [f"vns{i} {node} 0 dc 0"]
+        lines += [f"hno{i} no{i} 0 vns{i} 1"]
+        outputs.append(("self", i, i, f"no{i}"))
+    for j in range(1, len(ports)):
+        lines += [f"fnq{j} 0 nq{j} vns{j} 1", f"cnq{j} nq{j} 0 {C_QUADRATURE:.6g}", f"rnq{j} nq{j} 0 1e12 noisy=0"]
+    for i in range(len(ports)):
+        for j in range(i + 1, len(ports)):
+            lines += [f"bns{i}_{j} ns{i}_{j} 0 v=i(vns{i})+i(vns{j})",
+                      f"bnr{i}_{j} nr{i}_{j} 0 v=i(vns{i})+v(nq{j})"]
+            outputs += [("sum", i, j, f"ns{i}_{j}"), ("quad", i, j, f"nr{i}_{j}")]
+    return lines, outputs
+
+
+def noise_commands(outputs, tag):
+    lines = []
+    for kind, i, j, node in outputs:
+        lines += [f"noise v({node}) vdn {BAND_CARD}", "setplot previous",
+                  f"wrdata {tag}_{node}.txt onoise_spectrum", "destroy all"]
+    return lines
+
+
+def noise_correlation(outputs, folder, tag, nports):
+    """(f, C[f, n, n]) from the noise spectra that noise_commands wrote (V/sqrt(Hz) of 1 ohm outputs)."""
+    spectra = {}
+    f = None
+    for kind, i, j, node in outputs:
+        data = spice.read_wrdata(Path(folder) / f"{tag}_{node}.txt", ["onoise"])
+        f = data["scale"].real
+        spectra[(kind, i, j)] = np.abs(data["onoise"]) ** 2
+    return f, correlation_from_spectra(f, spectra, nports)
+
+
+def correlation_from_spectra(f, spectra, nports, c_q=C_QUADRATURE):
+    """C[f, n, n] from {("self", i, i): S_i, ("sum", i, j): |I_i + I_j|^2, ("quad", i, j): |I_i - j a I_j|^2}."""
+    a = 1 / (2 * np.pi * np.asarray(f, float) * c_q)
+    c = np.zeros((len(f), nports, nports), complex)
+    for i in range(nports):
+        c[:, i, i] = spectra[("self", i, i)]
+    for i in range(nports):
+        for j in range(i + 1, nports):
+            s_i, s_j = spectra[("self", i, i)], spectra[("self", j, j)]
+            real = (spectra[("sum", i, j)] - s_i - s_j) / 2
+            imag = (s_i + a ** 2 * s_j - spectra[("quad", i, j)]) / (2 * a)
+            c[:, i, j] = real + 1j * imag
+            c[:, j, i] = real - 1j * imag
+    return c
+
+
+# ------------------------------------------------------------------------------------------------
+# BLOCK RUNS
+
+def run_input(folder, top: TopValues):
+    """C_in as a two-port over the grid, with the corner's cap_cpara, temperature (C) and supply."""
+    folder = Path(folder)
+    body = "\n".join([
+        top.c_in, *sp_ports(["a", "b"]),
+        "vcp cp 0 {cap_cpara}", "rcp cp 0 1k",
+        "btemp tc 0 v=temper", "rtc tc 0 1k",
+        "vsupply vs 0 {vdd}", "rvs vs 0 1k",
+        ".control", *CONTROL, "op",
+        "let cap_cpara_value = v(cp)", "let temp_value = v(tc)", "let vdd_value = v(vs)",
+        "print cap_cpara_value temp_value vdd_value", "destroy all",
+        f"sp {GRID_CARD}", f"wrdata cin.txt {y_vectors(2)}", ".endc"])
+    log = spice.run("model_input", body, folder, whole=False)
+    found = spice.values(log)
+    for name in ("cap_cpara_value", "temp_value", "vdd_value"):
+        if name not in found:
+            raise BlockError(f"model_input: no {name} in {folder}/model_input.log")
+    _, y = y_matrix(folder / "cin.txt", 2, GRID_HZ)
+    return y, found["cap_cpara_value"], found["temp_value"], found["vdd_value"]
+
+
+def ncap_text(top: TopValues, code=0):
+    """The NCAP cell with its coils and the bias block for its DAC reference, ports x (P+) and y (S+)."""
+    return "\n".join([
+        f".param code={code}",
+        ".param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}",
+        ".param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}",
+        "vdd vdd 0 {vdd}",
+        *[f"vd{n} d{n}s 0 {{bit{n}*vdd}}\nrd{n} d{n}s d{n} 100" for n in range(4)],
+        "xn x y nc1 nc2 ne1 ne2 nt vdd 0 i_dac d0 d1 d2 d3 ncap_core",
+        *top.coils,
+        "xb vdd 0 i_lna i_dac i_det 0 bias",
+        "xqlna i_lna i_lna 0 0 npn13G2 Nx=1",        # stands in for the stage's replica
+        "rdet i_det 0 1meg"])
+
+
+def run_ncap(folder, top: TopValues, codes=CODES, noise=True):
+    """{code: Y[f, 2, 2]} over the grid and {code: C[f, 2, 2]} over the band, ports x and y."""
+    folder = Path(folder)
+    probe_lines, outputs = noise_probes(["x", "y"])
+    sp_lines = sp_ports(["x", "y"])
+    control = [".control", *CONTROL]
+    for code in codes:
+        control += [f"alterparam code={code}", "reset", f"sp {GRID_CARD}",
+                    f"wrdata ncap_y{code}.txt {y_vectors(2)}", "destroy all"]
+    body_sp = "\n".join([ncap_text(top), *sp_lines, *control, ".endc"])
+    spice.run("model_ncap_sp", body_sp, folder, whole=False)
+    ys = {code: y_matrix(folder / f"ncap_y{code}.txt", 2, GRID_HZ)[1] for code in codes}
+    if not noise:
+        return ys, None
+    control = [".options sparse", ".control", *CONTROL]
+    for code in codes:
+        control += [f"alterparam code={code}", "reset", *noise_commands(outputs, f"ncap_n{code}")]
+    body_noise = "\n".join([ncap_text(top), *probe_lines, *control, ".endc"])
+    spice.run("model_ncap_noise", body_noise, folder, whole=False)
+    cs = {code: noise_correlation(outputs, folder, f"ncap_n{code}", 2)[1] for code in codes}
+    return ys, cs
+
+
+def run_stage(folder, noise=True):
+    """Service and trim states' Y[f, 4, 4] over the grid, and the service state's C[f, 4, 4] over the band;
+    ports inp, inn, outp, outn."""
+    folder = Path(folder)
+    ports = ["inp", "inn", "outp", "outn"]
+    control = [".control", *CONTROL]
+    for test in (0, 1):
+        control += [f"alterparam test={test}", "reset", f"sp {GRID_CARD}",
+                    f"wrdata stage_y{test}.txt {y_vectors(4)}", "destroy all"]
+    spice.run("model_stage_sp", "\n".join([STAGE_TEXT, *sp_ports(ports, dc_block=True), *control, ".endc"]),
+              folder, whole=False)
+    ys = {test: y_matrix(folder / f"stage_y{test}.txt", 4, GRID_HZ)[1] for test in (0, 1)}
+    if not noise:
+        return ys, None
+    probe_lines, outputs = noise_probes(ports, dc_block=True)
+    control = [".options sparse", ".control", *CONTROL, "alterparam test=0", "reset",
+               *noise_commands(outputs, "stage_n")]
+    spice.run("model_stage_noise", "\n".join([STAGE_TEXT, *probe_lines, *control, ".endc"]), folder, whole=False)
+    return ys, noise_correlation(outputs, folder, "stage_n", 4)[1]
+
+
+DETECTOR_TEXT = """.param amp=0 ftone=4g
+vdd vdd 0 {vdd}
+vtest test 0 {vdd}
+xb vdd 0 i_lna i_dac i_det test bias
+xqlna i_lna i_lna 0 0 npn13G2 Nx=1
+xqdac i_dac i_dac 0 0 npn13G2 Nx=1
+xd outp outn detp detn test vdd 0 i_det detector
+rdetp detp 0 1meg
+rdetn detn 0 1meg
+vop outp 0 dc 0 sin(0 {amp/2} {ftone})
+von outn 0 dc 0 sin(0 {-amp/2} {ftone})
+"""
+
+
+def run_detector(folder, amplitudes=DETECTOR_AMPLITUDES, map_function=map):
+    """The detector's readings V(DETP,DETN) in the trim state: tone off, and at each peak differential
+    amplitude at OUTP/OUTN at 4 and 10 GHz -> {"off": volts, (tone, amplitude): volts}. Each reading is a
+    deck of its own, run through map_function (a pool's map runs them at once).
+
+    The outputs are driven by ideal sources because the detector's tap is capacitive and its loading is
+    held in the stage's run; the readings follow the production trim's window (mean over 7 to 10 ns).
+    """
+    folder = Path(folder)
+    points = [("off", "off", 0.0, 4e9)]
+    for tone, f_hz in DETECTOR_TONES.items():
+        points += [(f"{tone}_{n}", (tone, amplitude), amplitude, f_hz) for n, amplitude in enumerate(amplitudes)]
+    readings = list(map_function(lambda point: detector_point(folder, *point), points))
+    return {key: value for (_, key, _, _), value in zip(points, readings)}
+
+
+def detector_point(folder, tag, key, amplitude, f_hz):
+    step = "tran 10p 10n 0 10p" if key == "off" else "tran 1p 10n 0 1p"
+    control = [".options method=trap", ".control", *CONTROL, "save detp detn",
+               f"alterparam amp={amplitude:.6g}", f"alterparam ftone={f_hz:.6g}", "reset", step, *reading(tag),
+               ".endc"]
+    log = spice.run(f"model_detector_{tag}", "\n".join([DETECTOR_TEXT, *control]), folder, whole=False)
+    found = spice.values(log)
+    if f"reading_{tag}" not in found:
+        raise BlockError(f"model_detector: no reading_{tag} in {folder}/model_detector_{tag}.log")
+    return found[f"reading_{tag}"]
+
+
+def reading(tag):
+    return ["let vdet = v(detp)-v(detn)", f"meas tran m_{tag} avg vdet from=7n to=10n",
+            f"let reading_{tag} = m_{tag}", f"print reading_{tag}", "destroy all"]
+
+
+def run_all(folder, workers=4):
+    """Every block run of the model, `workers` ngspice runs at once, each block in its own sub-folder ->
+    {"top", "input", "ncap", "stage", "detector"}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+    top = top_values()
+    for name in ("input", "ncap", "stage", "detector"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        input_run = pool.submit(run_input, folder / "input", top)
+        ncap_run = pool.submit(run_ncap, folder / "ncap", top)
+        stage_run = pool.submit(run_stage, folder / "stage")
+        detector = run_detector(folder / "detector", map_function=pool.map)
+        return {"top": top, "input": input_run.result(), "ncap": ncap_run.result(), "stage": stage_run.result(),
+                "detector": detector}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)

@@ -1,0 +1,299 @@
+"""ulu-span as equations: the blocks' own Y-parameters, noise and detector law, cascaded by nodal analysis.
+
+Nodes of the whole amplifier, as the architecture wires them:
+
+    RFIN --C_in-- P+ ==balun== S+ (INP), S- (INN) == stage == OUTP, OUTN -- 100 ohm
+                  P+ --NCAP-- S+
+
+The source is its Norton form (EMF Vs = 1 behind 50 ohm), so with Z = Y^-1
+
+    V = Z[:, RFIN] / 50
+    S21 = 2 (V_OUTP - V_OUTN) sqrt(50/100)      S11 = 2 V_RFIN - 1
+
+A noise current I at node n reaches the output as t_n I, t_n = Z[OUTP, n] - Z[OUTN, n]. A block whose
+short-circuit noise currents have the correlation C (at its nodes n) gives t^T C t* at the output; a passive
+block at temperature T has C = 2 k T (Y + Y^H). The noise factor is
+
+    F = 1 + sum over blocks of t^T C t*  /  (|t_RFIN|^2 4 k T0 / 50).
+
+The balun is the lumped model of blocks/transformer.sp (model/interwinding.py, scikit-rf) at the corner's
+cap_cpara and temperature; C_in, the NCAP cell and the stage come from their block runs (model/blocks.py).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import interwinding, linearity, trim
+from model.blocks import GRID_HZ
+from rfsim import rf_figures
+from rfsim.rf_figures import BAND_HZ, K_BOLTZMANN, T0, Z_LOAD, Z_SOURCE
+
+RFIN, PP, INP, INN, OUTP, OUTN = range(6)
+NODES = 6
+C_LOAD_BLOCK = 10e-9          # the load's DC block, as in the benches' load
+TONE_EMF = 0.02               # V peak: -30 dBm available at RFIN, the trim's test level
+TONE_HZ = {"4g": 4e9, "10g": 10e9}
+IIP3_TONES_HZ = (6.0e9, 6.1e9)
+IIP3_DRIVE_DBM = -25.0        # each tone, available at RFIN: third order, well above the simulator's floor
+STAGE_NODES = (INP, INN, OUTP, OUTN)
+NCAP_NODES = (PP, INP)
+
+
+class ModelError(ValueError):
+    """A block result that is missing, of the wrong shape, not finite, or outside the model's tables."""
+
+
+@dataclass
+class Blocks:
+    """Every block result the model needs, at one corner."""
+    c_in: np.ndarray                 # Y[f, 2, 2] (RFIN, P+) over GRID_HZ
+    cap_cpara: float
+    temp_c: float
+    transformer: interwinding.TransformerValues
+    ncap: dict                       # code -> Y[f, 2, 2] (P+, S+) over GRID_HZ
+    stage: dict                      # test -> Y[f, 4, 4] (INP, INN, OUTP, OUTN) over GRID_HZ
+    wires: dict                      # top-level wire load name -> F
+    ncap_noise: dict = field(default_factory=dict)   # code -> C[f, 2, 2] over BAND_HZ
+    stage_noise: np.ndarray | None = None            # C[f, 4, 4] over BAND_HZ, service state
+    detector: dict = field(default_factory=dict)     # "off" or (tone, amplitude) -> volts
+
+    def __post_init__(self):
+        check(self.c_in, "C_in", (len(GRID_HZ), 2, 2))
+        check(self.stage.get(0), "stage, service state", (len(GRID_HZ), 4, 4))
+        check(self.stage.get(1), "stage, trim state", (len(GRID_HZ), 4, 4))
+        for code in trim.CODES:
+            check(self.ncap.get(code), f"NCAP at code {code}", (len(GRID_HZ), 2, 2))
+        for name in ("cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"):
+            if not (name in self.wires and math.isfinite(self.wires[name]) and self.wires[name] >= 0):
+                raise ModelError(f"wire load {name}: missing or not a capacitance")
+        if not (math.isfinite(self.cap_cpara) and 0.5 < self.cap_cpara < 1.5):
+            raise ModelError(f"cap_cpara {self.cap_cpara!r}: not the kit's")
+        if not (math.isfinite(self.temp_c) and -60 < self.temp_c < 150):
+            raise ModelError(f"temperature {self.temp_c!r} C: not a corner's")
+
+
+def check(array, name, shape):
+    if array is None:
+        raise ModelError(f"{name}: missing")
+    array = np.asarray(array)
+    if array.shape != shape:
+        raise ModelError(f"{name}: shape {array.shape}, not {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name}: holds a non-finite value")
+    return array
+
+
+def stamp(y, nodes, block):
+    """Add a block's Y[f, n, n] at the given nodes of the nodal matrix."""
+    index = np.array(nodes)
+    y[:, index[:, None], index[None, :]] += block
+
+
+def stamp_branch(y, a, b, admittance):
+    stamp(y, [a, b], admittance[:, None, None] * np.array([[1, -1], [-1, 1]]))
+
+
+def at(f_hz, grid=GRID_HZ):
+    """Indices of f_hz on a grid (each within 1 Hz of a grid point)."""
+    f_hz = np.atleast_1d(np.asarray(f_hz, float))
+    index = np.abs(grid[None, :] - f_hz[:, None]).argmin(axis=1)
+    if np.any(np.abs(grid[index] - f_hz) > 1.0):
+        raise ModelError("a frequency off the model's grid")
+    return index
+
+
+class Model:
+    def __init__(self, blocks: Blocks):
+        self.blocks = blocks
+        self.temp_k = blocks.temp_c + 273.15
+        self.balun = interwinding.lumped_y(GRID_HZ, blocks.transformer, blocks.cap_cpara, blocks.temp_c)
+
+    # LINEAR CASCADE
+
+    def nodal(self, code, test=0, ncap_at=(PP, INP)):
+        """Y[f, 6, 6] of the whole amplifier over GRID_HZ, the source's 50 ohm included."""
+        b = self.blocks
+        w = 2 * np.pi * GRID_HZ
+        y = np.zeros((len(GRID_HZ), NODES, NODES), complex)
+        y[:, RFIN, RFIN] += 1 / Z_SOURCE
+        stamp(y, [RFIN, PP], b.c_in)
+        stamp(y, [PP, INP, INN], self.balun)
+        stamp(y, list(ncap_at), b.ncap[code])
+        stamp(y, [INP, INN, OUTP, OUTN], b.stage[test])
+        for node, name in ((RFIN, "cwrf"), (PP, "cwpp"), (INP, "cwip"), (INN, "cwin"), (OUTP, "cwop"),
+                           (OUTN, "cwon")):
+            y[:, node, node] += 1j * w * b.wires[name]
+        stamp_branch(y, OUTP, OUTN, 1 / (Z_LOAD + 1 / (1j * w * C_LOAD_BLOCK)))
+        return y
+
+    def impedance(self, code, test=0):
+        return np.linalg.inv(self.nodal(code, test))
+
+    def s21(self, code, test=0):
+        """Mixed-mode S21 over GRID_HZ."""
+        return s21(self.impedance(code, test))
+
+    def s11(self, code, test=0):
+        return s11(self.impedance(code, test))
+
+    def s21_db(self, code, f_hz, test=0):
+        return 20 * np.log10(np.abs(self.s21(code, test)[at(f_hz)]))
+
+    # NOISE
+
+    def noise_factor(self, code):
+        """F over BAND_HZ in the service state."""
+        b = self.blocks
+        if b.stage_noise is None or code not in b.ncap_noise:
+            raise ModelError(f"no noise of the stage or of the NCAP at code {code}")
+        band = at(BAND_HZ)
+        passive = [([RFIN, PP], thermal(b.c_in[band], self.temp_k)),
+                   ([PP, INP, INN], thermal(self.balun[band], self.temp_k))]
+        active = [([PP, INP], check(b.ncap_noise[code], "NCAP noise", (len(BAND_HZ), 2, 2))),
+                  ([INP, INN, OUTP, OUTN], check(b.stage_noise, "stage noise", (len(BAND_HZ), 4, 4)))]
+        return noise_factor(self.impedance(code)[band], passive + active)
+
+    def nf_avg_db(self, code):
+        return float(10 * np.log10(np.mean(self.noise_factor(code))))
+
+    # THIRD ORDER
+    # Each block's third-order currents (linearity.block_im3, drawn at the linear port voltages below) are
+    # injected back into the linear network: a current I drawn into a block at node n is -I at that node,
+    # so V_out = -sum t_n I_n at the product's frequency.
+
+    def node_voltages(self, code, f_hz, emf):
+        """Node voltages at f_hz for a source EMF of emf volts peak (zero phase)."""
+        return self.impedance(code)[at(f_hz)[0], :, RFIN] * emf / Z_SOURCE
+
+    def third_order_drive(self, code, f1=IIP3_TONES_HZ[0], f2=IIP3_TONES_HZ[1], power_dbm=IIP3_DRIVE_DBM):
+        """{block: {port: (V at f1, V at f2)}} of the stage and the NCAP at this source level."""
+        emf = linearity.emf_amplitude(power_dbm)
+        v1, v2 = self.node_voltages(code, f1, emf), self.node_voltages(code, f2, emf)
+        ports = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
+                 "ncap": dict(zip(("x", "y"), NCAP_NODES))}
+        return {block: {port: (complex(v1[node]), complex(v2[node])) for port, node in nodes.items()}
+                for block, nodes in ports.items()}
+
+    def third_order_output(self, code, products, f_hz):
+        """V(OUTP,OUTN) at f_hz from the blocks' third-order currents {block: BlockProducts}."""
+        z = self.impedance(code)[at(f_hz)[0]]
+        t = z[OUTP, :] - z[OUTN, :]
+        nodes = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
+                 "ncap": dict(zip(("x", "y"), NCAP_NODES))}
+        if set(products) != set(nodes):
+            raise ModelError(f"third-order results of {sorted(products)}, not of the stage and the NCAP")
+        total = 0j
+        for block, result in products.items():
+            for port, node in nodes[block].items():
+                if port not in result.currents or f_hz not in result.currents[port]:
+                    raise ModelError(f"no third-order current of the {block} at {port}, {f_hz / 1e9:g} GHz")
+                total += -t[node] * result.currents[port][f_hz]
+        return total
+
+    def iip3_dbm(self, code, products, power_dbm=IIP3_DRIVE_DBM):
+        """Input IP3 (dBm available at RFIN, each tone): the worse of the lower and the upper product."""
+        emf = linearity.emf_amplitude(power_dbm)
+        f1, f2 = sorted((products["stage"].f1, products["stage"].f2))
+        lower, upper = linearity.third_order_products(f1, f2)
+        intercepts = []
+        for product, tone in ((lower, f1), (upper, f2)):
+            fundamental = abs(self.output_transfer(code, tone)) * emf / Z_SOURCE
+            intercepts.append(linearity.intercept_from_products(emf, fundamental,
+                                                                abs(self.third_order_output(code, products, product))))
+        return linearity.available_power_dbm(min(intercepts))
+
+    def p1db_dbm(self, code, products, power_dbm=IIP3_DRIVE_DBM):
+        """Input P1dB (dBm) of the cubic that the lower product gives: a3/a1 = V_im3 / (3/4 A^3) / (V_f1 / A)."""
+        emf = linearity.emf_amplitude(power_dbm)
+        f1, f2 = sorted((products["stage"].f1, products["stage"].f2))
+        lower, _ = linearity.third_order_products(f1, f2)
+        a1 = self.output_transfer(code, f1) / Z_SOURCE
+        a3 = self.third_order_output(code, products, lower) / (0.75 * emf ** 3)
+        return linearity.available_power_dbm(linearity.p1db_amplitude(a3 / a1))
+
+    def output_transfer(self, code, f_hz):
+        """Z[OUTP, RFIN] - Z[OUTN, RFIN] at f_hz: V(OUTP,OUTN) per ampere of the source's Norton current."""
+        z = self.impedance(code)[at(f_hz)[0]]
+        return z[OUTP, RFIN] - z[OUTN, RFIN]
+
+    # DETECTOR AND TRIM
+
+    def output_amplitude(self, code, tone):
+        """Peak differential output at the trim's test level, trim state."""
+        return TONE_EMF * abs(self.s21(code, test=1)[at(TONE_HZ[tone])][0]) / (2 * math.sqrt(Z_SOURCE / Z_LOAD))
+
+    def reading(self, code, tone):
+        """The detector's reading V(DETP,DETN) at the model's output, from the detector's block run."""
+        table = self.blocks.detector
+        if "off" not in table:
+            raise ModelError("no tone-off reading of the detector")
+        if tone == "off":
+            return table["off"]
+        return detector_reading(table, tone, self.output_amplitude(code, tone))
+
+    def trim(self):
+        """The production trim with the model as its reader -> (code, {code: D10 - D4})."""
+        return trim.trim(self.reading)
+
+    def detector_error_db(self, code):
+        """|(D10 - D4) - (S21(10 GHz) - S21(4 GHz))| at this code, trim state."""
+        readings = {tone: self.reading(code, tone) for tone in trim.TONES}
+        s21 = self.s21_db(code, [4e9, 10e9], test=1)
+        return abs(trim.difference_db(readings) - (s21[1] - s21[0]))
+
+
+def s21(z):
+    """Mixed-mode S21 from Z[f, 6, 6] of the nodal matrix whose source is the Norton form of Vs = 1."""
+    return rf_figures.s21((z[:, OUTP, RFIN] - z[:, OUTN, RFIN]) / Z_SOURCE)
+
+
+def s11(z):
+    return rf_figures.s11(z[:, RFIN, RFIN] / Z_SOURCE)
+
+
+def noise_factor(z, contributions, source=RFIN, outputs=(OUTP, OUTN)):
+    """F = 1 + (sum of t^T C t*) / (|t_source|^2 4 k T0 / 50), t_n = Z[OUTP, n] - Z[OUTN, n] (or Z[out, n]
+    for a single output); contributions: [(nodes, C[f, n, n])], the short-circuit noise currents' correlation."""
+    t = z[:, outputs[0], :] - (z[:, outputs[1], :] if len(outputs) > 1 else 0)
+    source_noise = np.abs(t[:, source]) ** 2 * 4 * K_BOLTZMANN * T0 / Z_SOURCE
+    total = np.zeros(len(z))
+    for nodes, c in contributions:
+        tn = t[:, list(nodes)]
+        total += np.real(np.einsum("fi,fij,fj->f", tn, c, np.conj(tn)))
+    return 1 + total / source_noise
+
+
+def thermal(y, temp_k):
+    """C = 2 k T (Y + Y^H): the short-circuit noise currents of a passive block at temp_k."""
+    return 2 * K_BOLTZMANN * temp_k * (y + np.conj(np.swapaxes(y, -1, -2)))
+
+
+def detector_reading(table, tone, amplitude):
+    """The reading at a peak differential amplitude, between the table's amplitudes: log(V - V_off) is
+    interpolated linearly in log(amplitude), which holds the square law (slope 2) exactly."""
+    points = sorted((key[1], value) for key, value in table.items() if key != "off" and key[0] == tone)
+    if len(points) < 2:
+        raise ModelError(f"fewer than two detector readings at {tone}")
+    amplitudes = np.array([p[0] for p in points])
+    rises = np.array([p[1] for p in points]) - table["off"]
+    if np.any(rises <= 0) or np.any(np.diff(rises) <= 0):
+        raise ModelError(f"the detector's {tone} readings do not rise with the amplitude")
+    if not amplitudes[0] <= amplitude <= amplitudes[-1]:
+        raise ModelError(f"{amplitude * 1e3:.1f} mV at {tone} lies outside the detector's table "
+                         f"({amplitudes[0] * 1e3:.0f} to {amplitudes[-1] * 1e3:.0f} mV)")
+    rise = np.exp(np.interp(np.log(amplitude), np.log(amplitudes), np.log(rises)))
+    return float(table["off"] + rise)
+
+
+def blocks_from_runs(runs, transformer=None):
+    """Blocks from model.blocks.run_all's results."""
+    c_in, cap_cpara, temp_c, _ = runs["input"]
+    (ncap, ncap_noise), (stage, stage_noise) = runs["ncap"], runs["stage"]
+    return Blocks(c_in=c_in, cap_cpara=cap_cpara, temp_c=temp_c,
+                  transformer=transformer or interwinding.transformer_values(),
+                  ncap=ncap, stage=stage, wires=runs["top"].wires, ncap_noise=ncap_noise or {},
+                  stage_noise=stage_noise, detector=runs["detector"] or {})
