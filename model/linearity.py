@@ -312,3 +312,53 @@ def block_im3(name, body, ports, phasors, f1, f2, folder, header=None, level_rat
         currents={port: {f: low[port][f] for f in keep} for port in ports},
         voltages={port: {f: runs["low"][0][port][f] for f in keep} for port in ports},
         slopes=slopes, slope=judged[top], seconds=seconds)
+
+
+# ONE TONE
+
+ONE_TONE_WINDOW_S = 2e-9   # whole periods of every tone on a 0.5 GHz grid
+
+
+def block_one_tone(name, body, ports, phasors, f_hz, folder, scales, header=None, settle_s=SETTLE_S,
+                   map_function=map):
+    """{scale: {port: complex current at f_hz}} of a block whose ports are driven by scale * phasors at
+    f_hz alone (one run per scale, through map_function). The current flows from the drive into the block,
+    the drive and its DC block are those of block_im3."""
+    if not (isinstance(name, str) and NAME.match(name)):
+        raise LinearityError(f"the run name {name!r} must be a plain word")
+    ports, drive = _check_drive(ports, {port: (phasors[port], 0) for port in phasors}, 2.0)
+    if not (isinstance(f_hz, (int, float)) and math.isfinite(f_hz) and f_hz > 0):
+        raise LinearityError(f"the tone frequency must be a positive number, not {f_hz!r}")
+    periods = f_hz * ONE_TONE_WINDOW_S
+    if abs(periods - round(periods)) > 1e-6:
+        raise LinearityError(f"{f_hz:.6g} Hz does not fit whole periods into {ONE_TONE_WINDOW_S} s")
+    scales = [float(scale) for scale in scales]
+    if not scales or not all(math.isfinite(scale) and scale > 0 for scale in scales):
+        raise LinearityError(f"the drive scales must be positive numbers, not {scales!r}")
+    body = body if isinstance(body, str) else "\n".join(body)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def simulate(index):
+        tag = f"{name}_{index}"
+        deck = _deck(tag, body, ports, drive, scales[index], f_hz, 2 * f_hz, settle_s, ONE_TONE_WINDOW_S)
+        spice.run(tag, deck, folder, load=False, header=header, whole=False)
+        _, currents = _read(folder / f"{tag}.txt", ports, [f_hz, 2 * f_hz, 3 * f_hz], ONE_TONE_WINDOW_S)
+        return {port: currents[port][float(f_hz)] for port in ports}
+
+    return dict(zip(scales, map_function(simulate, range(len(scales)))))
+
+
+def p1db_from_sweep(gains):
+    """The input level at which the gain is 1 dB under its value at the weakest level (linear between
+    levels); None if the sweep never compresses by 1 dB. gains: {level in dBm: gain in dB}, any order."""
+    if len(gains) < 2 or not all(math.isfinite(p) and math.isfinite(g) for p, g in gains.items()):
+        raise LinearityError(f"a compression sweep needs two or more finite levels, not {gains!r}")
+    levels = sorted(gains)
+    drop = [gains[levels[0]] - gains[p] for p in levels]
+
+    # first 1 dB crossing
+    for (p0, d0), (p1, d1) in zip(zip(levels, drop), zip(levels[1:], drop[1:])):
+        if d0 < 1.0 <= d1:
+            return p0 + (1.0 - d0) * (p1 - p0) / (d1 - d0)
+    return None

@@ -215,6 +215,23 @@ class Model:
         a3 = self.third_order_output(code, products, lower) / (0.75 * emf ** 3)
         return linearity.available_power_dbm(linearity.p1db_amplitude(a3 / a1))
 
+    def stage_drive(self, code, f_hz, power_dbm):
+        """{port: V at f_hz} at the stage's ports for one tone of power_dbm available at RFIN."""
+        v = self.node_voltages(code, f_hz, linearity.emf_amplitude(power_dbm))
+        return {port: complex(v[node]) for port, node in zip(("inp", "inn", "outp", "outn"), STAGE_NODES)}
+
+    def compressed_s21_db(self, code, f_hz, emf_reference, scale, strong, weak):
+        """S21 (dB) at f_hz under one strong tone of EMF scale * emf_reference. strong and weak: the stage's
+        fundamental currents {port: I} at that drive and at the reference drive, which is taken as linear.
+        The excess I - scale I_weak is injected back as a third-order current is; the NCAP stays linear."""
+        z = self.impedance(code)[at(f_hz)[0]]
+        t = z[OUTP, :] - z[OUTN, :]
+        emf = scale * emf_reference
+        excess = sum(-t[node] * (strong[port] - scale * weak[port])
+                     for port, node in zip(("inp", "inn", "outp", "outn"), STAGE_NODES))
+        v_out = (z[OUTP, RFIN] - z[OUTN, RFIN]) / Z_SOURCE * emf + excess
+        return float(rf_figures.db20(rf_figures.s21([v_out], emf))[0])
+
     def output_transfer(self, code, f_hz):
         """Z[OUTP, RFIN] - Z[OUTN, RFIN] at f_hz: V(OUTP,OUTN) per ampere of the source's Norton current."""
         z = self.impedance(code)[at(f_hz)[0]]

@@ -1,0 +1,100 @@
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rfsim import spice  # noqa: E402
+
+CONFIG = "records/ulu_span_records.toml"
+NAME = "ulu_span_records"
+BENCH = "model_records"
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+CODES = range(16)
+TONES = ("4g", "5g", "6g", "7g", "8g", "9g", "9p9g")
+
+
+class RecordError(RuntimeError):
+    """A run that failed or left a figure out."""
+
+
+def run_corner(corner):
+    """(figures, messages, command, seconds) of the records bench at one corner; a failed run raises."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0"]
+    began = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
+    seconds = time.monotonic() - began
+    folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{BENCH}" / "spec" / BENCH / corner
+    logs = sorted(folder.glob("*.log"))
+    if done.returncode != 0 or not logs:
+        raise RecordError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    text = "\n".join(log.read_text() for log in logs)
+    figures = spice.values(text)
+    messages = [line.strip() for line in text.splitlines()
+                if line.startswith(("p1db_", "transistor_p1db_")) and ":" in line and "=" not in line]
+    return figures, messages, " ".join(command), seconds
+
+
+def cell(figures, name, digits=2):
+    value = figures.get(name.lower())
+    return "not printed" if value is None else f"{value:.{digits}f}"
+
+
+def tables(results):
+    lines = []
+    for corner, (figures, messages, command, seconds) in results.items():
+        lines += [f"## {corner}", "", f"`{command}`, {seconds / 60:.1f} min. The model's trimmed code is "
+                  f"{int(figures['code']) if 'code' in figures else 'not printed'}.", "",
+                  "| code | S21 4 GHz | S21 6 GHz | S21 10 GHz | least S21 | ripple | S11 max | NF | detector error |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for code in CODES:
+            names = [f"s21_4g_code{code}_db", f"s21_6g_code{code}_db", f"s21_10g_code{code}_db",
+                     f"s21_min_code{code}_db", f"ripple_code{code}_db", f"s11_max_code{code}_db",
+                     f"nf_code{code}_db", f"detector_err_code{code}_db"]
+            lines.append(f"| {code} | " + " | ".join(cell(figures, name) for name in names) + " |")
+        lines += ["", "| lower tone (GHz) | IIP3 (dBm) | P1dB of the cubic (dBm) |", "|---|---|---|"]
+        for tone in TONES:
+            lines.append(f"| {tone[:-1].replace('p', '.')} | {cell(figures, f'iip3_{tone}_dbm')} | "
+                         f"{cell(figures, f'p1db_{tone}_dbm')} |")
+        lines += ["", f"Transistors at 6 GHz, same code: IIP3 {cell(figures, 'transistor_iip3_6g_dbm')} dBm "
+                  f"(third-order slope {cell(figures, 'transistor_im3_slope', 3)} dB/dB), P1dB "
+                  f"{cell(figures, 'transistor_p1db_6g_dbm')} dBm."]
+        lines += [f"- {message}" for message in messages]
+        lines.append("")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Runs the model's records at the four corners and writes them.")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "model_records.md")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable)")
+    args = parser.parse_args(argv)
+    results, failed = {}, []
+    for corner in args.corner or CORNERS:
+        try:
+            results[corner] = run_corner(corner)
+            print(f"{corner}: {len(results[corner][0])} figures in {results[corner][3] / 60:.1f} min", flush=True)
+        except (RecordError, OSError, subprocess.TimeoutExpired) as error:
+            failed.append(f"- {corner}: {error}")
+            print(f"{corner}: {error}", flush=True)
+    lines = ["# Model records", "",
+             "Written by `make model-records` (records/model.py), which runs the bench model_records "
+             "(benches/model_records.py) once per corner through the sign-off tool, so the blocks are "
+             "simulated with the corner's models and the NCAP cell as extracted. S21, S11, NF and the "
+             "detector's error by code are the model's (service state; the detector's error in the trim "
+             "state). IIP3 against frequency is the model's, at its trimmed code, with tones 0.1 GHz apart "
+             "at -25 dBm each; the worse of the two third-order products is given. The P1dB column is that "
+             "of the cubic that the lower product defines, and is empty where the cubic does not compress. "
+             "The last line of each corner is the whole amplifier on transistors at 6 GHz: IIP3 from the "
+             "same two tones, and P1dB from a one-tone power sweep (-30 to 0 dBm).", ""]
+    lines += tables(results)
+    lines += ["## Runs that failed", ""] + (failed or ["None."])
+    args.out.write_text("\n".join(lines) + "\n")
+    print(f"wrote {args.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
