@@ -12,21 +12,7 @@ from rfsim import rf_figures as rf  # noqa: E402
 from rfsim import spice  # noqa: E402
 
 WORKERS = 4  # ngspice runs at once, one thread each
-
-
-def third_order_runs(model, code, folder):
-    """The stage's and the NCAP's third-order currents at the model's drive -> {block: BlockProducts}."""
-    drive = model.third_order_drive(code)
-    f1, f2 = ulu_model.IIP3_TONES_HZ
-    texts = {"stage": blocks.STAGE_TEXT, "ncap": blocks.ncap_text(blocks.top_values(), code)}
-    pool = ThreadPoolExecutor(max_workers=2)  # block_im3 runs its two levels at once: four ngspice runs
-    try:
-        runs = {block: pool.submit(linearity.block_im3, f"{block}_im3", texts[block], list(drive[block]),
-                                   drive[block], f1, f2, folder / "im3")
-                for block in ("stage", "ncap")}
-        return {block: run.result() for block, run in runs.items()}
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+IIP3_TONES_HZ = (6.0e9, 6.1e9)
 
 
 def transistor_s21_6g(service):
@@ -36,9 +22,10 @@ def transistor_s21_6g(service):
 
 def main():
     folder = spice.workdir()
-    model = ulu_model.Model(ulu_model.blocks_from_runs(blocks.run_all(folder, WORKERS)))
+    model = ulu_model.Model(ulu_model.blocks_from_runs(
+        blocks.run_all(folder, WORKERS, ulu_model.detector_shapes)))
     model_code, model_diffs = model.trim()
-    products = third_order_runs(model, model_code, folder)
+    iip3, slope, change = blocks.iip3(model, model_code, folder, *IIP3_TONES_HZ)
 
     transistor_code, _, service = trimmed.transistor_trim(folder / "transistors")
     measured = transistor_s21_6g(service)
@@ -48,12 +35,8 @@ def main():
 
     figures = {"s21_6g_err_db": errors[worst], "s21_6g_err_code": worst,
                "code": model_code, "transistor_code": transistor_code,
-               "iip3_6g_dbm": model.iip3_dbm(model_code, products),
+               "iip3_6g_dbm": iip3, "im3_slope": slope, "im3_last_pass_db": change,
                "nf_avg_db": model.nf_avg_db(model_code)}
-    try:
-        figures["p1db_6g_dbm"] = model.p1db_dbm(model_code, products)
-    except linearity.NoCompression as error:
-        print(f"p1db_6g_dbm not given: {error}")
     for code in trim.CODES:
         figures[f"s21_6g_code{code}_db"] = modelled[code]
         figures[f"s21_6g_transistors_code{code}_db"] = measured[code]

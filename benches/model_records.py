@@ -16,6 +16,7 @@ SETTLE_S = 15e-9            # the HBTs' self-heating settles first
 WINDOW_S = 10e-9            # one common period of tones 0.1 GHz apart
 WORKERS = 4  # ngspice runs at once, one thread each
 P1DB_HZ = (4e9, 6e9, 8e9, 10e9)
+ONE_TONE_WINDOW_S = 2e-9    # whole periods of a tone and its second harmonic on a 0.5 GHz grid
 COMPRESSION_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0, -3.0, 0.0)
 
 
@@ -40,7 +41,7 @@ def transistor_tones(code, emf, f1, f2, folder):
     return tones_fit(data["scale"], data["vd"], read + others, WINDOW_S)
 
 
-def transistor_iip3(code, f1, f2, folder, power_dbm=ulu_model.IIP3_DRIVE_DBM, level_ratio=2.0):
+def transistor_iip3(code, f1, f2, folder, power_dbm=blocks.LEVELS_DBM[0], level_ratio=2.0):
     """Input IP3 (dBm) of the whole amplifier from two tone levels; the worse product, and its slope."""
     lower, upper = linearity.third_order_products(f1, f2)
     emf = linearity.emf_amplitude(power_dbm)
@@ -78,7 +79,8 @@ def transistor_compression(code, f_hz, folder):
 
 def main():
     folder = spice.workdir()
-    model = ulu_model.Model(ulu_model.blocks_from_runs(blocks.run_all(folder, WORKERS)))
+    model = ulu_model.Model(ulu_model.blocks_from_runs(
+        blocks.run_all(folder, WORKERS, ulu_model.detector_shapes)))
     code, _ = model.trim()
     band = ulu_model.at(rf.BAND_HZ)
     print(f"code = {code}")
@@ -95,50 +97,39 @@ def main():
         print(f"nf_code{c}_db = {model.nf_avg_db(c):.4f}")
         print(f"detector_err_code{c}_db = {model.detector_error_db(c):.4f}")
 
-    # IIP3 AND P1DB AGAINST FREQUENCY
+    # IIP3 AGAINST FREQUENCY
     for f1 in RECORD_TONES_HZ:
-        f2 = f1 + TONE_SPACING_HZ
-        drive = model.third_order_drive(code, f1, f2)
-        texts = {"stage": blocks.STAGE_TEXT, "ncap": blocks.ncap_text(blocks.top_values(), code)}
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {block: pool.submit(linearity.block_im3, f"{block}_{f1 / 1e9:g}g".replace(".", "p"),
-                                       texts[block], list(drive[block]), drive[block], f1, f2, folder / "im3")
-                    for block in texts}
-            products = {block: run.result() for block, run in runs.items()}
+        iip3, slope, change = blocks.iip3(model, code, folder, f1, f1 + TONE_SPACING_HZ)
         tag = f"{f1 / 1e9:g}g".replace(".", "p")
-        print(f"iip3_{tag}_dbm = {model.iip3_dbm(code, products):.4f}")
-        try:
-            print(f"p1db_cubic_{tag}_dbm = {model.p1db_dbm(code, products):.4f}")
-        except linearity.NoCompression as error:
-            print(f"p1db_cubic_{tag}: {error}")
+        print(f"iip3_{tag}_dbm = {iip3:.4f}")
+        print(f"im3_slope_{tag} = {slope:.3f}")
+        print(f"im3_last_pass_{tag}_db = {change:.3f}")
 
-    # P1DB AGAINST FREQUENCY
-    reference_dbm = COMPRESSION_DBM[0]
-    emf_reference = linearity.emf_amplitude(reference_dbm)
-    scales = [linearity.emf_amplitude(p) / emf_reference for p in COMPRESSION_DBM]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for f_hz in P1DB_HZ:
-            currents = linearity.block_one_tone(f"stage_tone_{f_hz / 1e9:g}g", blocks.STAGE_TEXT,
-                                                ["inp", "inn", "outp", "outn"],
-                                                model.stage_drive(code, f_hz, reference_dbm), f_hz,
-                                                folder / "one_tone", scales, map_function=pool.map)
-            gains = {p: model.compressed_s21_db(code, f_hz, emf_reference, scale, currents[scale], currents[1.0])
-                     for p, scale in zip(COMPRESSION_DBM, scales)}
+    # P1DB AGAINST FREQUENCY, MODEL AND TRANSISTORS
+    top = blocks.top_values()
+    for f_hz in P1DB_HZ:
+        def gain(power_dbm):
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                run = blocks.third_order_runner(top, code, folder / "one_tone", ONE_TONE_WINDOW_S,
+                                                map_function=pool.map)
+                return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run,
+                                                          tag=f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_")[0]
+        with ThreadPoolExecutor(max_workers=WORKERS // 2) as pool:
+            modelled = dict(pool.map(gain, COMPRESSION_DBM))
+        measured = transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")
+        tag = f"{f_hz / 1e9:g}g"
+        for name, gains in (("p1db", modelled), ("transistor_p1db", measured)):
+            for power, value in sorted(gains.items()):
+                print(f"{name.replace('p1db', 'gain')}_{tag}_{'m' if power < 0 else 'p'}{abs(power):g}dbm_db = "
+                      f"{value:.4f}")
             p1db = linearity.p1db_from_sweep(gains)
-            tag = f"{f_hz / 1e9:g}g"
-            print(f"p1db_{tag}_dbm = {p1db:.4f}" if p1db is not None else
-                  f"p1db_{tag}: no 1 dB compression up to {COMPRESSION_DBM[-1]:g} dBm")
+            print(f"{name}_{tag}_dbm = {p1db:.4f}" if p1db is not None else
+                  f"{name}_{tag}: no 1 dB compression up to {max(gains):g} dBm")
 
-    # TRANSISTOR CHECKS AT 6 GHZ
-    iip3, slope = transistor_iip3(code, *ulu_model.IIP3_TONES_HZ, folder / "two_tone")
+    # TRANSISTOR IIP3 AT 6 GHZ
+    iip3, slope = transistor_iip3(code, 6.0e9, 6.1e9, folder / "two_tone")
     print(f"transistor_iip3_6g_dbm = {iip3:.4f}")
     print(f"transistor_im3_slope = {slope:.3f}")
-    gains = transistor_compression(code, 6e9, folder / "compression")
-    for power, gain in sorted(gains.items()):
-        print(f"transistor_gain_6g_{'m' if power < 0 else 'p'}{abs(power):g}dbm_db = {gain:.4f}")
-    p1db = linearity.p1db_from_sweep(gains)
-    print(f"transistor_p1db_6g_dbm = {p1db:.4f}" if p1db is not None else
-          f"transistor_p1db_6g: no 1 dB compression up to {max(gains):g} dBm")
 
 
 if __name__ == "__main__":

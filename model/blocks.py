@@ -18,6 +18,7 @@ the quadrature term from I_j driven into a capacitor C_q (its voltage is -j I_j/
 from __future__ import annotations
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,9 +30,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "blocks" / "ulu_span.sp"
 CODES = range(16)
 
-# 3.9 to 10.1 GHz in 0.1 GHz steps: the band grid and the third-order products of tones at its ends
-GRID_CARD = "lin 63 3.9g 10.1g"
-GRID_HZ = np.linspace(3.9e9, 10.1e9, 63)
+# 0.1 to 20.2 GHz in 0.1 GHz steps: the band grid, and the second- and third-order products of two tones
+# 0.1 GHz apart anywhere in the band
+GRID_CARD = "lin 202 0.1g 20.2g"
+GRID_HZ = np.linspace(0.1e9, 20.2e9, 202)
 BAND_CARD = "lin 61 4g 10g"
 C_QUADRATURE = 26.5e-12      # 1/(w C_q) = 1 ohm at 6 GHz
 C_BLOCK = "10n"              # DC block of a port whose node is biased inside the block
@@ -39,6 +41,9 @@ DETECTOR_AMPLITUDES = (0.025, 0.04, 0.06, 0.09, 0.135)   # V peak, differential 
 DETECTOR_TONES = {"4g": 4e9, "10g": 10e9}
 
 CONTROL = ["set num_threads=1", "set numdgt=12"]
+TWO_TONE_WINDOW_S = 10e-9    # one common period of tones 0.1 GHz apart
+LEVELS_DBM = (-25.0, -19.0)  # each tone, available at RFIN: third order, above the simulator's floor
+CONVERGED_DB = 0.5           # the product's change in the last pass
 # the stage with its bias block and the detector on its outputs; the DAC output into a stand-in diode
 STAGE_TEXT = """.param test=0
 vdd vdd 0 {vdd}
@@ -280,33 +285,43 @@ xqdac i_dac i_dac 0 0 npn13G2 Nx=1
 xd outp outn detp detn test vdd 0 i_det detector
 rdetp detp 0 1meg
 rdetn detn 0 1meg
-vop outp 0 dc 0 sin(0 {amp/2} {ftone})
-von outn 0 dc 0 sin(0 {-amp/2} {ftone})
+
+* Driven alone, the detector's readings at reltol 1e-4 carry a bias that grows with the tone's frequency
+* (0.07 dB in D10 - D4 at tt), so these transients run at 1e-5.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
 """
 
 
-def run_detector(folder, amplitudes=DETECTOR_AMPLITUDES, map_function=map):
+def run_detector(folder, shapes, amplitudes=DETECTOR_AMPLITUDES, map_function=map):
     """The detector's readings V(DETP,DETN) in the trim state: tone off, and at each peak differential
-    amplitude at OUTP/OUTN at 4 and 10 GHz -> {"off": volts, (tone, amplitude): volts}. Each reading is a
-    deck of its own, run through map_function (a pool's map runs them at once).
+    amplitude at 4 and 10 GHz -> {"off": volts, (tone, amplitude): volts}. shapes: {tone: (u_p, u_n)}, the
+    phasors of OUTP and OUTN for a differential amplitude of 1 V, common mode and all, since the detector
+    reads a little of the common mode. Each reading is a deck of its own, run through map_function.
 
     The outputs are driven by ideal sources because the detector's tap is capacitive and its loading is
     held in the stage's run; the readings follow the production trim's window (mean over 7 to 10 ns).
     """
     folder = Path(folder)
-    points = [("off", "off", 0.0, 4e9)]
+    for tone in DETECTOR_TONES:
+        u_p, u_n = shapes[tone]
+        if abs(abs(u_p - u_n) - 1) > 1e-6:
+            raise BlockError(f"the {tone} output shape is not of unit differential amplitude")
+    points = [("off", "off", 0.0, 4e9, (1, -1))]
     for tone, f_hz in DETECTOR_TONES.items():
-        points += [(f"{tone}_{n}", (tone, amplitude), amplitude, f_hz) for n, amplitude in enumerate(amplitudes)]
+        points += [(f"{tone}_{n}", (tone, amplitude), amplitude, f_hz, shapes[tone])
+                   for n, amplitude in enumerate(amplitudes)]
     readings = list(map_function(lambda point: detector_point(folder, *point), points))
-    return {key: value for (_, key, _, _), value in zip(points, readings)}
+    return {key: value for (_, key, _, _, _), value in zip(points, readings)}
 
 
-def detector_point(folder, tag, key, amplitude, f_hz):
+def detector_point(folder, tag, key, amplitude, f_hz, shape):
     step = "tran 10p 10n 0 10p" if key == "off" else "tran 1p 10n 0 1p"
+    drives = [f"v{side} out{side} 0 dc 0 sin(0 {{amp*{abs(u):.9g}}} {{ftone}} 0 0 {np.degrees(np.angle(u)) + 90:.6g})"
+              for side, u in zip("pn", shape)]
     control = [".options method=trap", ".control", *CONTROL, "save detp detn",
                f"alterparam amp={amplitude:.6g}", f"alterparam ftone={f_hz:.6g}", "reset", step, *reading(tag),
                ".endc"]
-    log = spice.run(f"model_detector_{tag}", "\n".join([DETECTOR_TEXT, *control]), folder, whole=False)
+    log = spice.run(f"model_detector_{tag}", "\n".join([DETECTOR_TEXT, *drives, *control]), folder, whole=False)
     found = spice.values(log)
     if f"reading_{tag}" not in found:
         raise BlockError(f"model_detector: no reading_{tag} in {folder}/model_detector_{tag}.log")
@@ -318,11 +333,10 @@ def reading(tag):
             f"let reading_{tag} = m_{tag}", f"print reading_{tag}", "destroy all"]
 
 
-def run_all(folder, workers=4):
+def run_all(folder, workers=4, shapes=None):
     """Every block run of the model, `workers` ngspice runs at once, each block in its own sub-folder ->
-    {"top", "input", "ncap", "stage", "detector"}."""
-    from concurrent.futures import ThreadPoolExecutor
-
+    {"top", "input", "ncap", "stage", "detector"}. shapes(runs) -> the detector's output shapes, from the
+    model of the other blocks' results (see run_detector)."""
     folder = Path(folder)
     top = top_values()
     for name in ("input", "ncap", "stage", "detector"):
@@ -332,8 +346,48 @@ def run_all(folder, workers=4):
         input_run = pool.submit(run_input, folder / "input", top)
         ncap_run = pool.submit(run_ncap, folder / "ncap", top)
         stage_run = pool.submit(run_stage, folder / "stage")
-        detector = run_detector(folder / "detector", map_function=pool.map)
-        return {"top": top, "input": input_run.result(), "ncap": ncap_run.result(), "stage": stage_run.result(),
-                "detector": detector}
+        runs = {"top": top, "input": input_run.result(), "ncap": ncap_run.result(), "stage": stage_run.result()}
+        runs["detector"] = run_detector(folder / "detector", shapes(runs), map_function=pool.map)
+        return runs
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+
+
+def third_order_runner(top: TopValues, code, folder, window_s, map_function=map):
+    """A callable for ulu_model.Model.third_order: runs the stage (service state) and the NCAP at code,
+    each driven at its ports by the given tones, and returns each block's currents {block: {port: {f: I}}}.
+    Each call's runs go to folder under its tag."""
+    from model import linearity
+
+    texts = {"stage": STAGE_TEXT, "ncap": ncap_text(top, code)}
+
+    def run(drive, fit_hz, tag):
+        def one(block):
+            _, currents = linearity.block_spectrum(f"{block}_{tag}", texts[block], list(drive[block]),
+                                                   drive[block], fit_hz, window_s, Path(folder))
+            return block, currents
+        return dict(map_function(one, list(drive)))
+    return run
+
+
+def iip3(model, code, folder, f1, f2):
+    """The model's IIP3 with tones at f1 and f2, from its large-signal solution at the two LEVELS_DBM, run
+    at once: (IIP3 in dBm at the lower level, third-order slope between the levels in dB/dB, the last
+    pass's change of the product in dB). A slope off 3 or a solution still moving raises."""
+    from model import linearity
+
+    top = top_values()
+
+    def solve(power_dbm):
+        with ThreadPoolExecutor(max_workers=2) as pool:  # the stage and the NCAP at once
+            run = third_order_runner(top, code, folder / "im3", TWO_TONE_WINDOW_S, map_function=pool.map)
+            return model.third_order(code, f1, f2, power_dbm, run, tag=f"{f1 / 1e9:g}g_{abs(power_dbm):g}dbm_")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (low, low_passes), (_, high_passes) = pool.map(solve, LEVELS_DBM)
+    slope = linearity.third_order_slope(low_passes[-1], high_passes[-1], LEVELS_DBM)
+    change = abs(20 * np.log10(low_passes[-1] / low_passes[-2]))
+    if change > CONVERGED_DB:
+        raise linearity.LinearityError(f"the model's third-order product still moved {change:.2f} dB in its "
+                                       f"last pass")
+    return model.iip3_dbm(code, low, f1, f2, LEVELS_DBM[0]), slope, change

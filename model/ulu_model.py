@@ -37,10 +37,11 @@ NODES = 6
 C_LOAD_BLOCK = 10e-9          # the load's DC block, as in the benches' load
 TONE_EMF = 0.02               # V peak: -30 dBm available at RFIN, the trim's test level
 TONE_HZ = {"4g": 4e9, "10g": 10e9}
-IIP3_TONES_HZ = (6.0e9, 6.1e9)
-IIP3_DRIVE_DBM = -25.0        # each tone, available at RFIN: third order, well above the simulator's floor
 STAGE_NODES = (INP, INN, OUTP, OUTN)
 NCAP_NODES = (PP, INP)
+BLOCK_PORTS = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
+               "ncap": dict(zip(("x", "y"), NCAP_NODES))}
+THIRD_ORDER_ITERATIONS = 3
 
 
 class ModelError(ValueError):
@@ -114,7 +115,7 @@ class Model:
 
     # LINEAR CASCADE
 
-    def nodal(self, code, test=0, ncap_at=(PP, INP)):
+    def nodal(self, code, test=0):
         """Y[f, 6, 6] of the whole amplifier over GRID_HZ, the source's 50 ohm included."""
         b = self.blocks
         w = 2 * np.pi * GRID_HZ
@@ -122,7 +123,7 @@ class Model:
         y[:, RFIN, RFIN] += 1 / Z_SOURCE
         stamp(y, [RFIN, PP], b.c_in)
         stamp(y, [PP, INP, INN], self.balun)
-        stamp(y, list(ncap_at), b.ncap[code])
+        stamp(y, list(NCAP_NODES), b.ncap[code])
         stamp(y, [INP, INN, OUTP, OUTN], b.stage[test])
         for node, name in ((RFIN, "cwrf"), (PP, "cwpp"), (INP, "cwip"), (INN, "cwin"), (OUTP, "cwop"),
                            (OUTN, "cwon")):
@@ -161,87 +162,82 @@ class Model:
         return float(10 * np.log10(np.mean(self.noise_factor(code))))
 
     # THIRD ORDER
-    # Each block's third-order currents (linearity.block_im3, drawn at the linear port voltages below) are
-    # injected back into the linear network: a current I drawn into a block at node n is -I at that node,
-    # so V_out = -sum t_n I_n at the product's frequency.
+    # The stage and the NCAP are the nonlinear blocks. Each is run alone with its port voltages imposed
+    # (model.blocks.third_order_runner); what it draws beyond its own Y V is its nonlinear current I_nl,
+    # which the network sees as -I_nl at those nodes. The node voltages at every mixing frequency are then
+    #     V = Z (J_source - I_nl(V)),
+    # solved by repeating the block runs from the linear solution, so that the second-order voltages
+    # (at f2 - f1, 2 f1, f1 + f2, 2 f2) mix back into the third-order products as they do in the circuit.
 
-    def node_voltages(self, code, f_hz, emf):
-        """Node voltages at f_hz for a source EMF of emf volts peak (zero phase)."""
-        return self.impedance(code)[at(f_hz)[0], :, RFIN] * emf / Z_SOURCE
+    def mixing_frequencies(self, f1, f2):
+        low, high = sorted((f1, f2))
+        lower, upper = linearity.third_order_products(low, high)
+        return sorted({low, high, high - low, 2 * low, low + high, 2 * high, lower, upper})
 
-    def third_order_drive(self, code, f1=IIP3_TONES_HZ[0], f2=IIP3_TONES_HZ[1], power_dbm=IIP3_DRIVE_DBM):
-        """{block: {port: (V at f1, V at f2)}} of the stage and the NCAP at this source level."""
+    def large_signal(self, code, tones, freqs, watch, run_blocks, tag="", iterations=THIRD_ORDER_ITERATIONS):
+        """Node voltages {f: V[6]} at freqs for source tones {f: EMF volts peak}, and |V(OUTP,OUTN)| at
+        the frequency watch after each pass. run_blocks(drive, fit_hz, tag) -> {block: {port: {f: I}}}."""
+        freqs = sorted(freqs)
+        index = at(freqs)
+        z = self.impedance(code)[index]
+        y_block = {"stage": self.blocks.stage[0][index], "ncap": self.blocks.ncap[code][index]}
+        source = np.zeros((len(freqs), NODES), complex)
+        for f, emf in tones.items():
+            source[freqs.index(f), RFIN] = emf / Z_SOURCE
+        nonlinear = np.zeros_like(source)
+        watched = freqs.index(watch)
+        passes = []
+        for number in range(iterations + 1):
+            v = np.einsum("fij,fj->fi", z, source - nonlinear)
+            passes.append(abs(v[watched, OUTP] - v[watched, OUTN]))
+            if number == iterations:
+                return {f: v[k] for k, f in enumerate(freqs)}, passes
+            drive = {block: {port: {f: complex(v[k, node]) for k, f in enumerate(freqs)}
+                             for port, node in BLOCK_PORTS[block].items()} for block in y_block}
+            currents = run_blocks(drive, freqs, f"{tag}{number}")
+            nonlinear = np.zeros_like(source)
+            for block, ports in BLOCK_PORTS.items():
+                nodes = list(ports.values())
+                for k, f in enumerate(freqs):
+                    measured = np.array([currents[block][port][f] for port in ports])
+                    nonlinear[k, nodes] += measured - y_block[block][k] @ v[k, nodes]
+
+    def third_order(self, code, f1, f2, power_dbm, run_blocks, tag="", iterations=THIRD_ORDER_ITERATIONS):
+        """large_signal for two tones of power_dbm each (available at RFIN), watching the lower product."""
         emf = linearity.emf_amplitude(power_dbm)
-        v1, v2 = self.node_voltages(code, f1, emf), self.node_voltages(code, f2, emf)
-        ports = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
-                 "ncap": dict(zip(("x", "y"), NCAP_NODES))}
-        return {block: {port: (complex(v1[node]), complex(v2[node])) for port, node in nodes.items()}
-                for block, nodes in ports.items()}
-
-    def third_order_output(self, code, products, f_hz):
-        """V(OUTP,OUTN) at f_hz from the blocks' third-order currents {block: BlockProducts}."""
-        z = self.impedance(code)[at(f_hz)[0]]
-        t = z[OUTP, :] - z[OUTN, :]
-        nodes = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
-                 "ncap": dict(zip(("x", "y"), NCAP_NODES))}
-        if set(products) != set(nodes):
-            raise ModelError(f"third-order results of {sorted(products)}, not of the stage and the NCAP")
-        total = 0j
-        for block, result in products.items():
-            for port, node in nodes[block].items():
-                if port not in result.currents or f_hz not in result.currents[port]:
-                    raise ModelError(f"no third-order current of the {block} at {port}, {f_hz / 1e9:g} GHz")
-                total += -t[node] * result.currents[port][f_hz]
-        return total
-
-    def iip3_dbm(self, code, products, power_dbm=IIP3_DRIVE_DBM):
-        """Input IP3 (dBm available at RFIN, each tone): the worse of the lower and the upper product."""
-        emf = linearity.emf_amplitude(power_dbm)
-        f1, f2 = sorted((products["stage"].f1, products["stage"].f2))
-        lower, upper = linearity.third_order_products(f1, f2)
-        intercepts = []
-        for product, tone in ((lower, f1), (upper, f2)):
-            fundamental = abs(self.output_transfer(code, tone)) * emf / Z_SOURCE
-            intercepts.append(linearity.intercept_from_products(emf, fundamental,
-                                                                abs(self.third_order_output(code, products, product))))
-        return linearity.available_power_dbm(min(intercepts))
-
-    def p1db_dbm(self, code, products, power_dbm=IIP3_DRIVE_DBM):
-        """Input P1dB (dBm) of the cubic that the lower product gives: a3/a1 = V_im3 / (3/4 A^3) / (V_f1 / A)."""
-        emf = linearity.emf_amplitude(power_dbm)
-        f1, f2 = sorted((products["stage"].f1, products["stage"].f2))
         lower, _ = linearity.third_order_products(f1, f2)
-        a1 = self.output_transfer(code, f1) / Z_SOURCE
-        a3 = self.third_order_output(code, products, lower) / (0.75 * emf ** 3)
-        return linearity.available_power_dbm(linearity.p1db_amplitude(a3 / a1))
+        return self.large_signal(code, {f1: emf, f2: emf}, self.mixing_frequencies(f1, f2), lower, run_blocks,
+                                 tag, iterations)
 
-    def stage_drive(self, code, f_hz, power_dbm):
-        """{port: V at f_hz} at the stage's ports for one tone of power_dbm available at RFIN."""
-        v = self.node_voltages(code, f_hz, linearity.emf_amplitude(power_dbm))
-        return {port: complex(v[node]) for port, node in zip(("inp", "inn", "outp", "outn"), STAGE_NODES)}
+    def compressed_s21_db(self, code, f_hz, power_dbm, run_blocks, tag="", iterations=THIRD_ORDER_ITERATIONS):
+        """S21 (dB) at f_hz under one tone of power_dbm, its second harmonic mixed back; and the passes."""
+        emf = linearity.emf_amplitude(power_dbm)
+        v, passes = self.large_signal(code, {f_hz: emf}, [f_hz, 2 * f_hz], f_hz, run_blocks, tag, iterations)
+        return float(rf_figures.db20(rf_figures.s21([v[f_hz][OUTP] - v[f_hz][OUTN]], emf))[0]), passes
 
-    def compressed_s21_db(self, code, f_hz, emf_reference, scale, strong, weak):
-        """S21 (dB) at f_hz under one strong tone of EMF scale * emf_reference. strong and weak: the stage's
-        fundamental currents {port: I} at that drive and at the reference drive, which is taken as linear.
-        The excess I - scale I_weak is injected back as a third-order current is; the NCAP stays linear."""
-        z = self.impedance(code)[at(f_hz)[0]]
-        t = z[OUTP, :] - z[OUTN, :]
-        emf = scale * emf_reference
-        excess = sum(-t[node] * (strong[port] - scale * weak[port])
-                     for port, node in zip(("inp", "inn", "outp", "outn"), STAGE_NODES))
-        v_out = (z[OUTP, RFIN] - z[OUTN, RFIN]) / Z_SOURCE * emf + excess
-        return float(rf_figures.db20(rf_figures.s21([v_out], emf))[0])
-
-    def output_transfer(self, code, f_hz):
-        """Z[OUTP, RFIN] - Z[OUTN, RFIN] at f_hz: V(OUTP,OUTN) per ampere of the source's Norton current."""
-        z = self.impedance(code)[at(f_hz)[0]]
-        return z[OUTP, RFIN] - z[OUTN, RFIN]
-
-    # DETECTOR AND TRIM
+    def iip3_dbm(self, code, voltages, f1, f2, power_dbm):
+        """Input IP3 (dBm available at RFIN, each tone) from third_order's node voltages: the worse of the
+        lower and the upper product."""
+        emf = linearity.emf_amplitude(power_dbm)
+        low, high = sorted((f1, f2))
+        lower, upper = linearity.third_order_products(low, high)
+        out = {f: abs(v[OUTP] - v[OUTN]) for f, v in voltages.items()}
+        return linearity.available_power_dbm(min(linearity.intercept_from_products(emf, out[low], out[lower]),
+                                                 linearity.intercept_from_products(emf, out[high], out[upper])))
 
     def output_amplitude(self, code, tone):
         """Peak differential output at the trim's test level, trim state."""
         return TONE_EMF * abs(self.s21(code, test=1)[at(TONE_HZ[tone])][0]) / (2 * math.sqrt(Z_SOURCE / Z_LOAD))
+
+    def detector_shapes(self, code=8):
+        """{tone: (u_p, u_n)}: V(OUTP) and V(OUTN) in the trim state for 1 V of V(OUTP,OUTN) at zero phase,
+        the drive of the detector's block run."""
+        shapes = {}
+        for tone, f_hz in TONE_HZ.items():
+            v = self.impedance(code, test=1)[at(f_hz)[0], :, RFIN]
+            difference = v[OUTP] - v[OUTN]
+            shapes[tone] = (complex(v[OUTP] / difference), complex(v[OUTN] / difference))
+        return shapes
 
     def reading(self, code, tone):
         """The detector's reading V(DETP,DETN) at the model's output, from the detector's block run."""
@@ -306,6 +302,11 @@ def detector_reading(table, tone, amplitude):
     return float(table["off"] + rise)
 
 
+def detector_shapes(runs):
+    """The detector's drive shapes from the other blocks' runs (for model.blocks.run_all)."""
+    return Model(blocks_from_runs({**runs, "detector": {}})).detector_shapes()
+
+
 def blocks_from_runs(runs, transformer=None):
     """Blocks from model.blocks.run_all's results."""
     c_in, cap_cpara, temp_c, _ = runs["input"]
@@ -313,4 +314,4 @@ def blocks_from_runs(runs, transformer=None):
     return Blocks(c_in=c_in, cap_cpara=cap_cpara, temp_c=temp_c,
                   transformer=transformer or interwinding.transformer_values(),
                   ncap=ncap, stage=stage, wires=runs["top"].wires, ncap_noise=ncap_noise or {},
-                  stage_noise=stage_noise, detector=runs["detector"] or {})
+                  stage_noise=stage_noise, detector=runs.get("detector") or {})

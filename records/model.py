@@ -14,6 +14,7 @@ BENCH = "model_records"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 CODES = range(16)
 TONES = ("4g", "5g", "6g", "7g", "8g", "9g", "9p9g")
+P1DB_TONES = ("4g", "6g", "8g", "10g")
 
 
 class RecordError(RuntimeError):
@@ -33,7 +34,7 @@ def run_corner(corner):
     text = "\n".join(log.read_text() for log in logs)
     figures = spice.values(text)
     messages = [line.strip() for line in text.splitlines()
-                if line.startswith(("p1db_", "transistor_p1db_")) and ":" in line and "=" not in line]
+                if line.startswith(("p1db_", "transistor_p1db_")) and ": " in line and "=" not in line]
     return figures, messages, " ".join(command), seconds
 
 
@@ -54,13 +55,22 @@ def tables(results):
                      f"s21_min_code{code}_db", f"ripple_code{code}_db", f"s11_max_code{code}_db",
                      f"nf_code{code}_db", f"detector_err_code{code}_db"]
             lines.append(f"| {code} | " + " | ".join(cell(figures, name) for name in names) + " |")
-        lines += ["", "| lower tone (GHz) | IIP3 (dBm) | P1dB of the cubic (dBm) |", "|---|---|---|"]
+        lines += ["", "| lower tone (GHz) | IIP3, model (dBm) | third-order slope (dB/dB) | last pass (dB) |",
+                  "|---|---|---|---|"]
         for tone in TONES:
             lines.append(f"| {tone[:-1].replace('p', '.')} | {cell(figures, f'iip3_{tone}_dbm')} | "
-                         f"{cell(figures, f'p1db_{tone}_dbm')} |")
+                         f"{cell(figures, f'im3_slope_{tone}', 2)} | {cell(figures, f'im3_last_pass_{tone}_db', 2)} |")
+        lines += ["", "| tone (GHz) | P1dB, model (dBm) | P1dB, transistors (dBm) | gain drop at -12 dBm, model / "
+                  "transistors (dB) |", "|---|---|---|---|"]
+        for tone in P1DB_TONES:
+            drops = []
+            for name in ("gain", "transistor_gain"):
+                weak, strong = figures.get(f"{name}_{tone}_m30dbm_db"), figures.get(f"{name}_{tone}_m12dbm_db")
+                drops.append("not printed" if weak is None or strong is None else f"{weak - strong:.2f}")
+            lines.append(f"| {tone[:-1]} | {cell(figures, f'p1db_{tone}_dbm')} | "
+                         f"{cell(figures, f'transistor_p1db_{tone}_dbm')} | {' / '.join(drops)} |")
         lines += ["", f"Transistors at 6 GHz, same code: IIP3 {cell(figures, 'transistor_iip3_6g_dbm')} dBm "
-                  f"(third-order slope {cell(figures, 'transistor_im3_slope', 3)} dB/dB), P1dB "
-                  f"{cell(figures, 'transistor_p1db_6g_dbm')} dBm."]
+                  f"(third-order slope {cell(figures, 'transistor_im3_slope', 3)} dB/dB)."]
         lines += [f"- {message}" for message in messages]
         lines.append("")
     return lines
@@ -84,11 +94,12 @@ def main(argv=None):
              "(benches/model_records.py) once per corner through the sign-off tool, so the blocks are "
              "simulated with the corner's models and the NCAP cell as extracted. S21, S11, NF and the "
              "detector's error by code are the model's (service state; the detector's error in the trim "
-             "state). IIP3 against frequency is the model's, at its trimmed code, with tones 0.1 GHz apart "
-             "at -25 dBm each; the worse of the two third-order products is given. The P1dB column is that "
-             "of the cubic that the lower product defines, and is empty where the cubic does not compress. "
-             "The last line of each corner is the whole amplifier on transistors at 6 GHz: IIP3 from the "
-             "same two tones, and P1dB from a one-tone power sweep (-30 to 0 dBm).", ""]
+             "state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with "
+             "tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is "
+             "given, with the product's slope between the levels and its change in the solution's last pass. "
+             "P1dB is read from a one-tone sweep (-30 to 0 dBm) on the model and on the whole amplifier on "
+             "transistors at the same code; the last line of each corner is the transistors' IIP3 at 6 GHz "
+             "from the same two tones.", ""]
     lines += tables(results)
     lines += ["## Runs that failed", ""] + (failed or ["None."])
     args.out.write_text("\n".join(lines) + "\n")

@@ -14,6 +14,7 @@ from rfsim import spice
 from rfsim.rf_figures import BAND_HZ, K_BOLTZMANN, T0
 
 F = np.array([4e9, 6e9, 10e9])
+N = len(blocks.GRID_HZ)
 
 
 def pi_pad(loss_db, z0=50.0):
@@ -163,10 +164,10 @@ def test_complete_blocks_are_accepted():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"ncap": {code: np.zeros((63, 2, 2)) for code in range(15)}}, "code 15: missing"),
-    ({"stage": {0: np.zeros((63, 4, 4))}}, "trim state: missing"),
-    ({"c_in": np.full((63, 2, 2), np.nan)}, "non-finite"),
-    ({"c_in": np.zeros((61, 2, 2))}, "shape"),
+    ({"ncap": {code: np.zeros((N, 2, 2)) for code in range(15)}}, "code 15: missing"),
+    ({"stage": {0: np.zeros((N, 4, 4))}}, "trim state: missing"),
+    ({"c_in": np.full((N, 2, 2), np.nan)}, "non-finite"),
+    ({"c_in": np.zeros((N - 1, 2, 2))}, "shape"),
     ({"wires": {"cwrf": 1e-14}}, "cwpp"),
     ({"temp_c": float("nan")}, "temperature"),
 ])
@@ -212,3 +213,42 @@ def test_garbled_wire_value_fails(tmp_path):
     path.write_text(blocks.TOP.read_text().replace("cwpp pp gnd 15f", "cwpp pp gnd fifteen"))
     with pytest.raises(blocks.BlockError, match="cwpp"):
         blocks.top_values(path)
+
+
+# LARGE-SIGNAL SOLUTION
+
+def linear_blocks(model, code, extra=None):
+    """run_blocks for Model.large_signal whose blocks draw Y V, plus extra {(block, port, f): I}."""
+    ports = ulu_model.BLOCK_PORTS
+
+    def run(drive, fit_hz, tag):
+        index = ulu_model.at(fit_hz)
+        y = {"stage": model.blocks.stage[0][index], "ncap": model.blocks.ncap[code][index]}
+        found = {}
+        for block, names in ports.items():
+            found[block] = {port: {} for port in names}
+            for k, f in enumerate(fit_hz):
+                v = np.array([drive[block][port][f] for port in names])
+                for port, current in zip(names, y[block][k] @ v):
+                    found[block][port][f] = current + (extra or {}).get((block, port, f), 0)
+        return found
+    return run
+
+
+def test_linear_blocks_leave_the_linear_solution():
+    model = ulu_model.Model(good_blocks())
+    voltages, passes = model.third_order(8, 6.0e9, 6.1e9, -25.0, linear_blocks(model, 8), iterations=2)
+    assert passes == pytest.approx([0.0, 0.0, 0.0], abs=1e-15)
+    linear = model.impedance(8)[ulu_model.at(6.0e9)[0], :, RFIN] * 0.02 * 10 ** (5 / 20) / 50
+    assert np.allclose(voltages[6.0e9], linear)
+
+
+def test_a_drawn_product_current_reaches_the_output_with_its_sign():
+    model = ulu_model.Model(good_blocks())
+    current = 1e-6 + 2e-6j
+    run = linear_blocks(model, 8, {("stage", "outp", 5.9e9): current})
+    voltages, passes = model.third_order(8, 6.0e9, 6.1e9, -25.0, run, iterations=2)
+    z = model.impedance(8)[ulu_model.at(5.9e9)[0]]
+    expected = -(z[OUTP, OUTP] - z[OUTN, OUTP]) * current   # drawn into the block: -I at the node
+    assert voltages[5.9e9][OUTP] - voltages[5.9e9][OUTN] == pytest.approx(expected, rel=1e-9)
+    assert passes[-1] == pytest.approx(abs(expected), rel=1e-9)
