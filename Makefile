@@ -4,6 +4,12 @@
 #               trimmed and 15)
 #   make crossings  each block's shortest bench once at the crossings of the specification's ranges
 #               (outside CI), written to doc/crossings.md
+#   make curves  the datasheet's plots (doc/curves_*.png): S21 at codes 0, trimmed and 15, S11 and NF at the
+#               trimmed code, K and mu at code 15, from the curves bench at the four corners (outside CI)
+#   make model-records  the model at the four corners (outside CI): S21, NF and detector error by code,
+#               IIP3 and P1dB over the band with transistor checks, written to doc/model_records.md
+#   make touchstone  build/touchstone/ulu_span_CORNER.s2p, the two-port at the trimmed code of each corner,
+#               from the same runs (never committed)
 #   make gds    build/gds/ncap_core.gds from layout/ncap_core.py (never committed)
 #   make netlist  build/netlist/ncap_core.spice: Magic's extraction of that GDS (signoff extract) with the
 #               DAC's parallel fingers merged, which the whole amplifier's benches simulate
@@ -17,8 +23,9 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/ncap_core.gds
 NETLIST := build/netlist/ncap_core.spice
+RECORDS := build/records/curves.stamp
 
-.PHONY: run test pytest signoff crossings venv clean gds netlist rules picture
+.PHONY: run test pytest signoff crossings venv clean gds netlist rules picture curves touchstone model-records
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -32,6 +39,23 @@ run: venv
 
 crossings: venv
 	$(PY) crossings/run.py
+
+# The four corners run one after another, each about 5 min of transistor trim. records/run.py is left out of
+# the stamp's sources, so a change to the plots does not rerun the corners.
+$(RECORDS): $(NETLIST) $(VENV)/.installed records/ulu_span_records.toml signoff/ulu_span.toml \
+		benches/curves.py benches/trimmed.py benches/stability.py model/trim.py $(wildcard rfsim/*.py) \
+		$(wildcard blocks/*.sp) $(wildcard benches/*.sp)
+	$(PY) records/run.py simulate
+	touch $@
+
+curves: venv gds netlist $(RECORDS)
+	$(PY) records/run.py plot
+
+touchstone: venv gds netlist $(RECORDS)
+	$(PY) records/run.py touchstone
+
+model-records: venv gds netlist
+	$(PY) records/model.py
 
 $(GDS): layout/ncap_core.py layout/ncap_dac.py $(VENV)/.installed
 	$(PY) layout/ncap_core.py $@

@@ -80,10 +80,10 @@ def run_noise(code, folder):
     return rf.check_band(data["scale"]), data["inoise"]
 
 
-def transistor_trim(folder, header=None):
+def transistor_trim(folder, header=None, workers=WORKERS):
     """The production trim on the whole amplifier -> (code, {code: D10 - D4}, {code: (freq, V(RFIN),
-    V(OUTP,OUTN))} in the service state). Each code runs in its own sub-folder, WORKERS at once."""
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    V(OUTP,OUTN))} in the service state). Each code runs in its own sub-folder, `workers` at once."""
+    pool = ThreadPoolExecutor(max_workers=workers)
     try:
         results = list(pool.map(lambda code: run_code(code, folder, header), trim.CODES))
     finally:  # a failed code stops the codes not yet started

@@ -62,6 +62,7 @@ def workdir():
 def run(name, body, folder=None, minutes=30, load=True, header=None, whole=True):
     """Run one deck (a title, the preamble, then body), return the log's text. Any failure raises."""
     folder = Path(folder or workdir())
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{preamble(load and whole, header, whole)}\n{body}\n.end\n")
     return run_deck(deck, folder, minutes)
