@@ -11,11 +11,12 @@ from rfsim import spice  # noqa: E402
 from rfsim.waveform import tones_fit  # noqa: E402
 
 TONE_SPACING_HZ = 0.1e9
-RECORD_TONES_HZ = (4.0e9, 5.0e9, 6.0e9, 7.0e9, 8.0e9, 9.0e9, 9.9e9)  # lower tone; the other 0.1 GHz above
+RECORD_TONES_HZ = (4.0e9, 6.0e9, 8.0e9, 9.9e9)  # lower tone; the other 0.1 GHz above
 SETTLE_S = 15e-9            # the HBTs' self-heating settles first
 WINDOW_S = 10e-9            # one common period of tones 0.1 GHz apart
 WORKERS = 4  # ngspice runs at once, one thread each
 P1DB_HZ = (4e9, 6e9, 8e9, 10e9)
+MODEL_P1DB_HZ = (6e9,)      # the model's one-tone compression is recorded against the transistors here
 ONE_TONE_WINDOW_S = 2e-9    # whole periods of a tone and its second harmonic on a 0.5 GHz grid
 COMPRESSION_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0, -3.0, 0.0)
 
@@ -108,17 +109,18 @@ def main():
     # P1DB AGAINST FREQUENCY, MODEL AND TRANSISTORS
     top = blocks.top_values()
     for f_hz in P1DB_HZ:
-        def gain(power_dbm):
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                run = blocks.third_order_runner(top, code, folder / "one_tone", ONE_TONE_WINDOW_S,
-                                                map_function=pool.map)
-                return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run,
-                                                          tag=f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_")[0]
-        with ThreadPoolExecutor(max_workers=WORKERS // 2) as pool:
-            modelled = dict(pool.map(gain, COMPRESSION_DBM))
-        measured = transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")
+        sweeps = {"transistor_p1db": transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")}
+        if f_hz in MODEL_P1DB_HZ:
+            def gain(power_dbm):
+                with ThreadPoolExecutor(max_workers=2) as pool:
+                    run = blocks.third_order_runner(top, code, folder / "one_tone", ONE_TONE_WINDOW_S,
+                                                    map_function=pool.map)
+                    return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run,
+                                                              tag=f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_")[0]
+            with ThreadPoolExecutor(max_workers=WORKERS // 2) as pool:
+                sweeps["p1db"] = dict(pool.map(gain, COMPRESSION_DBM))
         tag = f"{f_hz / 1e9:g}g"
-        for name, gains in (("p1db", modelled), ("transistor_p1db", measured)):
+        for name, gains in sweeps.items():
             for power, value in sorted(gains.items()):
                 print(f"{name.replace('p1db', 'gain')}_{tag}_{'m' if power < 0 else 'p'}{abs(power):g}dbm_db = "
                       f"{value:.4f}")
