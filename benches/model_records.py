@@ -112,11 +112,11 @@ def main():
         sweeps = {"transistor_p1db": transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")}
         if f_hz in MODEL_P1DB_HZ:
             def gain(power_dbm):
+                tag = f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_".replace(".", "p")
                 with ThreadPoolExecutor(max_workers=2) as pool:
                     run = blocks.third_order_runner(top, code, folder / "one_tone", ONE_TONE_WINDOW_S,
                                                     map_function=pool.map)
-                    return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run,
-                                                              tag=f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_")[0]
+                    return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run, tag=tag)[0]
             with ThreadPoolExecutor(max_workers=WORKERS // 2) as pool:
                 sweeps["p1db"] = dict(pool.map(gain, COMPRESSION_DBM))
         tag = f"{f_hz / 1e9:g}g"

@@ -379,9 +379,10 @@ def iip3(model, code, folder, f1, f2):
     top = top_values()
 
     def solve(power_dbm):
+        tag = f"{f1 / 1e9:g}g_{abs(power_dbm):g}dbm_".replace(".", "p")
         with ThreadPoolExecutor(max_workers=2) as pool:  # the stage and the NCAP at once
             run = third_order_runner(top, code, folder / "im3", TWO_TONE_WINDOW_S, map_function=pool.map)
-            return model.third_order(code, f1, f2, power_dbm, run, tag=f"{f1 / 1e9:g}g_{abs(power_dbm):g}dbm_")
+            return model.third_order(code, f1, f2, power_dbm, run, tag=tag)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         (low, low_passes), (_, high_passes) = pool.map(solve, LEVELS_DBM)
