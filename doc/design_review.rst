@@ -82,8 +82,10 @@ fast_cold as the locked limits define them.
        trim.
      - moderate
      - The trimmed bench runs model/trim.py on readings simulated through the sign-off header and netlist.
-     - tests/test_trim.py; trimmed, every corner
-     - Tests pass. The bench prints its code: 15 at tt, slow_cold and slow_hot, 7 at fast_cold.
+     - tests/test_trim.py; trimmed and model, every corner
+     - Tests pass. The trimmed bench prints code 15 at tt, slow_cold and slow_hot and 8 at fast_cold
+       (extracted cell). The model bench runs the same trim with the model as its reader and picks the
+       same codes.
    * - R8
      - Re-trimming at each corner hides how a code trimmed once at the tester drifts with temperature and
        supply.

@@ -27,7 +27,9 @@ State of the design: every block is on the kit's transistors, resistors and capa
 balun, which the kit has no model for). The NCAP cell with its DAC is drawn from the kit's PCells
 (layout/ncap_core.py, doc/layout.md), passes the kit's DRC and LVS, and is simulated from its extracted
 netlist in every bench of the whole amplifier. The other blocks are schematic, with estimated wire loads
-between them. The rows that are not met or not built are on signoff/pending.
+between them. A Python model of the whole amplifier, built from block runs at each corner, agrees with the
+transistors and runs the production trim (doc/model.md). Every row of the specification is met, and
+signoff/pending is empty. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -68,8 +70,9 @@ judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | met |
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 20.21 |  |  |  | met |
-| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | no model yet | | | | pending |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | no model yet | | | | stretch, not measured (pending: model-iip3) |
+| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.18 | -3.43 | -0.39 | -1.68 | stretch, met |
+| model's trimmed code against the transistors' (printed) |  | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |  |
 
 The same benches with ncap_core simulated from its schematic (`signoff sim` with a copy of the
 configuration that has no layout key for it, same day, same blocks), for the rows that the cell moves:
@@ -140,6 +143,11 @@ written by `make picture`.
                  # each configuration in signoff/ (ulu_span and ncap_core), then signoff/pending
     make crossings  # each block's shortest bench once at the crossings of the ranges, outside CI; writes
                     # doc/crossings.md
+    make curves     # the datasheet's plots (doc/curves_*.png) from the four corners, outside CI
+    make touchstone # build/touchstone/ulu_span_CORNER.s2p at the trimmed code (Touchstone 2, 50 and
+                    # 100 ohm references), outside CI, never committed
+    make model-records  # the model at the four corners with transistor checks, outside CI; writes
+                        # doc/model_records.md
 
 Each target first makes the Python venv (.venv, from requirements.txt). `.ci/run` installs the Debian packages
 it needs (python3-venv, make, patch), checks for the tools below, and runs `make test` with an empty HOME.
@@ -158,11 +166,16 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
 - blocks/: one hand-written SPICE subcircuit per block (transformer, coil, ncap_core, lna_stage, bias,
   detector, and the top level ulu_span). Each device's size has its reason beside it.
 - benches/: ngspice decks (gain, detector, kick, startup, power, balun, balun_noise, res_noise, xfmr_3port,
-  detector_law, ncap_block, stage_4port) and the command benches trimmed.py, held.py, noise_split.py and
-  stability.py.
-- model/: the production trim (trim.py), the balun's lumped values from its geometry and the sizing sweep
-  (balun.py), the interwinding curve and NCAP sizing (interwinding.py), the noise split (noise_split.py),
-  two-port and RF figures, and the ngspice runner for the command benches.
+  detector_law, ncap_block, stage_4port) and the command benches trimmed.py, held.py, noise_split.py,
+  stability.py and model.py; curves.py and model_records.py are the benches of the records outside CI.
+- model/: the model of the whole amplifier (ulu_model.py, its equations; blocks.py, the block runs it is
+  built from; linearity.py, the third-order and compression arithmetic), the production trim (trim.py),
+  the balun's lumped values from its geometry and the sizing sweep (balun.py), the interwinding curve and
+  NCAP sizing (interwinding.py) and the noise split (noise_split.py).
+- rfsim/: the ngspice runner and the RF figures that benches and model share (spice.py, rf_figures.py,
+  twoport.py with Rollett's K from scikit-rf, touchstone.py, waveform.py).
+- records/: the records configuration (a copy of the sign-off configuration's cells with the curves and
+  model_records benches) and the scripts behind `make curves`, `make touchstone` and `make model-records`.
 - layout/: the NCAP cell's layout script (ncap_core.py, with its DAC in ncap_dac.py), the rule measurement
   (rules.py), the finger merge of the extracted netlist (merge_fingers.py) and the layout picture
   (picture.py).
@@ -171,10 +184,13 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
 - tests/: pytest for the model, measurement and layout code. The project's own test inputs in tests/cases/
   are the first cut's lumped balun and the small cells that the rule tests draw (rules_cells.py); there are
   no outside files (tests/fixtures/ does not exist). The other tests, the noise split's raw file of known
-  densities among them, write their inputs themselves. tests/faults/ holds the planted layout fault.
+  densities among them, write their inputs themselves. tests/faults/ holds the planted faults: the layout
+  fault (one C_E half's plate open, caught by LVS), a cross-coupling capacitor returned to its own
+  transistor (caught by trim_gain_10g) and the NCAP wired to S- (caught by model_s21).
 - signoff/: the sign-off configurations (ulu_span.toml, kind models, every row of the whole amplifier;
   ncap_core.toml, kind analog, the drawn cell), the locked limits (copies, unchanged) and pending.
-- doc/: the design review table (design_review.rst), design notes (each failure met, with its cause and
-  fix), and one note per block: balun.md (geometry sweep and choice), ncap.md (sizing and damping),
-  layout.md (the drawn cell), bias.md, detector.md, benches.md, and crossings.md (written by
-  `make crossings`).
+- doc/: the datasheet (datasheet.md), the design review table (design_review.rst), design notes (each
+  failure met, with its cause and fix), and one note per block: balun.md (geometry sweep and choice),
+  ncap.md (sizing and damping), layout.md (the drawn cell), bias.md, detector.md, benches.md, model.md;
+  the records crossings.md (`make crossings`) and model_records.md (`make model-records`), and the plots
+  curves_*.png (`make curves`).

@@ -18,7 +18,15 @@ must be given by its absolute path, because its includes are relative to benches
 | xfmr_3port | .sp of the balun alone, 1 to 30 GHz in 0.1 GHz steps | cint_4g_ff, cint_10g_ff, cint_30g_ff, cint_zeros, cint_zero_first_ghz, cint_zero_last_ghz | none |
 | stage_4port | .op and .sp of the stage, 1 to 30 GHz in 0.1 GHz steps | v(inp), v(inn), v(outp), v(outn), v(i_lna), i(vdd) | none |
 
-The other benches in benches/ are not covered here.
+The command benches (trimmed, held, noise_split, stability, model) are Python scripts that write and run
+their own decks through rfsim/spice.py. The model bench is described below; the others in doc/ncap.md,
+doc/detector.md and the README. curves and model_records run outside CI, from records/ulu_span_records.toml.
+
+| bench | what it runs | what it prints | row |
+|---|---|---|---|
+| model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the production trim on the whole amplifier | s21_6g_err_db, code, transistor_code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, and S21 at 6 GHz, NF, detector error and D10 - D4 by code | model_s21, iip3 |
+| curves | the production trim on the whole amplifier, .noise and a 0.1 to 30 GHz .sp at the trimmed code and at code 15 | code, s21_min_db, k_min, mu_min and the curves in a data file, the Touchstone file | none (make curves) |
+| model_records | the model by code, its IIP3 at four tone pairs, one-tone sweeps on the transistors (and the model at 6 GHz), two tones on the transistors at 6 GHz | see doc/model_records.md | none (make model-records) |
 
 ## Fixture
 
@@ -50,6 +58,12 @@ ns and 8 to 10 ns after the step. We use trap with a 1 ps maximum step because g
 
 **power.** The supply power is averaged over 900 ns to 1 us of each run. power_mw is the service state and is
 judged. power_test_mw is the trim state and is printed.
+
+**model.** Every block of the model is run alone at the run's corner through the sign-off tool's header and
+netlist (doc/model.md), four ngspice runs at once. The transistors' S21 at 6 GHz for every code comes from
+the service-state .ac that the production trim runs on the whole amplifier (benches/trimmed.py's
+transistor_trim) in the same bench; nothing is shared with the trimmed bench. The model and the
+transistors both trim with model/trim.py, and both codes are printed.
 
 ## Bias
 

@@ -230,3 +230,45 @@ now prints the sign-off run's figures at tt to the last digit.
 group". Cause: ngspice names the fixture's top-level resistors bare (rd0, rtst), while the group pattern
 expected a prefix. Fix: the fixture group takes a bare name starting with r, and tests/test_noise_split.py
 checks each group against the names that ngspice writes for the whole amplifier.
+
+## Model
+
+**IIP3 from single-pass block runs.** The model's first third-order path drove the stage and the NCAP cell
+alone with the linear solution's port voltages at two tones (6.0 and 6.1 GHz) and injected the currents
+they drew at 5.9 and 6.2 GHz back into the linear network. It gave +4.8 dBm at tt, code 15 [hand run,
+schematic], where the whole amplifier on transistors gives -1.5 dBm (two tones at -25 and -19 dBm,
+third-order slope 3.02). Cause: the ideal drives short every port at f2 - f1 and 2 f, so the
+second-order voltages that the circuit develops there never mix back into the third-order products. In
+the solution that holds them, the product grows 12 dB between the first and second pass. Fix: the model
+solves V = Z (J - I_nl(V)) at the tones, their second-order terms and the two products, repeating the
+block runs from the linear solution (three passes). IIP3 at tt is then -1.24 dBm on the schematic against
+-1.53 dBm on transistors [hand run], and the last pass moves the product by 0.17 dB. The bench fails if
+the product's slope between the two levels leaves 3 +- 0.5 dB/dB or the last pass moves it more than
+0.5 dB.
+
+**Compression on the model.** The same solution with one tone does not compress as the transistors do:
+at tt, 6 GHz, code 15, the model's gain falls 0.07 dB at -12 dBm, the transistors' 0.53 dB
+[hand run, schematic]. Cause: each drive reaches its port through 10 nF, which holds the port's DC for
+microseconds, so the DC shift that a strong tone causes at the stage's inputs is held off in the block
+run. A DC path between INP and INN (the secondary winding's, as a 10 uH coil in the run) did not change
+it (0.07 dB). Not fixed: P1dB is recorded from the transistors over the band, and from the model at
+6 GHz only, to show the miss (doc/model_records.md).
+
+**Detector on the model.** Driven alone by ideal sources, the detector's block run gave a detector error
+of 0.08 dB at tt where the detector bench on the whole amplifier gives 0.01 to 0.02 dB. Keeping the
+output's common mode in the drive did not change it (0.078 dB at code 0). Cause: at reltol 1e-4 the
+detector alone reads with a bias that grows with the tone's frequency, as the detector law bench found.
+Fix: the model's detector runs at reltol 1e-5; the error is then 0.011 dB at code 0 and 0.004 dB at
+code 15 [hand run, schematic].
+
+## Faults
+
+**Cross-coupling capacitor returned to its own transistor.** The plan aimed this slip (xcx2 from c2 to
+b2 instead of b1, drawn the same way) at the stability bench. It cannot fail there: with both 0.5 pF
+capacitors on b2 the pair's loop is broken, so K rises (tt 1.191 to 1.208, fast_cold 1.192 to 1.218)
+and the kick still decays (0.0088 at fast_cold); S21 at 6 GHz at code 8 loses only 0.6 to 0.9 dB and
+stays above 10 dB [extracted run, patched copy]. The NCAP then gives no negative capacitance at any
+code, so the trim no longer lifts S21 at 10 GHz: trim_gain_10g falls from 1.33 to 0.11 dB at tt, and
+s21_min (9.67 dB), ripple (4.15 dB) and s11 (-5.02 dB) fail there too. The fault is aimed at
+trim_gain_10g, which reruns one trimmed run at tt. The slip on the other side (xcx1 from c1 to b1) fails
+the same rows.

@@ -52,7 +52,30 @@ With the source in Norton form (EMF 1 V behind 50 ohm) and Z the inverse of the 
 
 ## Agreement with the transistors
 
-RESULTS
+`signoff sim signoff/ulu_span.toml model --corner C` on 2026-12-24, blocks run from the extracted NCAP
+cell and the schematic of the others. The transistor figures come from the whole amplifier in the same
+bench (S21) or from the trimmed bench's sign-off run (NF).
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| worst \|model - transistors\| of S21 at 6 GHz over the 16 codes (dB) | 0.00009 | 0.00011 | 0.00011 | 0.00010 |
+| trimmed code, model / transistors | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |
+| NF at the trimmed code, model / transistors (dB) | 4.33 / 4.33 | 4.04 / 4.04 | 5.52 / 5.52 | 3.62 / 3.62 |
+| detector error at code 0, model / detector bench (dB) | 0.014 / 0.012 | 0.014 / 0.023 | 0.000 / 0.019 | 0.040 / 0.029 |
+| detector error at code 15, model / detector bench (dB) | 0.008 / 0.018 | 0.009 / 0.029 | 0.003 / 0.030 | 0.025 / 0.023 |
+| IIP3 at 6 GHz, model (dBm) | -1.18 | -3.43 | -0.39 | -1.68 |
+| third-order slope, -25 to -19 dBm (dB/dB) | 2.80 | 2.70 | 2.83 | 2.75 |
+| product's change in the last pass (dB) | 0.16 | 0.15 | 0.13 | 0.25 |
+
+S21 agrees to 1e-4 dB because the blocks' small-signal parameters are taken at the same operating point
+as the whole amplifier's, and the cascade is exact for a linear network. The detector's error differs by
+up to 0.03 dB, within the spread of the transient readings. On transistors at tt the whole amplifier's
+IIP3 at 6 GHz is -1.53 dBm against the model's -1.24 dBm (hand runs, schematic, code 15). The records at
+the four corners are in doc/model_records.md.
+
+The fault that wires the NCAP to S- in the top level moves the transistors but not the model, whose
+wiring holds the NCAP across P+ and S+: at tt the worst error becomes 0.94 dB (model bench on the
+patched copy), and model_s21 fails.
 
 ## Limits
 
