@@ -113,7 +113,7 @@ def _read(path, ports, freqs, window_s):
     data = spice.read_wrdata(path, columns)
     t = data["scale"]
     voltages = {port: tones_fit(t, data[f"v_{port}"], freqs, window_s) for port in ports}
-    # i(vim3c) is the current into the source's + terminal, which faces the block, so the block draws -i
+    # i(vmtc) is the current into the source's + terminal, which faces the block, so the block draws -i
     currents = {port: {f: -x for f, x in tones_fit(t, data[f"i_{port}"], freqs, window_s).items()}
                 for port in ports}
     return voltages, currents
