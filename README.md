@@ -106,6 +106,21 @@ with its tail at 0.22 V. balun (C_in, the balun and a 70 ohm differential port):
 within 0.01 %. The crossings are in doc/crossings.md; every crossing ran and met its rows, with least K
 1.179 and least μ 1.131.
 
+Model (model bench, blocks from the extracted cell and the schematic of the others; doc/model.md): S21
+at 6 GHz agrees with the transistors within 1.2e-4 dB over the 16 codes at every corner, its trim picks
+the transistors' code at every corner (15, 15, 15, 8), its NF at that code equals the trimmed bench's to
+0.01 dB, and its detector error is 0.000 to 0.040 dB. Its IIP3 at 6 GHz comes from a large-signal solution
+of its blocks, in which the second-order terms mix back; at tt, on the schematic, it is -1.24 dBm against
+the whole amplifier's -1.53 dBm on transistors (hand runs, code 15). The records over the band and P1dB are
+in doc/model_records.md.
+
+Faults (each a [[fault]] entry, applied by the sign-off tool to a copy): the NCAP wired to S- in the top
+level leaves the model apart from the transistors by 0.94 dB at tt (model_s21 fails); one cross-coupling
+capacitor returned to its own transistor, in the schematic and drawn so, breaks the pair's loop, so the
+stability and kick benches cannot see it (K rises), but the trim no longer lifts S21 at 10 GHz
+(trim_gain_10g 0.11 dB at tt, fails); and the layout fault of signoff/ncap_core.toml fails LVS. Each was
+checked by hand once on a patched copy, with the clean copy passing the same row.
+
 The budgets of the plan against these runs: S21(6 GHz) at code 8 is 14.12 dB at tt against 13.0 dB, the
 least S21 over the band is at least 11.08 dB at every corner against 10.5 dB, NF is 4.33 dB at tt and
 5.52 dB at slow_hot against 5.0 and 5.8 dB, and the supply is 20.21 mW at tt, code 15, against 22.7 mW.
@@ -129,7 +144,8 @@ are in doc/layout.md.
 ![S21 at codes 0, trimmed and 15, tt](doc/s21_tt.png)
 
 doc/s21_tt.png is written by `make run`: schematic, typical models, 1.2 V, 27 C. The layout picture is
-written by `make picture`.
+written by `make picture`. The datasheet's curves at the four corners, extracted cell (doc/curves_*.png),
+are written by `make curves`.
 
 ## Commands
 
