@@ -6,7 +6,7 @@ import numpy as np
 
 # The repository goes first: this file's own folder would otherwise give "model" to this script.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import trimmed  # noqa: E402
+import trimmed  # noqa: E402  (the whole amplifier's source and band cards)
 from model import blocks, linearity, trim, ulu_model  # noqa: E402
 from rfsim import rf_figures as rf  # noqa: E402
 from rfsim import spice  # noqa: E402
@@ -15,9 +15,31 @@ WORKERS = 4  # ngspice runs at once, one thread each
 IIP3_TONES_HZ = (6.0e9, 6.1e9)
 
 
-def transistor_s21_6g(service):
-    """{code: S21 at 6 GHz in dB} of the whole amplifier, service state, from the trim's own runs."""
-    return {code: rf.at_hz(freq, rf.db20(rf.s21(vd)), 6e9) for code, (freq, _, vd) in service.items()}
+def transistor_s21(folder):
+    """{code: S21 in dB over the band grid} of the whole amplifier, service state, one run of 16 .ac."""
+    lines = [trimmed.SOURCE, ".param code=0 test=0", ".control", *trimmed.CONTROL_START, "save outp outn"]
+    for code in trim.CODES:
+        lines += [f"alterparam code={code}", "reset", f"ac {trimmed.BAND_CARD}", "let vd = v(outp)-v(outn)",
+                  f"wrdata transistors_code{code}.txt vd", "destroy all"]
+    spice.run("model_transistors", "\n".join(lines + [".endc"]), folder)
+    found = {}
+    for code in trim.CODES:
+        data = spice.read_wrdata(folder / f"transistors_code{code}.txt", ["vd"])
+        rf.check_band(data["scale"].real)
+        found[code] = rf.db20(rf.s21(data["vd"]))
+    return found
+
+
+def worst_error(modelled, measured):
+    """(greatest |model - transistors| in dB, its code; the lower code on a tie) over the 16 codes."""
+    missing = [code for code in trim.CODES if code not in modelled or code not in measured]
+    if missing:
+        raise rf.FigureError(f"no S21 at code(s) {missing}")
+    errors = {code: abs(float(modelled[code]) - float(measured[code])) for code in trim.CODES}
+    if not all(np.isfinite(error) for error in errors.values()):
+        raise rf.FigureError("a non-finite S21")
+    worst = max(trim.CODES, key=lambda code: (errors[code], -code))
+    return errors[worst], worst
 
 
 def main():
@@ -27,14 +49,14 @@ def main():
     model_code, model_diffs = model.trim()
     iip3, slope, change = blocks.iip3(model, model_code, folder, *IIP3_TONES_HZ)
 
-    transistor_code, _, service = trimmed.transistor_trim(folder / "transistors")
-    measured = transistor_s21_6g(service)
+    band = transistor_s21(folder / "transistors")
+    measured = {code: rf.at_hz(rf.BAND_HZ, band[code], 6e9) for code in trim.CODES}
     modelled = {code: float(model.s21_db(code, 6e9)[0]) for code in trim.CODES}
-    errors = {code: abs(modelled[code] - measured[code]) for code in trim.CODES}
-    worst = max(trim.CODES, key=lambda code: (errors[code], -code))
+    error, worst = worst_error(modelled, measured)
+    band_error = max(float(np.max(np.abs(model.s21_db(code, rf.BAND_HZ) - band[code]))) for code in trim.CODES)
 
-    figures = {"s21_6g_err_db": errors[worst], "s21_6g_err_code": worst,
-               "code": model_code, "transistor_code": transistor_code,
+    figures = {"s21_6g_err_db": error, "s21_6g_err_code": worst, "s21_band_err_db": band_error,
+               "code": model_code,
                "iip3_6g_dbm": iip3, "im3_slope": slope, "im3_last_pass_db": change,
                "nf_avg_db": model.nf_avg_db(model_code)}
     for code in trim.CODES:

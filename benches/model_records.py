@@ -16,8 +16,6 @@ SETTLE_S = 15e-9            # the HBTs' self-heating settles first
 WINDOW_S = 10e-9            # one common period of tones 0.1 GHz apart
 WORKERS = 4  # ngspice runs at once, one thread each
 P1DB_HZ = (4e9, 6e9, 8e9, 10e9)
-MODEL_P1DB_HZ = (6e9,)      # the model's one-tone compression is recorded against the transistors here
-ONE_TONE_WINDOW_S = 2e-9    # whole periods of a tone and its second harmonic on a 0.5 GHz grid
 COMPRESSION_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0, -3.0, 0.0)
 
 
@@ -106,27 +104,15 @@ def main():
         print(f"im3_slope_{tag} = {slope:.3f}")
         print(f"im3_last_pass_{tag}_db = {change:.3f}")
 
-    # P1DB AGAINST FREQUENCY, MODEL AND TRANSISTORS
-    top = blocks.top_values()
+    # P1DB AGAINST FREQUENCY, TRANSISTORS
     for f_hz in P1DB_HZ:
-        sweeps = {"transistor_p1db": transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")}
-        if f_hz in MODEL_P1DB_HZ:
-            def gain(power_dbm):
-                tag = f"{f_hz / 1e9:g}g_{abs(power_dbm):g}dbm_".replace(".", "p")
-                with ThreadPoolExecutor(max_workers=2) as pool:
-                    run = blocks.third_order_runner(top, code, folder / "one_tone", ONE_TONE_WINDOW_S,
-                                                    map_function=pool.map)
-                    return power_dbm, model.compressed_s21_db(code, f_hz, power_dbm, run, tag=tag)[0]
-            with ThreadPoolExecutor(max_workers=WORKERS // 2) as pool:
-                sweeps["p1db"] = dict(pool.map(gain, COMPRESSION_DBM))
+        gains = transistor_compression(code, f_hz, folder / f"compression_{f_hz / 1e9:g}g")
         tag = f"{f_hz / 1e9:g}g"
-        for name, gains in sweeps.items():
-            for power, value in sorted(gains.items()):
-                print(f"{name.replace('p1db', 'gain')}_{tag}_{'m' if power < 0 else 'p'}{abs(power):g}dbm_db = "
-                      f"{value:.4f}")
-            p1db = linearity.p1db_from_sweep(gains)
-            print(f"{name}_{tag}_dbm = {p1db:.4f}" if p1db is not None else
-                  f"{name}_{tag}: no 1 dB compression up to {max(gains):g} dBm")
+        for power, value in sorted(gains.items()):
+            print(f"transistor_gain_{tag}_{'m' if power < 0 else 'p'}{abs(power):g}dbm_db = {value:.4f}")
+        p1db = linearity.p1db_from_sweep(gains)
+        print(f"transistor_p1db_{tag}_dbm = {p1db:.4f}" if p1db is not None else
+              f"transistor_p1db_{tag}: no 1 dB compression up to {max(gains):g} dBm")
 
     # TRANSISTOR IIP3 AT 6 GHZ
     iip3, slope = transistor_iip3(code, 6.0e9, 6.1e9, folder / "two_tone")

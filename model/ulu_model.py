@@ -168,6 +168,7 @@ class Model:
     #     V = Z (J_source - I_nl(V)),
     # solved by repeating the block runs from the linear solution, so that the second-order voltages
     # (at f2 - f1, 2 f1, f1 + f2, 2 f2) mix back into the third-order products as they do in the circuit.
+    # The drives hold each port's DC, so a one-tone compression is not modelled (doc/model.md).
 
     def mixing_frequencies(self, f1, f2):
         low, high = sorted((f1, f2))
@@ -208,12 +209,6 @@ class Model:
         lower, _ = linearity.third_order_products(f1, f2)
         return self.large_signal(code, {f1: emf, f2: emf}, self.mixing_frequencies(f1, f2), lower, run_blocks,
                                  tag, iterations)
-
-    def compressed_s21_db(self, code, f_hz, power_dbm, run_blocks, tag="", iterations=THIRD_ORDER_ITERATIONS):
-        """S21 (dB) at f_hz under one tone of power_dbm, its second harmonic mixed back; and the passes."""
-        emf = linearity.emf_amplitude(power_dbm)
-        v, passes = self.large_signal(code, {f_hz: emf}, [f_hz, 2 * f_hz], f_hz, run_blocks, tag, iterations)
-        return float(rf_figures.db20(rf_figures.s21([v[f_hz][OUTP] - v[f_hz][OUTN]], emf))[0]), passes
 
     def iip3_dbm(self, code, voltages, f1, f2, power_dbm):
         """Input IP3 (dBm available at RFIN, each tone) from third_order's node voltages: the worse of the

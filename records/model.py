@@ -34,7 +34,7 @@ def run_corner(corner):
     text = "\n".join(log.read_text() for log in logs)
     figures = spice.values(text)
     messages = [line.strip() for line in text.splitlines()
-                if line.startswith(("p1db_", "transistor_p1db_")) and ": " in line and "=" not in line]
+                if line.startswith("transistor_p1db_") and ": " in line and "=" not in line]
     return figures, messages, " ".join(command), seconds
 
 
@@ -42,9 +42,6 @@ def cell(figures, name, digits=2):
     value = figures.get(name.lower())
     return "not printed" if value is None else f"{value:.{digits}f}"
 
-
-def model_p1db_cell(figures, tone):
-    return cell(figures, f"p1db_{tone}_dbm") if f"gain_{tone}_m30dbm_db" in figures else "not run"
 
 
 def tables(results):
@@ -64,15 +61,13 @@ def tables(results):
         for tone in TONES:
             lines.append(f"| {tone[:-1].replace('p', '.')} | {cell(figures, f'iip3_{tone}_dbm')} | "
                          f"{cell(figures, f'im3_slope_{tone}', 2)} | {cell(figures, f'im3_last_pass_{tone}_db', 2)} |")
-        lines += ["", "| tone (GHz) | P1dB, transistors (dBm) | P1dB, model (dBm) | gain drop at -12 dBm, model / "
-                  "transistors (dB) |", "|---|---|---|---|"]
+        lines += ["", "| tone (GHz) | P1dB, transistors (dBm) | gain drop at -12 dBm, transistors (dB) |",
+                  "|---|---|---|"]
         for tone in P1DB_TONES:
-            drops = []
-            for name in ("gain", "transistor_gain"):
-                weak, strong = figures.get(f"{name}_{tone}_m30dbm_db"), figures.get(f"{name}_{tone}_m12dbm_db")
-                drops.append("not run" if weak is None or strong is None else f"{weak - strong:.2f}")
-            lines.append(f"| {tone[:-1]} | {cell(figures, f'transistor_p1db_{tone}_dbm')} | "
-                         f"{model_p1db_cell(figures, tone)} | {' / '.join(drops)} |")
+            weak = figures.get(f"transistor_gain_{tone}_m30dbm_db")
+            strong = figures.get(f"transistor_gain_{tone}_m12dbm_db")
+            drop = "not printed" if weak is None or strong is None else f"{weak - strong:.2f}"
+            lines.append(f"| {tone[:-1]} | {cell(figures, f'transistor_p1db_{tone}_dbm')} | {drop} |")
         lines += ["", f"Transistors at 6 GHz, same code: IIP3 {cell(figures, 'transistor_iip3_6g_dbm')} dBm "
                   f"(third-order slope {cell(figures, 'transistor_im3_slope', 3)} dB/dB)."]
         lines += [f"- {message}" for message in messages]
@@ -102,9 +97,10 @@ def main(argv=None):
              "tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is "
              "given, with the product's slope between the levels and its change in the solution's last pass. "
              "P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the "
-             "same code, and at 6 GHz also on the model, whose large-signal runs hold each port's DC and so "
-             "miss the compression that the DC shift brings (doc/model.md). The last line of each corner is "
-             "the transistors' IIP3 at 6 GHz from the same two tones.", ""]
+             "same code. The model gives no P1dB: its large-signal runs hold each port's DC and so miss the "
+             "compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time "
+             "step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz "
+             "from the same two tones.", ""]
     lines += tables(results)
     lines += ["## Runs that failed", ""] + (failed or ["None."])
     args.out.write_text("\n".join(lines) + "\n")

@@ -251,8 +251,9 @@ at tt, 6 GHz, code 15, the model's gain falls 0.07 dB at -12 dBm, the transistor
 [hand run, schematic]. Cause: each drive reaches its port through 10 nF, which holds the port's DC for
 microseconds, so the DC shift that a strong tone causes at the stage's inputs is held off in the block
 run. A DC path between INP and INN (the secondary winding's, as a 10 uH coil in the run) did not change
-it (0.07 dB). Not fixed: P1dB is recorded from the transistors over the band, and from the model at
-6 GHz only, to show the miss (doc/model_records.md).
+it (0.07 dB). At 0 dBm the stage's block run stopped on a time step too small (model records, tt).
+Not fixed: the model gives no P1dB, and the records take it from the transistors over the band
+(doc/model_records.md).
 
 **Detector on the model.** Driven alone by ideal sources, the detector's block run gave a detector error
 of 0.08 dB at tt where the detector bench on the whole amplifier gives 0.01 to 0.02 dB. Keeping the

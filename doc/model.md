@@ -3,7 +3,7 @@
 The model (model/ulu_model.py) is the whole amplifier as a nodal network of six nodes (RFIN, P+, S+, S-,
 OUTP, OUTN) whose blocks come from their own simulations at the corner of the run. It gives S21, S11 and
 NF against code, the detector's reading and error against code, the production trim with the model as the
-tester's reader, and IIP3 and P1dB from a large-signal solution. benches/model.py runs it under the
+tester's reader, and IIP3 from a large-signal solution. benches/model.py runs it under the
 sign-off tool at each corner and compares it with the transistors (row model_s21).
 
 ## Blocks
@@ -82,8 +82,8 @@ patched copy), and model_s21 fails.
 - The DC block of each large-signal drive holds the port's DC for microseconds, so the DC shift that a
   strong tone causes at the stage's inputs is held off. Two tones 0.1 GHz apart are not affected (their
   difference term is held), but one-tone compression is: at tt, 6 GHz, the model's gain falls 0.07 dB at
-  -12 dBm where the transistors' falls 0.53 dB. The P1dB record gives both, and the model's P1dB is not
-  used.
+  -12 dBm where the transistors' falls 0.53 dB (hand runs, schematic). The model therefore gives no
+  P1dB; the records take it from the transistors.
 - The bias block sits in both the NCAP's and the stage's runs, so its noise is counted in each without
   the correlation between them. Its share of the output noise is under 0.01 % (noise_split).
 - The detector's run holds the output's common mode at its code-8 ratio at every code.
