@@ -72,7 +72,7 @@ judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 20.21 |  |  |  | met |
 | model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met |
 | iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.18 | -3.43 | -0.39 | -1.68 | stretch, met |
-| model's trimmed code against the transistors' (printed) |  | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |  |
+| trimmed code, model bench / trimmed bench (printed) |  | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |  |
 
 The same benches with ncap_core simulated from its schematic (`signoff sim` with a copy of the
 configuration that has no layout key for it, same day, same blocks), for the rows that the cell moves:

@@ -24,7 +24,7 @@ doc/detector.md and the README. curves and model_records run outside CI, from re
 
 | bench | what it runs | what it prints | row |
 |---|---|---|---|
-| model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the production trim on the whole amplifier | s21_6g_err_db, code, transistor_code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, and S21 at 6 GHz, NF, detector error and D10 - D4 by code | model_s21, iip3 |
+| model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the whole amplifier's .ac over the band at each code | s21_6g_err_db, s21_band_err_db, code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, and S21 at 6 GHz (model and transistors), NF, detector error and D10 - D4 by code | model_s21, iip3 |
 | curves | the production trim on the whole amplifier, .noise and a 0.1 to 30 GHz .sp at the trimmed code and at code 15 | code, s21_min_db, k_min, mu_min and the curves in a data file, the Touchstone file | none (make curves) |
 | model_records | the model by code, its IIP3 at four tone pairs, one-tone sweeps on the transistors (and the model at 6 GHz), two tones on the transistors at 6 GHz | see doc/model_records.md | none (make model-records) |
 
@@ -60,10 +60,13 @@ ns and 8 to 10 ns after the step. We use trap with a 1 ps maximum step because g
 judged. power_test_mw is the trim state and is printed.
 
 **model.** Every block of the model is run alone at the run's corner through the sign-off tool's header and
-netlist (doc/model.md), four ngspice runs at once. The transistors' S21 at 6 GHz for every code comes from
-the service-state .ac that the production trim runs on the whole amplifier (benches/trimmed.py's
-transistor_trim) in the same bench; nothing is shared with the trimmed bench. The model and the
-transistors both trim with model/trim.py, and both codes are printed.
+netlist (doc/model.md), four ngspice runs at once. The transistors' S21 comes from the bench's own run of
+the whole amplifier, a service-state .ac over the band grid at each of the 16 codes; nothing is shared
+with another bench. The model trims with model/trim.py, the same procedure that the trimmed bench runs on
+the transistors, and its code is printed; the transistors' trimmed code is the trimmed bench's in the same
+run. The production trim on the transistors is left out of this bench because the fault that wires the
+NCAP to S- reruns it at every corner, and sixteen codes of tone transients would add about 9 CPU-minutes a
+run to CI.
 
 ## Bias
 

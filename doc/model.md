@@ -54,7 +54,7 @@ With the source in Norton form (EMF 1 V behind 50 ohm) and Z the inverse of the 
 
 `signoff sim signoff/ulu_span.toml model --corner C` on 2026-12-24, blocks run from the extracted NCAP
 cell and the schematic of the others. The transistor figures come from the whole amplifier in the same
-bench (S21) or from the trimmed bench's sign-off run (NF).
+bench (S21), from the trimmed bench's sign-off run (trimmed code, NF) or from the detector bench's.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
