@@ -44,6 +44,7 @@ CONTROL = ["set num_threads=1", "set numdgt=12"]
 TWO_TONE_WINDOW_S = 10e-9    # one common period of tones 0.1 GHz apart
 LEVELS_DBM = (-25.0, -19.0)  # each tone, available at RFIN: third order, above the simulator's floor
 CONVERGED_DB = 0.5           # the product's change in the last pass
+
 # the stage with its bias block and the detector on its outputs; the DAC output into a stand-in diode
 STAGE_TEXT = """.param test=0
 vdd vdd 0 {vdd}
