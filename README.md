@@ -110,9 +110,9 @@ Model (model bench, blocks from the extracted cell and the schematic of the othe
 at 6 GHz agrees with the transistors within 1.2e-4 dB over the 16 codes at every corner, its trim picks
 the transistors' code at every corner (15, 15, 15, 8), its NF at that code equals the trimmed bench's to
 0.01 dB, and its detector error is 0.000 to 0.040 dB. Its IIP3 at 6 GHz comes from a large-signal solution
-of its blocks, in which the second-order terms mix back; at tt, on the schematic, it is -1.24 dBm against
-the whole amplifier's -1.53 dBm on transistors (hand runs, code 15). The records over the band and P1dB are
-in doc/model_records.md.
+of its blocks, in which the second-order terms mix back; it lies 0.2 to 0.4 dB above the whole amplifier's
+on transistors at every corner (tt -1.18 against -1.46 dBm, `make model-records`). The records over the
+band, with P1dB from the transistors (-8.75 dBm at 6 GHz, tt), are in doc/model_records.md.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy): the NCAP wired to S- in the top
 level leaves the model apart from the transistors by 0.94 dB at tt (model_s21 fails); one cross-coupling

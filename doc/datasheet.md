@@ -171,14 +171,27 @@ K at code 15 at or above 1.173. Mismatch was not run at the other corners.
 
 ## Linearity
 
-The model gives IIP3 at 6 GHz at its trimmed code from a large-signal solution of its blocks (two tones
-0.1 GHz apart at -25 and -19 dBm, doc/model.md): -1.18, -3.43, -0.39 and -1.68 dBm at tt, slow_cold,
-slow_hot and fast_cold (model bench, blocks from the extracted cell). On transistors at tt the whole
-amplifier gives -1.53 dBm where the model gives -1.24 dBm (hand runs, schematic, code 15). P1dB is taken
-from the transistors: a one-tone sweep at 6 GHz, tt, code 15, gives -8.8 dBm (hand run, schematic).
-IIP3 over the band and P1dB at 4, 6, 8 and 10 GHz at each corner are in doc/model_records.md
-(`make model-records`). The model's own one-tone compression is too weak (doc/model.md), so no P1dB is
-quoted from it.
+The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 GHz apart at -25 and
+-19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
+on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
+IIP3 on transistors at 6 GHz checks the model. All from `make model-records` (doc/model_records.md), on
+2026-12-24, extracted NCAP cell.
+
+| figure | tt | slow_cold | slow_hot | fast_cold | source |
+|---|---|---|---|---|---|
+| IIP3, 4.0 and 4.1 GHz (dBm) | -1.86 | -4.37 | -1.43 | -2.15 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.18 | -3.43 | -0.39 | -1.68 | model |
+| IIP3, 8.0 and 8.1 GHz (dBm) | -0.56 | -2.63 | 0.64 | -1.35 | model |
+| IIP3, 9.9 and 10.0 GHz (dBm) | 0.37 | -1.37 | 2.13 | -0.60 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.46 | -3.80 | -0.60 | -2.02 | extracted |
+| P1dB at 4 GHz (dBm) | -10.28 | -13.01 | -11.18 | -9.03 | extracted |
+| P1dB at 6 GHz (dBm) | -8.75 | -11.14 | -9.81 | -5.84 | extracted |
+| P1dB at 8 GHz (dBm) | -7.58 | -9.86 | -8.52 | -5.55 | extracted |
+| P1dB at 10 GHz (dBm) | -5.88 | -7.46 | -6.57 | -5.79 | extracted |
+
+The model's IIP3 at 6 GHz lies 0.2 to 0.4 dB above the transistors' at every corner. The IIP3 row of the
+sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest at slow_cold (1.14 V,
+-20 C) at every frequency, and lowest of all at 4 GHz there.
 
 ## What was not run
 

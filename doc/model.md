@@ -69,8 +69,9 @@ bench (S21), from the trimmed bench's sign-off run (trimmed code, NF) or from th
 
 S21 agrees to 1e-4 dB because the blocks' small-signal parameters are taken at the same operating point
 as the whole amplifier's, and the cascade is exact for a linear network. The detector's error differs by
-up to 0.03 dB, within the spread of the transient readings. On transistors at tt the whole amplifier's
-IIP3 at 6 GHz is -1.53 dBm against the model's -1.24 dBm (hand runs, schematic, code 15). The records at
+up to 0.03 dB, within the spread of the transient readings. On transistors the whole amplifier's IIP3
+at 6 GHz is -1.46, -3.80, -0.60 and -2.02 dBm at tt, slow_cold, slow_hot and fast_cold, so the model lies
+0.2 to 0.4 dB above it (`make model-records`, extracted cell, at the model's trimmed code). The records at
 the four corners are in doc/model_records.md.
 
 The fault that wires the NCAP to S- in the top level moves the transistors but not the model, whose
