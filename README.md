@@ -40,8 +40,9 @@ HBT and res bcs, cap wcs, 1.26 V, -20 C). Each figure comes from `signoff sim si
 layout (build/netlist/ncap_core.spice from `make netlist`). Mismatch rows come from the same command with
 `--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every bench that a row
 judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone of this tree
-.ci/run took 15 min 5 s on 8 cores (make test 910 s, of which pytest 48 s and the whole amplifier's spec
-check 823 s), and its worst figure of every row equals the table's. The benches that
+.ci/run took 22 min 5 s on 8 cores (make test 1325 s, of which pytest 48 s, the whole amplifier's spec
+check 936 s and its two circuit faults 304 s); both configurations end SIGNOFF PASS, and its worst figure
+of every row equals the table's. The benches that
 judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
@@ -115,7 +116,8 @@ on transistors at every corner (tt -1.18 against -1.46 dBm, `make model-records`
 band, with P1dB from the transistors (-8.75 dBm at 6 GHz, tt), are in doc/model_records.md.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy): the NCAP wired to S- in the top
-level leaves the model apart from the transistors by 0.94 dB at tt (model_s21 fails); one cross-coupling
+level leaves the model apart from the transistors by 0.94 to 1.05 dB over the four corners (model_s21
+fails); one cross-coupling
 capacitor returned to its own transistor, in the schematic and drawn so, breaks the pair's loop, so the
 stability and kick benches cannot see it (K rises), but the trim no longer lifts S21 at 10 GHz
 (trim_gain_10g 0.11 dB at tt, fails); and the layout fault of signoff/ncap_core.toml fails LVS. Each was
