@@ -34,18 +34,12 @@ def code_deck(code):
              f"alterparam code={code}", "alterparam test=0", "alterparam amp=0", "reset",
              f"ac {BAND_CARD}", "let vd = v(outp)-v(outn)", "wrdata service.txt v(rfin) vd", "destroy all",
              "alterparam test=1", "reset", "tran 10p 10n 0 10p"]
-    lines += reading("off")
+    lines += trim.reading_commands("off")
     lines += [f"alterparam amp={TONE_AMP}"]
     for tone, freq in TONE_HZ.items():
-        lines += [f"alterparam ftone={freq}", "reset", "tran 1p 10n 0 1p"] + reading(tone)
+        lines += [f"alterparam ftone={freq}", "reset", "tran 1p 10n 0 1p"] + trim.reading_commands(tone)
     lines += [".endc"]
     return "\n".join(lines)
-
-
-def reading(tone):
-    """Average of V(DETP,DETN) from 7 to 10 ns of the last transient, printed as reading_<tone>."""
-    return ["let vdet = v(detp)-v(detn)", f"meas tran m_{tone} avg vdet from=7n to=10n",
-            f"let reading_{tone} = m_{tone}", f"print reading_{tone}", "destroy all"]
 
 
 def run_code(code, folder, header=None):

@@ -17,13 +17,13 @@ the quadrature term from I_j driven into a capacitor C_q (its voltage is -j I_j/
 
 from __future__ import annotations
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from model import interwinding, trim
 from rfsim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,18 +92,15 @@ def top_values(path=TOP) -> TopValues:
         raise BlockError(f"{path}: xcin is not a cap_cmim")
     c_in = " ".join(["xcin", "a", "b"] + xcin[3:])
     coils = tuple(" ".join(lines[name]) for name in ("xlc1", "xlc2", "xle1", "xle2"))
-    wires = {name: spice_number(lines[name][3], name) for name in need[5:]}
+    wires = {name: wire_value(lines[name][3], name) for name in need[5:]}
     return TopValues(c_in, coils, wires)
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text, where=""):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.lower())
-    if not match:
-        raise BlockError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+def wire_value(text, where):
+    try:
+        return interwinding.spice_number(text, where)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------------------------
@@ -320,18 +317,13 @@ def detector_point(folder, tag, key, amplitude, f_hz, shape):
     drives = [f"v{side} out{side} 0 dc 0 sin(0 {{amp*{abs(u):.9g}}} {{ftone}} 0 0 {np.degrees(np.angle(u)) + 90:.6g})"
               for side, u in zip("pn", shape)]
     control = [".options method=trap", ".control", *CONTROL, "save detp detn",
-               f"alterparam amp={amplitude:.6g}", f"alterparam ftone={f_hz:.6g}", "reset", step, *reading(tag),
+               f"alterparam amp={amplitude:.6g}", f"alterparam ftone={f_hz:.6g}", "reset", step, *trim.reading_commands(tag),
                ".endc"]
     log = spice.run(f"model_detector_{tag}", "\n".join([DETECTOR_TEXT, *drives, *control]), folder, whole=False)
     found = spice.values(log)
     if f"reading_{tag}" not in found:
         raise BlockError(f"model_detector: no reading_{tag} in {folder}/model_detector_{tag}.log")
     return found[f"reading_{tag}"]
-
-
-def reading(tag):
-    return ["let vdet = v(detp)-v(detn)", f"meas tran m_{tag} avg vdet from=7n to=10n",
-            f"let reading_{tag} = m_{tag}", f"print reading_{tag}", "destroy all"]
 
 
 def run_all(folder, workers=4, shapes=None):

@@ -109,7 +109,7 @@ class TransformerValues:
         return (self.rp * (1 + self.tc1_p * (temp - TNOM)), self.rs * (1 + self.tc1_s * (temp - TNOM)))
 
 
-def _spice_number(text: str, where: str) -> float:
+def spice_number(text: str, where: str) -> float:
     t = text.strip().strip("{}").lower()
     t = re.sub(r"\*\s*cap_cpara$", "", t)  # capacitances are stored at cap_cpara = 1
     m = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", t)
@@ -140,13 +140,13 @@ def transformer_values(path=TRANSFORMER) -> TransformerValues:
         f = line.split()
         name = f[0].lower()
         if name.startswith("k"):
-            found["k"] = _spice_number(f[3], f"{p}: {f[0]}")
+            found["k"] = spice_number(f[3], f"{p}: {f[0]}")
             continue
         if name not in _TOPOLOGY:
             raise ValueError(f"{p}: element {f[0]} is not in the Python model of the transformer")
         if tuple(x.lower() for x in f[1:3]) != _TOPOLOGY[name]:
             raise ValueError(f"{p}: {f[0]} joins {f[1]} {f[2]}, the Python model has {_TOPOLOGY[name]}")
-        found[name] = _spice_number(f[3], f"{p}: {f[0]}")
+        found[name] = spice_number(f[3], f"{p}: {f[0]}")
         for extra in f[4:]:
             if extra.lower().startswith("tc1="):
                 tc1[name] = float(extra.split("=", 1)[1])

@@ -69,3 +69,10 @@ def choose(table):
 def trim(reader):
     """Run the production trim with reader(code, tone) -> volts; returns (code, {code: D10 - D4 in dB})."""
     return choose({code: {tone: reader(code, tone) for tone in TONES} for code in CODES})
+
+
+def reading_commands(tag):
+    """ngspice control lines that print the mean of V(DETP,DETN) from 7 to 10 ns of the last transient as
+    reading_<tag>: the reading window of every simulated reader."""
+    return ["let vdet = v(detp)-v(detn)", f"meas tran m_{tag} avg vdet from=7n to=10n",
+            f"let reading_{tag} = m_{tag}", f"print reading_{tag}", "destroy all"]

@@ -3,7 +3,6 @@ lossless and lossy networks, the noise correlation read from ngspice, the detect
 that are missing or garbled."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
