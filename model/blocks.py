@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import interwinding, trim
+from model import interwinding, linearity, trim
 from rfsim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,30 +230,28 @@ def ncap_text(top: TopValues, code=0):
         "rdet i_det 0 1meg"])
 
 
-def run_ncap(folder, top: TopValues, codes=CODES, noise=True):
+def run_ncap(folder, top: TopValues):
     """{code: Y[f, 2, 2]} over the grid and {code: C[f, 2, 2]} over the band, ports x and y."""
     folder = Path(folder)
     probe_lines, outputs = noise_probes(["x", "y"])
     sp_lines = sp_ports(["x", "y"])
     control = [".control", *CONTROL]
-    for code in codes:
+    for code in CODES:
         control += [f"alterparam code={code}", "reset", f"sp {GRID_CARD}",
                     f"wrdata ncap_y{code}.txt {y_vectors(2)}", "destroy all"]
     body_sp = "\n".join([ncap_text(top), *sp_lines, *control, ".endc"])
     spice.run("model_ncap_sp", body_sp, folder, whole=False)
-    ys = {code: y_matrix(folder / f"ncap_y{code}.txt", 2, GRID_HZ)[1] for code in codes}
-    if not noise:
-        return ys, None
+    ys = {code: y_matrix(folder / f"ncap_y{code}.txt", 2, GRID_HZ)[1] for code in CODES}
     control = [".options sparse", ".control", *CONTROL]
-    for code in codes:
+    for code in CODES:
         control += [f"alterparam code={code}", "reset", *noise_commands(outputs, f"ncap_n{code}")]
     body_noise = "\n".join([ncap_text(top), *probe_lines, *control, ".endc"])
     spice.run("model_ncap_noise", body_noise, folder, whole=False)
-    cs = {code: noise_correlation(outputs, folder, f"ncap_n{code}", 2)[1] for code in codes}
+    cs = {code: noise_correlation(outputs, folder, f"ncap_n{code}", 2)[1] for code in CODES}
     return ys, cs
 
 
-def run_stage(folder, noise=True):
+def run_stage(folder):
     """Service and trim states' Y[f, 4, 4] over the grid, and the service state's C[f, 4, 4] over the band;
     ports inp, inn, outp, outn."""
     folder = Path(folder)
@@ -265,8 +263,6 @@ def run_stage(folder, noise=True):
     spice.run("model_stage_sp", "\n".join([STAGE_TEXT, *sp_ports(ports, dc_block=True), *control, ".endc"]),
               folder, whole=False)
     ys = {test: y_matrix(folder / f"stage_y{test}.txt", 4, GRID_HZ)[1] for test in (0, 1)}
-    if not noise:
-        return ys, None
     probe_lines, outputs = noise_probes(ports, dc_block=True)
     control = [".options sparse", ".control", *CONTROL, "alterparam test=0", "reset",
                *noise_commands(outputs, "stage_n")]
@@ -274,8 +270,7 @@ def run_stage(folder, noise=True):
     return ys, noise_correlation(outputs, folder, "stage_n", 4)[1]
 
 
-DETECTOR_TEXT = """.param amp=0 ftone=4g
-vdd vdd 0 {vdd}
+DETECTOR_TEXT = """vdd vdd 0 {vdd}
 vtest test 0 {vdd}
 xb vdd 0 i_lna i_dac i_det test bias
 xqlna i_lna i_lna 0 0 npn13G2 Nx=1
@@ -314,10 +309,9 @@ def run_detector(folder, shapes, amplitudes=DETECTOR_AMPLITUDES, map_function=ma
 
 def detector_point(folder, tag, key, amplitude, f_hz, shape):
     step = "tran 10p 10n 0 10p" if key == "off" else "tran 1p 10n 0 1p"
-    drives = [f"v{side} out{side} 0 dc 0 sin(0 {{amp*{abs(u):.9g}}} {{ftone}} 0 0 {np.degrees(np.angle(u)) + 90:.6g})"
+    drives = [linearity.sine_source(f"v{side}", f"out{side}", "0", amplitude * u, f_hz)
               for side, u in zip("pn", shape)]
-    control = [".options method=trap", ".control", *CONTROL, "save detp detn",
-               f"alterparam amp={amplitude:.6g}", f"alterparam ftone={f_hz:.6g}", "reset", step, *trim.reading_commands(tag),
+    control = [".options method=trap", ".control", *CONTROL, "save detp detn", step, *trim.reading_commands(tag),
                ".endc"]
     log = spice.run(f"model_detector_{tag}", "\n".join([DETECTOR_TEXT, *drives, *control]), folder, whole=False)
     found = spice.values(log)
@@ -350,8 +344,6 @@ def third_order_runner(top: TopValues, code, folder, window_s, map_function=map)
     """A callable for ulu_model.Model.third_order: runs the stage (service state) and the NCAP at code,
     each driven at its ports by the given tones, and returns each block's currents {block: {port: {f: I}}}.
     Each call's runs go to folder under its tag."""
-    from model import linearity
-
     texts = {"stage": STAGE_TEXT, "ncap": ncap_text(top, code)}
 
     def run(drive, fit_hz, tag):
@@ -367,8 +359,6 @@ def iip3(model, code, folder, f1, f2):
     """The model's IIP3 with tones at f1 and f2, from its large-signal solution at the two LEVELS_DBM, run
     at once: (IIP3 in dBm at the lower level, third-order slope between the levels in dB/dB, the last
     pass's change of the product in dB). A slope off 3 or a solution still moving raises."""
-    from model import linearity
-
     top = top_values()
 
     def solve(power_dbm):

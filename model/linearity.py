@@ -102,7 +102,7 @@ def fitted_frequencies(f1, f2):
     return read, sorted(f for f in others if f > 0 and min(abs(f - r) for r in read) > spacing)
 
 
-def _sine(name, plus, minus, phasor, f):
+def sine_source(name, plus, minus, phasor, f):
     # ngspice's sin is VA sin(w t + phase), phase in degrees, so Re(P exp(j w t)) takes arg(P) + 90
     phase = math.degrees(np.angle(phasor)) + 90
     return f"{name} {plus} {minus} dc 0 sin(0 {abs(phasor):.12g} {f:.12g} 0 0 {phase:.12g})"
@@ -151,7 +151,7 @@ def block_spectrum(name, body, ports, drive, fit_hz, window_s, folder, header=No
         node = "0"
         start = 0.0
         for n, (f, phasor) in enumerate(sorted(drive[port].items())):
-            lines.append(_sine(f"vmt{k}_{n}", f"mt{k}_{n}", node, complex(phasor), f))
+            lines.append(sine_source(f"vmt{k}_{n}", f"mt{k}_{n}", node, complex(phasor), f))
             node = f"mt{k}_{n}"
             start += complex(phasor).real
         lines += [f"vmtc_{k} mtc_{k} {node} dc 0 pwl(0 {-start:.12g} {START_RAMP_S:.12g} 0)",
