@@ -137,8 +137,8 @@ temperature range keeps the least S21 and the ripple within their limits (rows h
 held_ripple).
 
 The trim picks code 15 at tt and at both slow corners, where the band still tilts down at code 15, and
-code 8 at fast_cold, both on the transistors and on the model. S21 at 10 GHz rises at every code step at
-every corner, by 1.33 dB from code 0 to code 15 at tt, but by only 0.003 to 0.017 dB a step at the top
+code 8 at fast_cold, both on the transistors (trimmed bench) and on the model (model bench). S21 at
+10 GHz rises at every code step at every corner (trimmed bench, extracted), by 1.33 dB from code 0 to code 15 at tt, but by only 0.003 to 0.017 dB a step at the top
 codes, where the NCAP saturates in current.
 
 ## NCAP
@@ -147,7 +147,7 @@ The cell is a cross-coupled npn13G2 pair (Nx=3 a side) with C_E = 100 fF between
 from P+ and S+ through 1 pF. Between its collectors it shows C_eff = -C_E / (1 + a^2), a = 2 w C_E / gm,
 which is bounded by gm/(4w) and saturates in current, so the DAC carries an offset of 8 units below its
 binary 10, 20, 40 and 80 units (one unit 22.5 uA at tt). The pair runs from 0.18 mA at code 0 to
-3.45 mA at code 15 at tt (extracted). Its tails reach the emitters through 25 nH coils, which keep the
+3.45 mA at code 15 at tt (ncap_block bench, extracted). Its tails reach the emitters through 25 nH coils, which keep the
 tail's noise off the emitters at RF, and its collectors take their current through 10 nH chokes. A series
 R-C across the collectors damps its negative conductance above the band. At the trimmed code the NCAP
 makes 5.5 % of the output noise at 6 GHz at tt (noise_split, extracted), the balun 20.6 %, the stage
@@ -157,17 +157,17 @@ makes 5.5 % of the output noise at 6 GHz at tt (noise_split, extracted), the bal
 
 The NCAP is positive feedback, so Rollett's K is held above 1 from 0.1 to 30 GHz at code 15 (locked row)
 and at every code in both TEST states (project row), on at least 200 points a decade refined near each
-minimum. The least K is 1.13 at slow_cold and 1.18 to 1.22 at the other
+minimum. In the stability bench (extracted) the least K is 1.13 at slow_cold and 1.18 to 1.22 at the other
 corners; the least μ over every code and state is 1.10, at fast_cold near 28 GHz, and the greatest |S11|
 from 10 to 30 GHz is 0.97 there. A current step into S+ at code 15 rings down to under 1 % of its early
-swing within 10 ns at every corner (kick). The crossings of the ranges, run once outside CI, keep K at
+swing within 10 ns at every corner (kick bench, extracted). The crossings of the ranges, run once outside CI, keep K at
 1.18 or more and μ at 1.13 or more (doc/crossings.md).
 
 ## Mismatch
 
 Ten fixed-seed mismatch samples at tt, drawn by the sign-off tool from the mismatch sections of the kit's
 models. The detector's error stays at or below 0.313 dB at code 0 and 0.098 dB at code 15, and
-K at code 15 at or above 1.173. Mismatch was not run at the other corners.
+K at code 15 at or above 1.173 (detector and stability benches, extracted). Mismatch was not run at the other corners.
 
 ## Linearity
 
