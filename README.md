@@ -40,8 +40,8 @@ HBT and res bcs, cap wcs, 1.26 V, -20 C). Each figure comes from `signoff sim si
 layout (build/netlist/ncap_core.spice from `make netlist`). Mismatch rows come from the same command with
 `--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every bench that a row
 judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone of this tree
-.ci/run took 22 min 5 s on 8 cores (make test 1325 s, of which pytest 48 s, the whole amplifier's spec
-check 936 s and its two circuit faults 304 s); both configurations end SIGNOFF PASS, and its worst figure
+.ci/run took 22 min 45 s on 8 cores (make test 1365 s, of which pytest 51 s, the whole amplifier's spec
+check 990 s and its two circuit faults 286 s); both configurations end SIGNOFF PASS, and its worst figure
 of every row equals the table's. The benches that
 judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
