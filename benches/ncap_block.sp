@@ -23,7 +23,14 @@ rd3 d3s d3 100
 
 * DAC REFERENCE
 xb vddb 0 ilna idac idet 0 bias
-xqr ilna ilna 0 0 npn13G2 Nx=1                     ; stands in for the stage's replica
+* stand-in for the stage's replica, seven unit emitters
+xqr1 ilna ilna 0 0 npn13G2 Nx=1
+xqr2 ilna ilna 0 0 npn13G2 Nx=1
+xqr3 ilna ilna 0 0 npn13G2 Nx=1
+xqr4 ilna ilna 0 0 npn13G2 Nx=1
+xqr5 ilna ilna 0 0 npn13G2 Nx=1
+xqr6 ilna ilna 0 0 npn13G2 Nx=1
+xqr7 ilna ilna 0 0 npn13G2 Nx=1
 
 * CELL
 * The coils are those of blocks/ulu_span.sp, and must be kept the same.

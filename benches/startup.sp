@@ -16,7 +16,13 @@ xbias vdd 0 lna dac det vdd bias
 * LOADS
 * LNA replica
 vmlna lna lnad 0
-xqr lnad lnad 0 0 npn13G2 Nx=1
+xqr1 lnad lnad 0 0 npn13G2 Nx=1
+xqr2 lnad lnad 0 0 npn13G2 Nx=1
+xqr3 lnad lnad 0 0 npn13G2 Nx=1
+xqr4 lnad lnad 0 0 npn13G2 Nx=1
+xqr5 lnad lnad 0 0 npn13G2 Nx=1
+xqr6 lnad lnad 0 0 npn13G2 Nx=1
+xqr7 lnad lnad 0 0 npn13G2 Nx=1
 
 * DAC input
 vmdac dac dacd 0

@@ -226,7 +226,7 @@ def ncap_text(top: TopValues, code=0):
         "xn x y nc1 nc2 ne1 ne2 nt vdd 0 i_dac d0 d1 d2 d3 ncap_core",
         *top.coils,
         "xb vdd 0 i_lna i_dac i_det 0 bias",
-        "xqlna i_lna i_lna 0 0 npn13G2 Nx=1",        # stands in for the stage's replica
+        *[f"xqlna{n} i_lna i_lna 0 0 npn13G2 Nx=1" for n in range(1, 8)],   # the stage's replica, 7 units
         "rdet i_det 0 1meg"])
 
 
@@ -273,7 +273,13 @@ def run_stage(folder):
 DETECTOR_TEXT = """vdd vdd 0 {vdd}
 vtest test 0 {vdd}
 xb vdd 0 i_lna i_dac i_det test bias
-xqlna i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna1 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna2 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna3 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna4 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna5 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna6 i_lna i_lna 0 0 npn13G2 Nx=1
+xqlna7 i_lna i_lna 0 0 npn13G2 Nx=1
 xqdac i_dac i_dac 0 0 npn13G2 Nx=1
 xd outp outn detp detn test vdd 0 i_det detector
 rdetp detp 0 1meg
