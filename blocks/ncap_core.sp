@@ -10,15 +10,6 @@ xcay y c2 cap_cmim w=25.8u l=25.8u
 xrp1 vdd c1 gnd rppd w=1u l=11.4u                  ; 3 kohm
 xrp2 vdd c2 gnd rppd w=1u l=11.4u
 
-* COLLECTOR DAMPER
-* The pair's negative conductance is differential, so the damper is a series R-C across the collectors.
-* Its corner (40 GHz) lies far above the band, where the pair's conductance is largest. Two 40 ohm halves
-* keep the cell mirror-symmetric, and the 50 fF is two anti-parallel halves so each side gets one top plate.
-xrd1 c1 dm1 gnd rsil w=1u l=4.6u                    ; 40 ohm
-xcda dm1 dm2 cap_cmim w=4.08u l=4.08u               ; 25 fF
-xcdb dm2 dm1 cap_cmim w=4.08u l=4.08u
-xrd2 c2 dm2 gnd rsil w=1u l=4.6u
-
 * CROSS-COUPLED PAIR
 * Nx=3 keeps the collectors' own capacitance, which loads P+ and S+ at code 0, low at 1 mA a side.
 xq1 c1 b1 e1 gnd npn13G2 Nx=3
@@ -30,7 +21,7 @@ xrb2 vdd b2 gnd rppd w=0.5u l=19.4u
 
 * EMITTER CAPACITOR
 * At the top code a = 2 w C_E / gm is about 0.17 at 10 GHz. A larger C_E gives more -C in the band
-* but more negative conductance at 15 to 20 GHz, which the damper no longer holds at fast_cold.
+* but more negative conductance just above the band, which the input damper no longer holds at fast_cold.
 * Two anti-parallel halves, so e1 and e2 each see one top plate.
 xcea e1 e2 cap_cmim w=5.77u l=5.77u                ; 50 fF
 xceb e2 e1 cap_cmim w=5.77u l=5.77u

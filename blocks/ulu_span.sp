@@ -3,7 +3,13 @@
 
 * INPUT MATCH
 * C_in and the balun's magnetising inductance form a high-pass match.
-xcin rfin pp cap_cmim w=36.5u l=36.5u              ; 2.0 pF
+xcin rfin pp cap_cmim w=40u l=40u                  ; 2.4 pF
+
+* INPUT DAMPER
+* The NCAP's negative conductance grows above the band, where the source behind a bond wire can be
+* reactive. A series R-C from P+ to ground holds K above 1 there, with its corner (17 GHz) above the band.
+xrdp pp dpp gnd rsil w=1u l=10.3u                  ; 80 ohm
+xcdp dpp gnd cap_cmim w=8.94u l=8.94u              ; 120 fF
 
 * BALUN
 xt pp gnd inp inn gnd transformer

@@ -45,8 +45,8 @@ def mim(drawing, side, x, y, mirror=False):
 
 # AXIS CAPACITORS
 # Each capacitor between the two halves sits on the axis, its top plate reaching one side and its bottom
-# plate the other, so no wire crosses the axis. The anti-parallel pairs (C_E, damper) put one top plate on
-# each side, so x and y see the same plates.
+# plate the other, so no wire crosses the axis. C_E's anti-parallel pair puts one top plate on each side,
+# so x and y see the same plates.
 def axis_caps(d):
     # C_E: 2 x 50 fF, B below the emitters (top e2), A above (top e1)
     for top_is_e1, y0 in ((False, 12.5), (True, 22.0)):
@@ -65,20 +65,9 @@ def axis_caps(d):
         d.rect("TM1", -14.5, ytab, -8.5, ytab + 2.0, mirror)
         d.rect("M5", 9.5, yb, 23.3, yb + 2.0, mirror)
 
-    # damper: 2 x 25 fF, A (top dm1) lower, B (top dm2) upper
-    for mirror, y0 in ((False, 76.0), (True, 84.0)):
-        mim(d, 4.08, -2.04, y0)
-        yt = y0 + 1.0
-        d.rect("TM1", -8.82, yt, -1.5, yt + 1.64, mirror)
-        d.rect("TM1", -8.82, min(yt, 81.68), -7.18, max(yt + 1.64, 83.32), mirror)
-        yb = y0 + 1.5
-        d.rect("M5", 2.4, yb, 8.6, yb + 1.2, mirror)
-        d.rect("M5", 7.4, min(yb, 82.2), 8.6, max(yb + 1.2, 82.8), mirror)
-
 
 # ONE HALF
-# Drawn for the x side and mirrored for the y side: Q1, C_ac, R_par, R_B, the damper resistor and the
-# wiring of c1, b1 and e1.
+# Drawn for the x side and mirrored for the y side: Q1, C_ac, R_par, R_B and the wiring of c1, b1 and e1.
 def half(d, mirror):
     # pair transistor, Nx=3, emitters at -17.85, -16 and -14.15
     d.pcell("npn13G2", -17.85, 20.0, mirror, Nx=3)
@@ -112,13 +101,6 @@ def half(d, mirror):
     d.via("M1", "M3", -30.0, 43.7, mirror=mirror)
     d.rect("M1", -26.48, 55.53, -15.65, 56.01, mirror)
     d.via("M1", "TM1", -16.0, 55.7, mirror=mirror)
-
-    # damper resistor 40 ohm, c1 to dm1
-    d.pcell("rsil", -13.5, 77.0, mirror, w="1u", l="4.6u")
-    d.via("M1", "TM1", -16.0, 76.8, mirror=mirror)
-    d.rect("M1", -16.35, 76.49, -12.52, 76.93, mirror)
-    d.rect("M1", -13.48, 81.67, -7.65, 82.81, mirror)
-    d.via("M1", "TM1", -8.0, 82.5, mirror=mirror)
 
     # C_ac 1 pF: top plate x (port on the side edge), bottom plate c1
     mim(d, 25.8, -62.0, 62.0, mirror)
