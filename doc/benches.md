@@ -11,7 +11,8 @@ must be given by its absolute path, because its includes are relative to benches
 |---|---|---|---|
 | gain | .ac at 5.9, 6.0 and 6.1 GHz, code 8, TEST low, then again with the output shorted | s21_6g_db, av_db, gm_eff | function, function_tt |
 | kick | transient to 11 ns, trap, 1 ps step, code 15, TEST low | pp_early_v, pp_late_v, decay_ratio | kick |
-| power | 1 us transient at code 15, TEST low, then TEST high | power_mw, power_test_mw | power (power_mw) |
+| power | 1 us transient at code 15, TEST low, then TEST high | power_mw, power_test_mw | power, power_budget (power_mw) |
+| band | .ac over the band grid (61 points, 4 to 10 GHz), code 15, TEST low | s21_min_c15_db, s21_max_c15_db, s21_ripple_c15_db | s21_min_mismatch_slow_hot (s21_min_c15_db) |
 | startup | the bias block alone, a free and a forced 30 us power-up | start_ratio, i_ref_ua, startup_branch_ua, startup_kick_ua, i_lna_ua, i_det_ua, idd_ua | startup, startup_branch |
 | balun | .sp of C_in and the balun, 4 to 10 GHz, 61 points | s11_4g_db, s11_6g_db, s11_10g_db, s11_band_max_db | none |
 | res_noise | .op and four .noise runs at 1 MHz | ideal_noise_ratio, rppd/rsil/rhigh_noise_ratio, rppd/rsil/rhigh_ohm | none |
@@ -30,7 +31,7 @@ doc/detector.md and the README. curves and model_records run outside CI, from re
 
 ## Fixture
 
-The whole-amplifier decks (gain, kick, power) include blocks.sp, fixture.sp and load.sp.
+The whole-amplifier decks (gain, kick, power, band) include blocks.sp, fixture.sp and load.sp.
 
 - blocks.sp includes every block, leaves first, then the top level.
 - fixture.sp places ulu_span with its supply and pins. The deck adds the RF source and sets code (0 to 15)
@@ -59,6 +60,14 @@ ns and 8 to 10 ns after the step. We use trap with a 1 ps maximum step because g
 **power.** The supply power is averaged over 900 ns to 1 us of each run. power_mw is the service state and is
 judged. power_test_mw is the trim state and is printed.
 
+**band.** S21 is taken over the band grid at code 15 in the service state, without a trim, so that it can
+run under mismatch samples at a corner where the trim already sits at code 15. The least and greatest
+values come from vecmin and vecmax, which cannot keep an old value as a failed meas does. The deck checks
+that the sweep holds 61 points from 4 to 10 GHz and that both values are numbers, and otherwise prints an
+error and quits, which voids the run. At slow_hot, where the trim picks code 15, it gives the trimmed
+bench's least S21 and ripple to the last digit (11.157 and 2.0847 dB, `signoff sim signoff/ulu_span.toml
+band --corner slow_hot --samples 0` and the same for trimmed).
+
 **model.** Every block of the model is run alone at the run's corner through the sign-off tool's header and
 netlist (doc/model.md), four ngspice runs at once. The transistors' S21 comes from the bench's own run of
 the whole amplifier, a service-state .ac over the band grid at each of the 16 codes; nothing is shared
@@ -78,7 +87,7 @@ line (xbias.nb) at the end of the ramp.
 
 The outputs are loaded by kit-device stand-ins for the next stages:
 
-- i_lna by a diode-connected npn13G2 Nx=1 (the LNA replica);
+- i_lna by seven diode-connected npn13G2 Nx=1 (the stage's replica);
 - i_dac by a diode-connected nMOS, w 5 um, l 0.5 um;
 - i_det by a diode-connected nMOS, w 2 um, l 0.5 um.
 

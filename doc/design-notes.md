@@ -125,6 +125,22 @@ the kick, and the core stayed off at tt. Fix: the start-up senses current, a sma
 mirror pulling the sense node up against a weak pull-down. Result: [sign-off run] startup bench, start_ratio = 1.000
 at tt and the three locked corners; start-up branch 0.2 to 0.45 uA after start.
 
+**gm_eff spread from single HBT instances.** The gain bench with 30 mismatch samples at tt gave gm_eff
+0.148 to 0.226 S (8.6 % sigma), and S21 at 6 GHz 11.96 to 13.52 dB at slow_hot (as recorded in design
+review R20, not run again here). Cause: the kit draws each npn13G2 instance's emitter area with 10 % sigma
+whatever its Nx, and the stage's current followed one Nx=1 replica while the core's Q1 was one instance.
+Fix: every HBT of the mains, the core and the replica as its own Nx=1 instance, thirty mains a side, the
+core 8:64, and a replica of seven units at the mains' density fed by 147 mirror units (1.47 mA). Result:
+[extracted run] gain bench, 30 samples: gm_eff sigma 2.74 % at tt and 2.15 % at slow_hot; band bench, 10
+samples at slow_hot: least S21 at code 15 from 11.08 to 11.22 dB (doc/bias.md).
+
+**Ripple at slow_hot after the bias rebuild (open).** [extracted run] trimmed bench at slow_hot with the
+rebuilt bias and mains: code 15, ripple 2.08 dB against the 2 dB row, least S21 11.16 dB, S11 -9.82 dB,
+NF 5.47 dB. Before the rebuild the same bench gave 1.91 dB and 11.08 dB. The greatest S21 over the band
+rose from 12.99 dB (least plus ripple) to 13.24 dB, and the least, at 10 GHz, only from 11.08 to 11.16 dB.
+The stage's current is 6.28 mA a side at tt (operating point of the power bench's circuit), as before.
+The cause has not been isolated, and the row is not yet mended.
+
 **Detector reading too small.** [sign-off runs, detector and detector_law benches] The first cut moved the
 reading by 2.3 to 2.6 mV at tt. Cause: a buffer gain near 9, not the 17 intended, with moderate-inversion
 pMOS at a 0.3 V load drop. Fix: a third stage whose loads carry no DC, and the tap ratio raised to 0.21. The
