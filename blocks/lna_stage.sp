@@ -69,14 +69,14 @@ xq2_29 outn inn gnd gnd npn13G2 Nx=1
 xq2_30 outn inn gnd gnd npn13G2 Nx=1
 
 * SHUNT FEEDBACK
-* The coil in series with RF weakens the feedback toward 10 GHz, so the stage rises about 0.6 dB across
-* the band and takes part of the balun's droop off the NCAP. A larger coil takes S11 at 10 GHz at
-* fast_cold toward -8 dB.
+* The coil in series with RF weakens the feedback toward 10 GHz and so cancels the input pole of the
+* pair's Miller capacitance. At 2.5 nH the stage rises a little toward 10 GHz, which takes part of the
+* balun's droop off the NCAP. A larger coil raises S11 at 10 GHz at fast_cold.
 xrfp outp fbp gnd rppd w=4u l=4.2u                    ; RF 290 ohm, noise against the input match
-xlfp fbp fbqp coil l=2.9n q=12 fq=6g srf=25g rdc=1
+xlfp fbp fbqp coil l=2.5n q=12 fq=6g srf=26g rdc=1
 xcfp fbqp inp cap_cmim w=35.4u l=35.4u                ; 1.9 pF, DC block
 xrfn outn fbn gnd rppd w=4u l=4.2u
-xlfn fbn fbqn coil l=2.9n q=12 fq=6g srf=25g rdc=1
+xlfn fbn fbqn coil l=2.5n q=12 fq=6g srf=26g rdc=1
 xcfn fbqn inn cap_cmim w=35.4u l=35.4u
 
 * LOADS

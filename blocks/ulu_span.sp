@@ -2,14 +2,17 @@
 .subckt ulu_span rfin outp outn detp detn test d0 d1 d2 d3 vdd gnd
 
 * INPUT MATCH
-* C_in and the balun's magnetising inductance form a high-pass match.
-xcin rfin pp cap_cmim w=40u l=40u                  ; 2.4 pF
+* C_in and the balun's magnetising inductance form a high-pass match. The series coil cancels the
+* capacitance that P+ shows at 10 GHz (S11 there was -8 dB at fast_cold and low codes without it).
+xlin rfin rfc coil l=0.3n q=15 fq=10g srf=60g rdc=0.3     ; one turn, 10 um wide, 60 um across
+xcin rfc pp cap_cmim w=40u l=40u                           ; 2.4 pF
 
 * INPUT DAMPER
 * The NCAP's negative conductance grows above the band, where the source behind a bond wire can be
-* reactive. A series R-C from P+ to ground holds K above 1 there, with its corner (17 GHz) above the band.
-xrdp pp dpp gnd rsil w=1u l=10.3u                  ; 80 ohm
-xcdp dpp gnd cap_cmim w=8.94u l=8.94u              ; 120 fF
+* reactive. A series R-C from P+ to ground holds K above 1 there. Its corner (20 GHz) lies above the
+* band, because its conductance in the band adds noise beside the source's.
+xrdp pp dpp gnd rsil w=1u l=13.2u                          ; 100 ohm
+xcdp dpp gnd cap_cmim w=7.3u l=7.3u                        ; 80 fF
 
 * BALUN
 xt pp gnd inp inn gnd transformer
