@@ -1,1 +1,1 @@
-"""ulu-span design scripts: the balun's interwinding curve and NCAP sizing, and the production trim."""
+"""ulu-span's model: the whole amplifier from block runs, the production trim, the balun's sizing, the interwinding curve and the noise split."""

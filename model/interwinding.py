@@ -77,7 +77,6 @@ _TOPOLOGY = {
     "ccp": ("pp", "sp"), "ccm": ("pm", "sm"),
     "cop1": ("pp", "sub"), "cop2": ("pm", "sub"), "cos1": ("sp", "sub"), "cos2": ("sm", "sub"),
 }
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 @dataclass(frozen=True)
@@ -109,15 +108,6 @@ class TransformerValues:
         return (self.rp * (1 + self.tc1_p * (temp - TNOM)), self.rs * (1 + self.tc1_s * (temp - TNOM)))
 
 
-def spice_number(text: str, where: str) -> float:
-    t = text.strip().strip("{}").lower()
-    t = re.sub(r"\*\s*cap_cpara$", "", t)  # capacitances are stored at cap_cpara = 1
-    m = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", t)
-    if not m:
-        raise ValueError(f"{where}: cannot read the value '{text}'")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
-
-
 def transformer_values(path=TRANSFORMER) -> TransformerValues:
     """Parse the transformer subcircuit; fail if its wiring is not the one the Python model assumes."""
     p = Path(path)
@@ -140,13 +130,13 @@ def transformer_values(path=TRANSFORMER) -> TransformerValues:
         f = line.split()
         name = f[0].lower()
         if name.startswith("k"):
-            found["k"] = spice_number(f[3], f"{p}: {f[0]}")
+            found["k"] = spice.spice_number(f[3], f"{p}: {f[0]}")
             continue
         if name not in _TOPOLOGY:
             raise ValueError(f"{p}: element {f[0]} is not in the Python model of the transformer")
         if tuple(x.lower() for x in f[1:3]) != _TOPOLOGY[name]:
             raise ValueError(f"{p}: {f[0]} joins {f[1]} {f[2]}, the Python model has {_TOPOLOGY[name]}")
-        found[name] = spice_number(f[3], f"{p}: {f[0]}")
+        found[name] = spice.spice_number(f[3], f"{p}: {f[0]}")
         for extra in f[4:]:
             if extra.lower().startswith("tc1="):
                 tc1[name] = float(extra.split("=", 1)[1])

@@ -120,3 +120,16 @@ def values(log):
     for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", log):
         found[name.lower()] = float(number)
     return found
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text, where):
+    """A SPICE value ('15f', '2.5meg', '{26f*cap_cpara}') as a float; where names it in the error."""
+    t = text.strip().strip("{}").lower()
+    t = re.sub(r"\*\s*cap_cpara$", "", t)  # capacitances are stored at cap_cpara = 1
+    m = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", t)
+    if not m:
+        raise ValueError(f"{where}: cannot read the value '{text}'")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)

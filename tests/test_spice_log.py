@@ -1,4 +1,5 @@
-"""rfsim/spice.py's reading of ngspice logs: what voids a run and what does not, and 'name = number' values."""
+"""rfsim/spice.py's reading of ngspice logs (what voids a run and what does not, and 'name = number' values)
+and of SPICE numbers."""
 
 import pytest
 
@@ -53,3 +54,19 @@ def test_read_wrdata_complex_known_answer(tmp_path):
     data = spice.read_wrdata(path, ["s11"])
     assert list(data["scale"]) == [4e9, 1e10]
     assert list(data["s11"]) == [0.5 - 0.25j, -0.1 + 0.2j]
+
+
+# SPICE NUMBERS
+
+@pytest.mark.parametrize("text, value", [
+    ("15f", 15e-15), ("2.5meg", 2.5e6), ("1m", 1e-3), ("10n", 10e-9), ("3k", 3e3), ("-1.5e-3", -1.5e-3),
+    ("4g", 4e9), ("{205.5f*cap_cpara}", 205.5e-15), ("80ohm", 80.0), ("0.8", 0.8),
+])
+def test_spice_numbers_with_their_suffixes(text, value):
+    assert spice.spice_number(text, "here") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["fifteen", "", "{2*c0}", "1.2.3p"])
+def test_a_garbled_spice_number_names_its_place(text):
+    with pytest.raises(ValueError, match="cwpp: cannot read"):
+        spice.spice_number(text, "cwpp")
