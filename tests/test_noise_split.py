@@ -90,7 +90,7 @@ BENCH_NAMES = {
     "q.xdut.xs.xq1a.qnpn13g2": "stage",
     "q.xdut.xn.xq1.qnpn13g2": "ncap_pair",
     "n.xdut.xn.xm3.nsg13_lv_nmos": "ncap_dac",
-    "n.xdut.xn.xrd1.nr1": "ncap_resistors",
+    "n.xdut.xn.xrp1.nr1": "ncap_resistors",
     "r.xdut.xlc1.rloss": "ncap_coils",
     "q.xdut.xb.xq2a.qnpn13g2": "bias",
     "n.xdut.xd.xmp1m.nsg13_lv_pmos": "detector",
