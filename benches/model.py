@@ -56,6 +56,11 @@ def main():
 
     figures = {"s21_6g_err_db": error, "s21_6g_err_code": worst, "s21_band_err_db": band_error,
                "code": model_code,
+               "s21_10g_db": float(model.s21_db(model_code, 10e9)[0]),
+               "s21_10g_no_cell_db": float(model.s21_db(model_code, 10e9, cell=ulu_model.REMOVED)[0]),
+               "s21_10g_tail_off_db": float(model.s21_db(model_code, 10e9, cell=ulu_model.TAIL_OFF)[0]),
+               "ncap_lift_10g_db": float(model.ncap_lift_db(model_code, 10e9)[0]),
+               "ncap_lift_tail_off_10g_db": float(model.ncap_lift_db(model_code, 10e9, ulu_model.TAIL_OFF)[0]),
                "iip3_6g_dbm": iip3, "im3_slope": slope, "im3_last_pass_db": change,
                "nf_avg_db": model.nf_avg_db(model_code)}
     for code in trim.CODES:

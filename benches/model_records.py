@@ -84,6 +84,11 @@ def main():
     band = ulu_model.at(rf.BAND_HZ)
     print(f"code = {code}")
 
+    # NCAP LIFT AT 10 GHZ
+    print(f"s21_10g_no_cell_db = {model.s21_db(code, 10e9, cell=ulu_model.REMOVED)[0]:.4f}")
+    print(f"ncap_lift_10g_db = {model.ncap_lift_db(code, 10e9)[0]:.4f}")
+    print(f"ncap_lift_tail_off_10g_db = {model.ncap_lift_db(code, 10e9, ulu_model.TAIL_OFF)[0]:.4f}")
+
     # S21, S11 AND NF BY CODE
     for c in trim.CODES:
         s21_db = rf.db20(model.s21(c)[band])

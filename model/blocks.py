@@ -3,7 +3,8 @@
 Every run goes through rfsim.spice with whole=False, so it loads the sign-off tool's corner header and cell
 netlist (the NCAP cell as extracted) or, by hand, the kit's typical models and the schematic blocks. The
 blocks are placed here by the model's own wiring, never by blocks/ulu_span.sp's: only element values
-(C_in's size, the NCAP's coils, the wire loads) are read from the top level, by instance name.
+(C_in's size, the input damper, the NCAP's coils, the wire loads) are read from the top level, by instance
+name.
 
 Y-parameters come from ngspice's .sp (its Y_i_j vectors). Noise comes as the correlation matrix of the
 short-circuit noise currents at the ports, C_ij = <I_i I_j*> (one-sided, A^2/Hz), read from .noise with
@@ -23,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import interwinding, linearity, trim
+from model import linearity, trim
 from rfsim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,7 @@ GRID_HZ = np.linspace(0.1e9, 20.2e9, 202)
 BAND_CARD = "lin 61 4g 10g"
 C_QUADRATURE = 26.5e-12      # 1/(w C_q) = 1 ohm at 6 GHz
 C_BLOCK = "10n"              # DC block of a port whose node is biased inside the block
+KIT_RESISTORS = ("rsil", "rppd", "rhigh")
 DETECTOR_AMPLITUDES = (0.025, 0.04, 0.06, 0.09, 0.135)   # V peak, differential at OUTP/OUTN
 DETECTOR_TONES = {"4g": 4e9, "10g": 10e9}
 
@@ -69,12 +71,13 @@ class BlockError(RuntimeError):
 @dataclass(frozen=True)
 class TopValues:
     c_in: str                 # C_in's instance line, nodes a b
+    damper: tuple[str, str]   # the input damper's R and C, P+ as node a, ground as 0
     coils: tuple[str, ...]    # the NCAP's four coils, nodes as in the top level
     wires: dict               # wire load name -> farads
 
 
 def top_values(path=TOP) -> TopValues:
-    """C_in, the NCAP's coils and the wire loads, by instance name, from the top level."""
+    """C_in, the input damper, the NCAP's coils and the wire loads, by instance name, from the top level."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path}: no such file")
@@ -83,7 +86,7 @@ def top_values(path=TOP) -> TopValues:
         words = line.split(";")[0].split()
         if words and not words[0].startswith("*"):
             lines[words[0].lower()] = words
-    need = ["xcin", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"]
+    need = ["xcin", "xrdp", "xcdp", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"]
     missing = [name for name in need if name not in lines]
     if missing:
         raise BlockError(f"{path}: no {', '.join(missing)} in the top level")
@@ -92,15 +95,36 @@ def top_values(path=TOP) -> TopValues:
         raise BlockError(f"{path}: xcin is not a cap_cmim")
     c_in = " ".join(["xcin", "a", "b"] + xcin[3:])
     coils = tuple(" ".join(lines[name]) for name in ("xlc1", "xlc2", "xle1", "xle2"))
-    wires = {name: wire_value(lines[name][3], name) for name in need[5:]}
-    return TopValues(c_in, coils, wires)
+    wires = {name: wire_value(lines[name][3], name) for name in need[7:]}
+    return TopValues(c_in, damper_lines(lines["xrdp"], lines["xcdp"], path), coils, wires)
 
 
 def wire_value(text, where):
     try:
-        return interwinding.spice_number(text, where)
+        return spice.spice_number(text, where)
     except ValueError as error:
         raise BlockError(str(error)) from None
+
+
+def damper_lines(resistor, capacitor, where):
+    """The input damper's two instance lines as a block of its own: a kit resistor (xrdp) and a cap_cmim
+    (xcdp) in series from pp to gnd, renamed to a and 0."""
+    if len(resistor) < 5 or resistor[4].lower() not in KIT_RESISTORS:
+        raise BlockError(f"{where}: xrdp is not a kit resistor ({', '.join(KIT_RESISTORS)})")
+    if len(capacitor) < 4 or capacitor[3].lower() != "cap_cmim":
+        raise BlockError(f"{where}: xcdp is not a cap_cmim")
+    r_ends = {node.lower() for node in resistor[1:3]}
+    c_ends = {node.lower() for node in capacitor[1:3]}
+    middle = r_ends & c_ends
+    if len(r_ends) != 2 or len(c_ends) != 2 or len(middle) != 1 or (r_ends | c_ends) - middle != {"pp", "gnd"}:
+        raise BlockError(f"{where}: xrdp and xcdp are not a series R-C from pp to gnd")
+    if resistor[3].lower() != "gnd":
+        raise BlockError(f"{where}: the body of xrdp is not on gnd")
+    names = {"pp": "a", "gnd": "0", middle.pop(): "m"}
+    resistor_nodes = [names[node.lower()] for node in resistor[1:4]]
+    capacitor_nodes = [names[node.lower()] for node in capacitor[1:3]]
+    return (" ".join([resistor[0], *resistor_nodes, *resistor[4:]]),
+            " ".join([capacitor[0], *capacitor_nodes, *capacitor[3:]]))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -215,6 +239,17 @@ def run_input(folder, top: TopValues):
     return y, found["cap_cpara_value"], found["temp_value"], found["vdd_value"]
 
 
+def run_damper(folder, top: TopValues):
+    """The input damper as a one-port from P+ to ground over the grid: Y[f, 1, 1].
+
+    ngspice's .sp wants two ports, so the second sits on a spare resistor of its own and is dropped."""
+    folder = Path(folder)
+    body = "\n".join([*top.damper, "rspare spare 0 50", *sp_ports(["a", "spare"]), ".control", *CONTROL,
+                      f"sp {GRID_CARD}", f"wrdata damper.txt {y_vectors(2)}", ".endc"])
+    spice.run("model_damper", body, folder, whole=False)
+    return y_matrix(folder / "damper.txt", 2, GRID_HZ)[1][:, :1, :1]
+
+
 def ncap_text(top: TopValues, code=0):
     """The NCAP cell with its coils and the bias block for its DAC reference, ports x (P+) and y (S+)."""
     return "\n".join([
@@ -249,6 +284,23 @@ def run_ncap(folder, top: TopValues):
     spice.run("model_ncap_noise", body_noise, folder, whole=False)
     cs = {code: noise_correlation(outputs, folder, f"ncap_n{code}", 2)[1] for code in CODES}
     return ys, cs
+
+
+# The tail is switched off at its reference: the cell's ibias pin is held at ground, so the mirror, the
+# offset device and every bit device have no gate drive and the pair carries no current. The bias block
+# has nothing left to feed and is left out, and the bits are at code 0.
+NCAP_TAIL_OFF_TEXT = """vdd vdd 0 {vdd}
+xn x y nc1 nc2 ne1 ne2 nt vdd 0 0 0 0 0 0 ncap_core
+"""
+
+
+def run_ncap_tail_off(folder, top: TopValues):
+    """Y[f, 2, 2] over the grid of the NCAP cell with its coils and its tail off, ports x and y."""
+    folder = Path(folder)
+    control = [".control", *CONTROL, f"sp {GRID_CARD}", f"wrdata ncap_y_tail_off.txt {y_vectors(2)}", ".endc"]
+    body = "\n".join([NCAP_TAIL_OFF_TEXT, *top.coils, *sp_ports(["x", "y"]), *control])
+    spice.run("model_ncap_tail_off", body, folder, whole=False)
+    return y_matrix(folder / "ncap_y_tail_off.txt", 2, GRID_HZ)[1]
 
 
 def run_stage(folder):
@@ -328,7 +380,7 @@ def detector_point(folder, tag, key, amplitude, f_hz, shape):
 
 def run_all(folder, workers=4, shapes=None):
     """Every block run of the model, `workers` ngspice runs at once, each block in its own sub-folder ->
-    {"top", "input", "ncap", "stage", "detector"}. shapes(runs) -> the detector's output shapes, from the
+    {"top", "input", "damper", "ncap", "ncap_tail_off", "stage", "detector"}. shapes(runs) -> the detector's output shapes, from the
     model of the other blocks' results (see run_detector)."""
     folder = Path(folder)
     top = top_values()
@@ -336,10 +388,12 @@ def run_all(folder, workers=4, shapes=None):
         (folder / name).mkdir(parents=True, exist_ok=True)
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        input_run = pool.submit(run_input, folder / "input", top)
-        ncap_run = pool.submit(run_ncap, folder / "ncap", top)
-        stage_run = pool.submit(run_stage, folder / "stage")
-        runs = {"top": top, "input": input_run.result(), "ncap": ncap_run.result(), "stage": stage_run.result()}
+        jobs = {"input": pool.submit(run_input, folder / "input", top),
+                "damper": pool.submit(run_damper, folder / "input", top),
+                "ncap": pool.submit(run_ncap, folder / "ncap", top),
+                "ncap_tail_off": pool.submit(run_ncap_tail_off, folder / "ncap", top),
+                "stage": pool.submit(run_stage, folder / "stage")}
+        runs = {"top": top, **{name: job.result() for name, job in jobs.items()}}
         runs["detector"] = run_detector(folder / "detector", shapes(runs), map_function=pool.map)
         return runs
     finally:

@@ -4,6 +4,7 @@ Nodes of the whole amplifier, as the architecture wires them:
 
     RFIN --C_in-- P+ ==balun== S+ (INP), S- (INN) == stage == OUTP, OUTN -- 100 ohm
                   P+ --NCAP-- S+
+                  P+ --damper-- ground
 
 The source is its Norton form (EMF Vs = 1 behind 50 ohm), so with Z = Y^-1
 
@@ -17,7 +18,11 @@ block at temperature T has C = 2 k T (Y + Y^H). The noise factor is
     F = 1 + sum over blocks of t^T C t*  /  (|t_RFIN|^2 4 k T0 / 50).
 
 The balun is the lumped model of blocks/transformer.sp (model/interwinding.py, scikit-rf) at the corner's
-cap_cpara and temperature; C_in, the NCAP cell and the stage come from their block runs (model/blocks.py).
+cap_cpara and temperature; C_in, the input damper, the NCAP cell and the stage come from their block runs
+(model/blocks.py).
+
+The NCAP's lift is S21 at a code less S21 with the cell in another state: REMOVED (its block, coils and all,
+not stamped) or TAIL_OFF (in place, its tail carrying no current).
 """
 
 from __future__ import annotations
@@ -42,6 +47,7 @@ NCAP_NODES = (PP, INP)
 BLOCK_PORTS = {"stage": dict(zip(("inp", "inn", "outp", "outn"), STAGE_NODES)),
                "ncap": dict(zip(("x", "y"), NCAP_NODES))}
 THIRD_ORDER_ITERATIONS = 3
+ON, TAIL_OFF, REMOVED = "on", "tail off", "removed"     # the NCAP cell's states
 
 
 class ModelError(ValueError):
@@ -58,12 +64,16 @@ class Blocks:
     ncap: dict                       # code -> Y[f, 2, 2] (P+, S+) over GRID_HZ
     stage: dict                      # test -> Y[f, 4, 4] (INP, INN, OUTP, OUTN) over GRID_HZ
     wires: dict                      # top-level wire load name -> F
+    damper: np.ndarray               # Y[f, 1, 1] (P+ to ground) over GRID_HZ
+    ncap_tail_off: np.ndarray        # Y[f, 2, 2] (P+, S+) over GRID_HZ, no tail current
     ncap_noise: dict = field(default_factory=dict)   # code -> C[f, 2, 2] over BAND_HZ
     stage_noise: np.ndarray | None = None            # C[f, 4, 4] over BAND_HZ, service state
     detector: dict = field(default_factory=dict)     # "off" or (tone, amplitude) -> volts
 
     def __post_init__(self):
         check(self.c_in, "C_in", (len(GRID_HZ), 2, 2))
+        check(self.damper, "input damper", (len(GRID_HZ), 1, 1))
+        check(self.ncap_tail_off, "NCAP with its tail off", (len(GRID_HZ), 2, 2))
         check(self.stage.get(0), "stage, service state", (len(GRID_HZ), 4, 4))
         check(self.stage.get(1), "stage, trim state", (len(GRID_HZ), 4, 4))
         for code in trim.CODES:
@@ -115,15 +125,22 @@ class Model:
 
     # LINEAR CASCADE
 
-    def nodal(self, code, test=0):
-        """Y[f, 6, 6] of the whole amplifier over GRID_HZ, the source's 50 ohm included."""
+    def nodal(self, code, test=0, cell=ON):
+        """Y[f, 6, 6] of the whole amplifier over GRID_HZ, the source's 50 ohm included, with the NCAP
+        cell ON at code, with its TAIL_OFF, or REMOVED."""
         b = self.blocks
         w = 2 * np.pi * GRID_HZ
         y = np.zeros((len(GRID_HZ), NODES, NODES), complex)
         y[:, RFIN, RFIN] += 1 / Z_SOURCE
         stamp(y, [RFIN, PP], b.c_in)
+        stamp(y, [PP], b.damper)
         stamp(y, [PP, INP, INN], self.balun)
-        stamp(y, list(NCAP_NODES), b.ncap[code])
+        if cell == ON:
+            stamp(y, list(NCAP_NODES), b.ncap[code])
+        elif cell == TAIL_OFF:
+            stamp(y, list(NCAP_NODES), b.ncap_tail_off)
+        elif cell != REMOVED:
+            raise ModelError(f"NCAP state {cell!r}: not {ON!r}, {TAIL_OFF!r} or {REMOVED!r}")
         stamp(y, [INP, INN, OUTP, OUTN], b.stage[test])
         for node, name in ((RFIN, "cwrf"), (PP, "cwpp"), (INP, "cwip"), (INN, "cwin"), (OUTP, "cwop"),
                            (OUTN, "cwon")):
@@ -131,18 +148,24 @@ class Model:
         stamp_branch(y, OUTP, OUTN, 1 / (Z_LOAD + 1 / (1j * w * C_LOAD_BLOCK)))
         return y
 
-    def impedance(self, code, test=0):
-        return np.linalg.inv(self.nodal(code, test))
+    def impedance(self, code, test=0, cell=ON):
+        return np.linalg.inv(self.nodal(code, test, cell))
 
-    def s21(self, code, test=0):
+    def s21(self, code, test=0, cell=ON):
         """Mixed-mode S21 over GRID_HZ."""
-        return s21(self.impedance(code, test))
+        return s21(self.impedance(code, test, cell))
 
     def s11(self, code, test=0):
         return s11(self.impedance(code, test))
 
-    def s21_db(self, code, f_hz, test=0):
-        return 20 * np.log10(np.abs(self.s21(code, test)[at(f_hz)]))
+    def s21_db(self, code, f_hz, test=0, cell=ON):
+        return 20 * np.log10(np.abs(self.s21(code, test, cell)[at(f_hz)]))
+
+    def ncap_lift_db(self, code, f_hz, against=REMOVED):
+        """S21 with the NCAP at code less S21 with the cell REMOVED or its TAIL_OFF, service state, dB."""
+        if against not in (REMOVED, TAIL_OFF):
+            raise ModelError(f"a lift against {against!r}: only against {REMOVED!r} or {TAIL_OFF!r}")
+        return self.s21_db(code, f_hz) - self.s21_db(code, f_hz, cell=against)
 
     # NOISE
 
@@ -153,6 +176,7 @@ class Model:
             raise ModelError(f"no noise of the stage or of the NCAP at code {code}")
         band = at(BAND_HZ)
         passive = [([RFIN, PP], thermal(b.c_in[band], self.temp_k)),
+                   ([PP], thermal(b.damper[band], self.temp_k)),
                    ([PP, INP, INN], thermal(self.balun[band], self.temp_k))]
         active = [([PP, INP], check(b.ncap_noise[code], "NCAP noise", (len(BAND_HZ), 2, 2))),
                   ([INP, INN, OUTP, OUTN], check(b.stage_noise, "stage noise", (len(BAND_HZ), 4, 4)))]
@@ -304,9 +328,13 @@ def detector_shapes(runs):
 
 def blocks_from_runs(runs, transformer=None):
     """Blocks from model.blocks.run_all's results."""
+    missing = [name for name in ("top", "input", "damper", "ncap", "ncap_tail_off", "stage") if name not in runs]
+    if missing:
+        raise ModelError(f"no block run of {', '.join(missing)}")
     c_in, cap_cpara, temp_c, _ = runs["input"]
     (ncap, ncap_noise), (stage, stage_noise) = runs["ncap"], runs["stage"]
     return Blocks(c_in=c_in, cap_cpara=cap_cpara, temp_c=temp_c,
                   transformer=transformer or interwinding.transformer_values(),
-                  ncap=ncap, stage=stage, wires=runs["top"].wires, ncap_noise=ncap_noise or {},
+                  ncap=ncap, stage=stage, wires=runs["top"].wires, damper=runs["damper"],
+                  ncap_tail_off=runs["ncap_tail_off"], ncap_noise=ncap_noise or {},
                   stage_noise=stage_noise, detector=runs.get("detector") or {})

@@ -68,6 +68,9 @@ def tables(results):
             strong = figures.get(f"transistor_gain_{tone}_m12dbm_db")
             drop = "not printed" if weak is None or strong is None else f"{weak - strong:.2f}"
             lines.append(f"| {tone[:-1]} | {cell(figures, f'transistor_p1db_{tone}_dbm')} | {drop} |")
+        lines += ["", f"NCAP lift at 10 GHz, model, trimmed code: {cell(figures, 'ncap_lift_10g_db')} dB over the "
+                  f"amplifier without the cell (S21 {cell(figures, 's21_10g_no_cell_db')} dB), "
+                  f"{cell(figures, 'ncap_lift_tail_off_10g_db')} dB over the cell with its tail off."]
         lines += ["", f"Transistors at 6 GHz, same code: IIP3 {cell(figures, 'transistor_iip3_6g_dbm')} dBm "
                   f"(third-order slope {cell(figures, 'transistor_im3_slope', 3)} dB/dB)."]
         lines += [f"- {message}" for message in messages]
@@ -97,7 +100,9 @@ def main(argv=None):
              "tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is "
              "given, with the product's slope between the levels and its change in the solution's last pass. "
              "P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the "
-             "same code. The model gives no P1dB: its large-signal runs hold each port's DC and so miss the "
+             "same code. The NCAP's lift at 10 GHz is the model's S21 at its trimmed code less S21 with the "
+             "cell left out, and less S21 with the cell in place but its tail off (doc/model.md). "
+             "The model gives no P1dB: its large-signal runs hold each port's DC and so miss the "
              "compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time "
              "step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz "
              "from the same two tones.", ""]

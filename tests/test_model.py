@@ -1,6 +1,6 @@
 """The model's equations against known answers: a matched attenuator cascade, noise factors of noiseless,
-lossless and lossy networks, the noise correlation read from ngspice, the detector table, and block results
-that are missing or garbled."""
+lossless and lossy networks, the noise correlation read from ngspice, the NCAP's lift, the detector table,
+and block results that are missing or garbled."""
 
 import math
 
@@ -149,11 +149,13 @@ def test_detector_table_that_does_not_rise_fails():
 
 def good_blocks(**changes):
     n = len(blocks.GRID_HZ)
+    y1 = np.full((n, 1, 1), 1e-3, complex)
     y2 = np.broadcast_to(np.eye(2) * 1e-3, (n, 2, 2)).astype(complex)
     y4 = np.broadcast_to(np.eye(4) * 1e-3, (n, 4, 4)).astype(complex)
     values = dict(c_in=y2, cap_cpara=1.0, temp_c=27.0, transformer=interwinding.transformer_values(),
                   ncap={code: y2 for code in trim.CODES}, stage={0: y4, 1: y4},
-                  wires={name: 1e-14 for name in ("cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon")})
+                  wires={name: 1e-14 for name in ("cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon")},
+                  damper=y1, ncap_tail_off=y2)
     values.update(changes)
     return ulu_model.Blocks(**values)
 
@@ -169,6 +171,10 @@ def test_complete_blocks_are_accepted():
     ({"c_in": np.zeros((N - 1, 2, 2))}, "shape"),
     ({"wires": {"cwrf": 1e-14}}, "cwpp"),
     ({"temp_c": float("nan")}, "temperature"),
+    ({"ncap_tail_off": None}, "tail off: missing"),
+    ({"ncap_tail_off": np.zeros((N, 2))}, "tail off: shape"),
+    ({"damper": None}, "damper: missing"),
+    ({"damper": np.zeros((N, 2, 2))}, "damper: shape"),
 ])
 def test_missing_or_garbled_block_result_fails(change, message):
     with pytest.raises(ulu_model.ModelError, match=message):
@@ -212,6 +218,121 @@ def test_garbled_wire_value_fails(tmp_path):
     path.write_text(blocks.TOP.read_text().replace("cwpp pp gnd 15f", "cwpp pp gnd fifteen"))
     with pytest.raises(blocks.BlockError, match="cwpp"):
         blocks.top_values(path)
+
+
+def test_top_level_damper_is_read_as_a_block_of_its_own():
+    assert blocks.top_values().damper == ("xrdp a m 0 rsil w=1u l=10.3u", "xcdp m 0 cap_cmim w=8.94u l=8.94u")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xrdp pp dpp gnd rsil", "xrdamp pp dpp gnd rsil", "no xrdp"),
+    ("xcdp dpp gnd cap_cmim", "ccdp dpp gnd 120f", "no xcdp"),
+    ("xrdp pp dpp gnd rsil w=1u l=10.3u", "xrdp pp dpp gnd rdamper", "not a kit resistor"),
+    ("xcdp dpp gnd cap_cmim", "xcdp dpp gnd rsil", "not a cap_cmim"),
+    ("xcdp dpp gnd cap_cmim", "xcdp dpp inp cap_cmim", "series R-C"),
+    ("xrdp pp dpp gnd rsil", "xrdp pp gnd gnd rsil", "series R-C"),
+    ("xrdp pp dpp gnd rsil", "xrdp pp dpp vdd rsil", "body"),
+])
+def test_top_level_damper_that_is_missing_or_not_a_series_r_c_fails(tmp_path, old, new, message):
+    text = blocks.TOP.read_text()
+    assert old in text
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.top_values(path)
+
+
+def test_damper_block_run_gives_its_one_port(tmp_path):
+    """An ideal 80 ohm and 120 fF in place of the kit's devices: Y = 1 / (R + 1/(j w C)) from P+ to ground."""
+    top = blocks.TopValues(c_in="", damper=("rdp a m 80", "cdp m 0 120f"), coils=(), wires={})
+    y = blocks.run_damper(tmp_path, top)
+    w = 2 * np.pi * blocks.GRID_HZ
+    assert y.shape == (N, 1, 1)
+    assert np.allclose(y[:, 0, 0], 1 / (80 + 1 / (1j * w * 120e-15)), rtol=1e-6)
+
+
+# NCAP LIFT
+# A network whose S21 is a closed form: RFIN to P+ through 20 ohm, the damper's 80 ohm and 120 fF from P+
+# to ground, 200 ohm from P+ to S+ (the balun's coupling), 50 ohm from S+ and from S- to ground, and a
+# stage that is a transconductance from S+ into OUTP and OUTN, loaded by 1 kohm a side. The NCAP is a
+# floating capacitor across P+ and S+.
+
+G_IN, G_COUPLING, G_SECONDARY, GM, G_OUT = 1 / 20, 1 / 200, 1 / 50, 0.1, 1e-3
+C_ON, C_TAIL_OFF = 200e-15, 50e-15
+
+
+def floating(admittance):
+    return admittance[:, None, None] * np.array([[1, -1], [-1, 1]])
+
+
+def lift_network():
+    w = 2 * np.pi * blocks.GRID_HZ
+    stage = np.zeros((N, 4, 4), complex)
+    stage[:, 2, 0], stage[:, 3, 0] = GM, -GM
+    stage[:, 2, 2] = stage[:, 3, 3] = G_OUT
+    model = ulu_model.Model(good_blocks(
+        c_in=floating(np.full(N, G_IN, complex)),
+        damper=(1j * w * 120e-15 / (1 + 1j * w * 120e-15 * 80))[:, None, None],
+        ncap={code: floating(1j * w * C_ON) for code in trim.CODES},
+        ncap_tail_off=floating(1j * w * C_TAIL_OFF),
+        stage={0: stage, 1: stage},
+        wires={name: 0.0 for name in ("cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon")}))
+    balun = np.zeros((N, 3, 3), complex)
+    balun[:, :2, :2] = floating(np.full(N, G_COUPLING, complex))
+    balun[:, 1, 1] += G_SECONDARY
+    balun[:, 2, 2] += G_SECONDARY
+    model.balun = balun
+    return model
+
+
+def closed_form_s21(f_hz, c_ncap):
+    """S21 by Thevenin at P+, the divider to S+ and the stage's differential output."""
+    w = 2 * np.pi * f_hz
+    y_left = 1 / (50 + 1 / G_IN)
+    y_damper = 1j * w * 120e-15 / (1 + 1j * w * 120e-15 * 80)
+    v_thevenin, z_thevenin = y_left / (y_left + y_damper), 1 / (y_left + y_damper)
+    z_across = 1 / (G_COUPLING + 1j * w * c_ncap)
+    v_splus = v_thevenin * (1 / G_SECONDARY) / (z_thevenin + z_across + 1 / G_SECONDARY)
+    y_load = 1 / (100 + 1 / (1j * w * ulu_model.C_LOAD_BLOCK))
+    v_out = -2 * GM * v_splus / (G_OUT + 2 * y_load)
+    return 2 * v_out * math.sqrt(50 / 100)
+
+
+def test_closed_form_network_with_the_cell_on():
+    s21 = lift_network().s21(8)[ulu_model.at(10e9)[0]]
+    assert s21 == pytest.approx(closed_form_s21(10e9, C_ON), rel=1e-9)
+
+
+@pytest.mark.parametrize("f_hz", [4e9, 10e9])
+def test_lift_against_the_cell_removed_is_the_floating_capacitor(f_hz):
+    model = lift_network()
+    no_cell = 20 * math.log10(abs(closed_form_s21(f_hz, 0.0)))
+    lift = 20 * math.log10(abs(closed_form_s21(f_hz, C_ON))) - no_cell
+    assert lift > 1.0
+    assert model.s21_db(8, f_hz, cell=ulu_model.REMOVED)[0] == pytest.approx(no_cell, abs=1e-9)
+    assert model.ncap_lift_db(8, f_hz)[0] == pytest.approx(lift, abs=1e-9)
+
+
+def test_lift_against_the_tail_off_is_the_difference_of_the_capacitors():
+    model = lift_network()
+    lift = 20 * math.log10(abs(closed_form_s21(10e9, C_ON) / closed_form_s21(10e9, C_TAIL_OFF)))
+    assert 0.3 < lift < model.ncap_lift_db(8, 10e9)[0]
+    assert model.ncap_lift_db(8, 10e9, ulu_model.TAIL_OFF)[0] == pytest.approx(lift, abs=1e-9)
+
+
+def test_an_unknown_cell_state_fails():
+    model = ulu_model.Model(good_blocks())
+    with pytest.raises(ulu_model.ModelError, match="NCAP state"):
+        model.s21(8, cell="off")
+    with pytest.raises(ulu_model.ModelError, match="lift"):
+        model.ncap_lift_db(8, 10e9, against=ulu_model.ON)
+
+
+def test_runs_without_the_tail_off_block_fail():
+    runs = {"top": blocks.top_values(), "input": (None, 1.0, 27.0, 1.2), "damper": None,
+            "ncap": ({}, {}), "stage": ({}, None)}
+    with pytest.raises(ulu_model.ModelError, match="no block run of ncap_tail_off"):
+        ulu_model.blocks_from_runs(runs)
 
 
 # LARGE-SIGNAL SOLUTION

@@ -25,7 +25,7 @@ doc/detector.md and the README. curves and model_records run outside CI, from re
 
 | bench | what it runs | what it prints | row |
 |---|---|---|---|
-| model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the whole amplifier's .ac over the band at each code | s21_6g_err_db, s21_band_err_db, code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, and S21 at 6 GHz (model and transistors), NF, detector error and D10 - D4 by code | model_s21, iip3 |
+| model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the whole amplifier's .ac over the band at each code | s21_6g_err_db, s21_band_err_db, code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, S21 at 10 GHz at the trimmed code with the NCAP on, without the cell and with its tail off (s21_10g_db, s21_10g_no_cell_db, s21_10g_tail_off_db) and the two lifts (ncap_lift_10g_db, ncap_lift_tail_off_10g_db, doc/model.md), and S21 at 6 GHz (model and transistors), NF, detector error and D10 - D4 by code | model_s21, iip3, ncap_lift_10g |
 | curves | the production trim on the whole amplifier, .noise and a 0.1 to 30 GHz .sp at the trimmed code and at code 15 | code, s21_min_db, k_min, mu_min and the curves in a data file, the Touchstone file | none (make curves) |
 | model_records | the model by code, its IIP3 at four tone pairs, one-tone sweeps on the transistors (and the model at 6 GHz), two tones on the transistors at 6 GHz | see doc/model_records.md | none (make model-records) |
 

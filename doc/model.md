@@ -3,21 +3,26 @@
 The model (model/ulu_model.py) is the whole amplifier as a nodal network of six nodes (RFIN, P+, S+, S-,
 OUTP, OUTN) whose blocks come from their own simulations at the corner of the run. It gives S21, S11 and
 NF against code, the detector's reading and error against code, the production trim with the model as the
-tester's reader, and IIP3 from a large-signal solution. benches/model.py runs it under the
-sign-off tool at each corner and compares it with the transistors (row model_s21).
+tester's reader, IIP3 from a large-signal solution, and the lift that the NCAP cell gives at 10 GHz.
+benches/model.py runs it under the sign-off tool at each corner and compares it with the transistors (row
+model_s21).
 
 ## Blocks
 
 Each block is run alone through `rfsim.spice.run(..., whole=False)`, so it gets the corner's models and
 the cell netlist that the sign-off tool hands to every bench, with the NCAP cell extracted. The blocks are
 placed by the model's own wiring (model/blocks.py). Only element values are read from blocks/ulu_span.sp,
-by instance name: C_in, the NCAP's four coils and the six wire loads.
+by instance name: C_in, the input damper (xrdp and xcdp), the NCAP's four coils and the six wire loads. The
+damper's two lines are run as they stand, with P+ and ground renamed, and the model refuses them unless
+xrdp is a kit resistor (rsil, rppd or rhigh) and xcdp a cap_cmim, in series from P+ to ground.
 
 | block | run | read |
 |---|---|---|
 | C_in | cap_cmim as a two-port, .sp 0.1 to 20.2 GHz | Y, and the corner's cap_cpara, temperature and supply |
+| input damper | rsil and cap_cmim as a one-port from P+ to ground, .sp 0.1 to 20.2 GHz (a second port on a spare resistor, because ngspice's .sp needs two) | Y |
 | balun | none: the lumped model of blocks/transformer.sp in Python (model/interwinding.py) at the corner's cap_cpara and temperature | Y of the three-port P+, S+, S- |
 | NCAP | ncap_core with its coils and the bias block, ports P+ and S+, all 16 codes | Y by .sp, noise correlation by .noise |
+| NCAP, tail off | ncap_core with its coils, its ibias pin at ground, no bias block, code 0 | Y by .sp |
 | stage | lna_stage with the bias block and the detector on its outputs, ports INP, INN, OUTP, OUTN, TEST low and high | Y by .sp in both states, noise correlation by .noise (TEST low) |
 | detector | the detector and the bias block, TEST high, OUTP and OUTN driven by ideal sources at 4 and 10 GHz, five amplitudes and tone off | V(DETP,DETN), mean from 7 to 10 ns as the trim reads it |
 | stage and NCAP, large signal | each driven at its ports by ideal tones (through 10 nF) at the voltages that the network solution gives | port currents at the tones and products |
@@ -34,8 +39,8 @@ With the source in Norton form (EMF 1 V behind 50 ohm) and Z the inverse of the 
 
 - S21 = 2 (V_OUTP - V_OUTN) sqrt(50/100), S11 = 2 V_RFIN - 1 (rfsim/rf_figures.py).
 - A noise current at node n reaches the output through t_n = Z[OUTP, n] - Z[OUTN, n]. A block gives
-  t^T C t* there; a passive block at temperature T has C = 2 k T (Y + Y^H). F = 1 + (sum over blocks) /
-  (|t_RFIN|^2 4 k T0 / 50).
+  t^T C t* there; a passive block (C_in, the damper, the balun) at temperature T has C = 2 k T (Y + Y^H).
+  F = 1 + (sum over blocks) / (|t_RFIN|^2 4 k T0 / 50).
 - The detector's reading at a differential amplitude A is interpolated in log(V - V_off) against log A
   between the five amplitudes of its run, so a square law is held exactly. The drive keeps the output's
   own common mode (its ratio to the differential part at code 8, trim state), because the detector reads
@@ -52,31 +57,73 @@ With the source in Norton form (EMF 1 V behind 50 ohm) and Z the inverse of the 
 
 ## Agreement with the transistors
 
-`signoff sim signoff/ulu_span.toml model --corner C` on 2026-12-24, blocks run from the extracted NCAP
-cell and the schematic of the others. The transistor figures come from the whole amplifier in the same
-bench (S21), from the trimmed bench's sign-off run (trimmed code, NF) or from the detector bench's.
+Each model figure comes from `signoff sim signoff/ulu_span.toml model --corner C`,
+blocks run from the extracted NCAP cell and the schematic of the other blocks, one corner at a time. The
+transistor figures come from the whole amplifier in the same bench (S21) or from `signoff sim
+signoff/ulu_span.toml trimmed --corner C` (trimmed code, NF), extracted cell, same blocks.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| worst \|model - transistors\| of S21 at 6 GHz over the 16 codes (dB) | 0.00009 | 0.00011 | 0.00011 | 0.00010 |
-| trimmed code, model / transistors | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |
-| NF at the trimmed code, model / transistors (dB) | 4.33 / 4.33 | 4.04 / 4.04 | 5.52 / 5.52 | 3.62 / 3.62 |
-| detector error at code 0, model / detector bench (dB) | 0.014 / 0.012 | 0.014 / 0.023 | 0.000 / 0.019 | 0.040 / 0.029 |
-| detector error at code 15, model / detector bench (dB) | 0.008 / 0.018 | 0.009 / 0.029 | 0.003 / 0.030 | 0.025 / 0.023 |
-| IIP3 at 6 GHz, model (dBm) | -1.18 | -3.43 | -0.39 | -1.68 |
-| third-order slope, -25 to -19 dBm (dB/dB) | 2.80 | 2.70 | 2.83 | 2.75 |
-| product's change in the last pass (dB) | 0.16 | 0.15 | 0.13 | 0.25 |
+| worst \|model - transistors\| of S21 at 6 GHz over the 16 codes (dB) | 0.00011 | 0.00013 | 0.00013 | 0.00013 |
+| worst \|model - transistors\| of S21 over the band and the 16 codes (dB) | 0.00012 | 0.00013 | 0.00013 | 0.00015 |
+| trimmed code, model / transistors | 15 / 15 | 15 / 15 | 15 / 15 | 3 / 3 |
+| NF at the trimmed code, model / transistors (dB) | 4.75 / 4.75 | 4.54 / 4.54 | 6.09 / 6.09 | 4.16 / 4.16 |
+| detector error at code 0, model (dB) | 0.017 | 0.013 | 0.005 | 0.035 |
+| detector error at code 15, model (dB) | 0.010 | 0.008 | 0.002 | 0.017 |
+| IIP3 at 6 GHz, model (dBm) | -1.52 | -3.53 | 0.05 | -2.48 |
+| third-order slope, -25 to -19 dBm (dB/dB) | 2.80 | 2.71 | 2.86 | 2.72 |
+| product's change in the last pass (dB) | 0.12 | 0.10 | 0.07 | 0.24 |
 
 S21 agrees to 1e-4 dB because the blocks' small-signal parameters are taken at the same operating point
-as the whole amplifier's, and the cascade is exact for a linear network. The detector's error differs by
-up to 0.03 dB, within the spread of the transient readings. On transistors the whole amplifier's IIP3
-at 6 GHz is -1.46, -3.80, -0.60 and -2.02 dBm at tt, slow_cold, slow_hot and fast_cold, so the model lies
-0.2 to 0.4 dB above it (`make model-records`, extracted cell, at the model's trimmed code). The records at
-the four corners are in doc/model_records.md.
+as the whole amplifier's, and the cascade is exact for a linear network. The damper's 80 ohm is counted
+in the NF as a passive block, and the model's NF equals the transistors' to 0.01 dB. Note that the
+transistors' NF at slow_hot, 6.09 dB, misses the specification's 6.0 dB.
+
+The detector bench and `make model-records` were not rerun on the circuit with the input damper. On the
+circuit before it, the detector's error on the model was within 0.03 dB of the detector bench's, and the
+model's IIP3 at 6 GHz lay 0.2 to 0.4 dB above the whole amplifier's on transistors (-1.46, -3.80, -0.60
+and -2.02 dBm at tt, slow_cold, slow_hot and fast_cold). The records are in doc/model_records.md.
 
 The fault that wires the NCAP to S- in the top level moves the transistors but not the model, whose
 wiring holds the NCAP across P+ and S+: at tt the worst error becomes 0.94 dB (model bench on the
-patched copy), and model_s21 fails.
+patched copy, circuit before the input damper, not rerun), and model_s21 fails.
+
+## NCAP lift
+
+The lift is S21 at 10 GHz, service state, at the model's trimmed code, less S21 of the same amplifier with
+the cell in another state. The rest of the nodal matrix is the same in the three states.
+
+- Without the cell (s21_10g_no_cell_db). The NCAP's block is not stamped at all, so its coupling
+  capacitors, its chokes and emitter coils, and its pair's loading leave P+ and S+ along with its
+  negative capacitance. ncap_lift_10g_db is measured against this state.
+- Tail off (s21_10g_tail_off_db). The cell and its coils stay in place, but its ibias pin is held at
+  ground, so the DAC's mirror, offset and bit devices have no gate drive and the pair carries no current.
+  The bias block is left out of this run and the bits are at code 0. This is the cell as a passive
+  load. ncap_lift_tail_off_10g_db is measured against it.
+
+With the tail off, the tail node sits at 0.56 to 0.63 V and its current, the off devices' leakage, is
+0.15 uA at tt and at most 1.3 uA in magnitude (fast_cold), against 0.18 mA at code 0 and 3.4 mA at code 15
+at tt. These are operating points by hand with a 0 V source between the emitter coils and the tail, the
+tail-off ones at each corner's models and extracted cell from the model bench's runs, the two codes on the
+schematic cell at typical models. The tail-off run converges at every corner, slow_cold and fast_cold
+included, with no gmin or source stepping message.
+
+| figure (dB) | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| model's trimmed code | 15 | 15 | 15 | 3 |
+| S21 at 10 GHz, trimmed code | 13.53 | 12.69 | 11.45 | 14.28 |
+| S21 at 10 GHz, without the cell | 12.44 | 11.37 | 10.32 | 13.45 |
+| S21 at 10 GHz, tail off | 11.83 | 10.76 | 9.66 | 12.84 |
+| ncap_lift_10g_db | 1.08 | 1.32 | 1.13 | 0.83 |
+| ncap_lift_tail_off_10g_db | 1.69 | 1.93 | 1.79 | 1.44 |
+
+Each column comes from `signoff sim signoff/ulu_span.toml model --corner C`, on
+the model with blocks from the extracted NCAP cell and the schematic of the other blocks. The project row
+ncap_lift_10g (stretch, at least 0.7 dB at tt) is met with 1.08 dB. The cell with its tail off costs
+0.6 to 0.7 dB at 10 GHz against no cell at every corner, because its coupling capacitors, chokes and idle
+transistors still load P+ and S+, so the lift against the tail off is the larger figure.
+tests/test_model.py holds a known answer for both: a floating capacitor across P+ and S+ in a network whose
+S21 is a closed form.
 
 ## Limits
 
