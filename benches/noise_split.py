@@ -13,10 +13,13 @@ from trimmed import CONTROL_START, SOURCE, transistor_trim  # noqa: E402
 
 # Device groups: the first pattern that matches a device's path wins. The NCAP cell's devices are grouped
 # by their models, read from the netlist, because the extracted cell names them X0, X1 and so on. Its
-# coils sit in the top level beside the cell, so they are grouped by their instance names there.
+# coils sit in the top level beside the cell, so they are grouped by their instance names there. The input
+# coil is a top-level xl* too, so its group comes first.
 HEAD = [
     ("balun", r"\.xdut\.xt\."),
     ("input_cap", r"\.xdut\.xcin\."),
+    ("input_coil", r"\.xdut\.xlin\."),
+    ("input_damper", r"\.xdut\.x[rc]dp\."),
     ("stage", r"\.xdut\.xs\."),
 ]
 NCAP_KINDS = {"npn13g2": "ncap_pair", "sg13_lv_nmos": "ncap_dac", "sg13_lv_pmos": "ncap_dac",

@@ -3,7 +3,7 @@
 Every run goes through rfsim.spice with whole=False, so it loads the sign-off tool's corner header and cell
 netlist (the NCAP cell as extracted) or, by hand, the kit's typical models and the schematic blocks. The
 blocks are placed here by the model's own wiring, never by blocks/ulu_span.sp's: only element values
-(C_in's size, the input damper, the NCAP's coils, the wire loads) are read from the top level, by instance
+(the input coil and C_in, the input damper, the NCAP's coils, the wire loads) are read from the top level, by instance
 name.
 
 Y-parameters come from ngspice's .sp (its Y_i_j vectors). Noise comes as the correlation matrix of the
@@ -70,7 +70,7 @@ class BlockError(RuntimeError):
 
 @dataclass(frozen=True)
 class TopValues:
-    c_in: str                 # C_in's instance line, nodes a b
+    c_in: str                 # the input coil and C_in in series, nodes a (RFIN) and b (P+)
     damper: tuple[str, str]   # the input damper's R and C, P+ as node a, ground as 0
     coils: tuple[str, ...]    # the NCAP's four coils, nodes as in the top level
     wires: dict               # wire load name -> farads
@@ -86,17 +86,27 @@ def top_values(path=TOP) -> TopValues:
         words = line.split(";")[0].split()
         if words and not words[0].startswith("*"):
             lines[words[0].lower()] = words
-    need = ["xcin", "xrdp", "xcdp", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"]
+    need = ["xlin", "xcin", "xrdp", "xcdp", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop",
+            "cwon"]
     missing = [name for name in need if name not in lines]
     if missing:
         raise BlockError(f"{path}: no {', '.join(missing)} in the top level")
-    xcin = lines["xcin"]
-    if len(xcin) < 4 or xcin[3] != "cap_cmim":
-        raise BlockError(f"{path}: xcin is not a cap_cmim")
-    c_in = " ".join(["xcin", "a", "b"] + xcin[3:])
     coils = tuple(" ".join(lines[name]) for name in ("xlc1", "xlc2", "xle1", "xle2"))
-    wires = {name: wire_value(lines[name][3], name) for name in need[7:]}
-    return TopValues(c_in, damper_lines(lines["xrdp"], lines["xcdp"], path), coils, wires)
+    wires = {name: wire_value(lines[name][3], name) for name in need[8:]}
+    return TopValues(input_lines(lines["xlin"], lines["xcin"], path), damper_lines(lines["xrdp"], lines["xcdp"], path),
+                     coils, wires)
+
+
+def input_lines(coil, capacitor, where):
+    """The input coil (xlin, rfin to a middle node) and C_in (xcin, that node to pp) as one block, nodes a
+    and b."""
+    if len(coil) < 4 or coil[3].lower() != "coil":
+        raise BlockError(f"{where}: xlin is not a coil")
+    if len(capacitor) < 4 or capacitor[3].lower() != "cap_cmim":
+        raise BlockError(f"{where}: xcin is not a cap_cmim")
+    if coil[1].lower() != "rfin" or capacitor[2].lower() != "pp" or coil[2].lower() != capacitor[1].lower():
+        raise BlockError(f"{where}: xlin and xcin are not in series from rfin to pp")
+    return "\n".join([" ".join(["xlin", "a", "m", *coil[3:]]), " ".join(["xcin", "m", "b", *capacitor[3:]])])
 
 
 def wire_value(text, where):
@@ -219,7 +229,8 @@ def correlation_from_spectra(f, spectra, nports, c_q=C_QUADRATURE):
 # BLOCK RUNS
 
 def run_input(folder, top: TopValues):
-    """C_in as a two-port over the grid, with the corner's cap_cpara, temperature (C) and supply."""
+    """The input coil and C_in as a two-port over the grid, with the corner's cap_cpara, temperature (C) and
+    supply."""
     folder = Path(folder)
     body = "\n".join([
         top.c_in, *sp_ports(["a", "b"]),

@@ -209,8 +209,25 @@ def test_top_level_without_c_in_fails(tmp_path):
 def test_top_level_values_are_read():
     top = blocks.top_values()
     assert top.wires["cwpp"] == pytest.approx(15e-15)
-    assert top.c_in.startswith("xcin a b cap_cmim")
+    assert top.c_in.splitlines()[0].startswith("xlin a m coil ")
+    assert top.c_in.splitlines()[1].startswith("xcin m b cap_cmim")
     assert len(top.coils) == 4 and all(" coil " in f" {line} " for line in top.coils)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xlin rfin rfc coil", "xlinput rfin rfc coil", "no xlin"),
+    ("xlin rfin rfc coil", "xlin rfin rfc cap_cmim", "xlin is not a coil"),
+    ("xcin rfc pp cap_cmim", "xcin rfc pp coil", "xcin is not a cap_cmim"),
+    ("xcin rfc pp cap_cmim", "xcin rfin pp cap_cmim", "not in series"),
+    ("xlin rfin rfc coil", "xlin pp rfc coil", "not in series"),
+])
+def test_top_level_input_that_is_missing_or_not_in_series_fails(tmp_path, old, new, message):
+    text = blocks.TOP.read_text()
+    assert old in text
+    path = tmp_path / "top.sp"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.top_values(path)
 
 
 def test_garbled_wire_value_fails(tmp_path):
@@ -221,13 +238,13 @@ def test_garbled_wire_value_fails(tmp_path):
 
 
 def test_top_level_damper_is_read_as_a_block_of_its_own():
-    assert blocks.top_values().damper == ("xrdp a m 0 rsil w=1u l=10.3u", "xcdp m 0 cap_cmim w=8.94u l=8.94u")
+    assert blocks.top_values().damper == ("xrdp a m 0 rsil w=1u l=13.2u", "xcdp m 0 cap_cmim w=7.3u l=7.3u")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("xrdp pp dpp gnd rsil", "xrdamp pp dpp gnd rsil", "no xrdp"),
     ("xcdp dpp gnd cap_cmim", "ccdp dpp gnd 120f", "no xcdp"),
-    ("xrdp pp dpp gnd rsil w=1u l=10.3u", "xrdp pp dpp gnd rdamper", "not a kit resistor"),
+    ("xrdp pp dpp gnd rsil w=1u l=13.2u", "xrdp pp dpp gnd rdamper", "not a kit resistor"),
     ("xcdp dpp gnd cap_cmim", "xcdp dpp gnd rsil", "not a cap_cmim"),
     ("xcdp dpp gnd cap_cmim", "xcdp dpp inp cap_cmim", "series R-C"),
     ("xrdp pp dpp gnd rsil", "xrdp pp gnd gnd rsil", "series R-C"),
