@@ -63,6 +63,10 @@ def main():
                "ncap_lift_tail_off_10g_db": float(model.ncap_lift_db(model_code, 10e9, ulu_model.TAIL_OFF)[0]),
                "iip3_6g_dbm": iip3, "im3_slope": slope, "im3_last_pass_db": change,
                "nf_avg_db": model.nf_avg_db(model_code)}
+    for ghz in (4, 6, 8):
+        figures[f"s21_{ghz}g_db"] = float(model.s21_db(model_code, ghz * 1e9)[0])
+        figures[f"s21_{ghz}g_no_cell_db"] = float(model.s21_db(model_code, ghz * 1e9, cell=ulu_model.REMOVED)[0])
+        figures[f"s21_{ghz}g_tail_off_db"] = float(model.s21_db(model_code, ghz * 1e9, cell=ulu_model.TAIL_OFF)[0])
     for code in trim.CODES:
         figures[f"s21_6g_code{code}_db"] = modelled[code]
         figures[f"s21_6g_transistors_code{code}_db"] = measured[code]
