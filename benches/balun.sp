@@ -2,11 +2,16 @@
 .include hand_tt.sp
 .param vdd=1.2
 .include ../blocks/transformer.sp
+.include ../blocks/coil.sp
 
 * PORTS AND NETWORK
 vp1 src 0 dc 0 ac 1 portnum 1 z0=50
 rp1 src rfin 1e-3
-xcin rfin pp cap_cmim w=36.5u l=36.5u    ; C_in of the top level
+* the top level's input coil, C_in and input damper
+xlin rfin rfc coil l=0.3n q=15 fq=10g srf=60g rdc=0.3
+xcin rfc pp cap_cmim w=40u l=40u
+xrdp pp dpp 0 rsil w=1u l=13.2u
+xcdp dpp 0 cap_cmim w=7.3u l=7.3u
 xt pp 0 sp sm 0 transformer
 vp2 sp sm dc 0 ac 0 portnum 2 z0=70    ; the stage's planned differential input
 
