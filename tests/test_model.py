@@ -214,22 +214,6 @@ def test_top_level_values_are_read():
     assert len(top.coils) == 4 and all(" coil " in f" {line} " for line in top.coils)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("xlin rfin rfc coil", "xlinput rfin rfc coil", "no xlin"),
-    ("xlin rfin rfc coil", "xlin rfin rfc cap_cmim", "xlin is not a coil"),
-    ("xcin rfc pp cap_cmim", "xcin rfc pp coil", "xcin is not a cap_cmim"),
-    ("xcin rfc pp cap_cmim", "xcin rfin pp cap_cmim", "not in series"),
-    ("xlin rfin rfc coil", "xlin pp rfc coil", "not in series"),
-])
-def test_top_level_input_that_is_missing_or_not_in_series_fails(tmp_path, old, new, message):
-    text = blocks.TOP.read_text()
-    assert old in text
-    path = tmp_path / "top.sp"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(blocks.BlockError, match=message):
-        blocks.top_values(path)
-
-
 def test_garbled_wire_value_fails(tmp_path):
     path = tmp_path / "top.sp"
     path.write_text(blocks.TOP.read_text().replace("cwpp pp gnd 15f", "cwpp pp gnd fifteen"))
@@ -242,6 +226,11 @@ def test_top_level_damper_is_read_as_a_block_of_its_own():
 
 
 @pytest.mark.parametrize("old, new, message", [
+    ("xlin rfin rfc coil", "xlinput rfin rfc coil", "no xlin"),
+    ("xlin rfin rfc coil", "xlin rfin rfc cap_cmim", "xlin is not a coil"),
+    ("xcin rfc pp cap_cmim", "xcin rfc pp coil", "xcin is not a cap_cmim"),
+    ("xcin rfc pp cap_cmim", "xcin rfin pp cap_cmim", "not in series"),
+    ("xlin rfin rfc coil", "xlin pp rfc coil", "not in series"),
     ("xrdp pp dpp gnd rsil", "xrdamp pp dpp gnd rsil", "no xrdp"),
     ("xcdp dpp gnd cap_cmim", "ccdp dpp gnd 120f", "no xcdp"),
     ("xrdp pp dpp gnd rsil w=1u l=13.2u", "xrdp pp dpp gnd rdamper", "not a kit resistor"),
@@ -250,7 +239,7 @@ def test_top_level_damper_is_read_as_a_block_of_its_own():
     ("xrdp pp dpp gnd rsil", "xrdp pp gnd gnd rsil", "series R-C"),
     ("xrdp pp dpp gnd rsil", "xrdp pp dpp vdd rsil", "body"),
 ])
-def test_top_level_damper_that_is_missing_or_not_a_series_r_c_fails(tmp_path, old, new, message):
+def test_top_level_input_network_that_is_missing_or_miswired_fails(tmp_path, old, new, message):
     text = blocks.TOP.read_text()
     assert old in text
     path = tmp_path / "top.sp"

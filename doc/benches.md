@@ -14,7 +14,7 @@ must be given by its absolute path, because its includes are relative to benches
 | power | 1 us transient at code 15, TEST low, then TEST high | power_mw, power_test_mw | power, power_budget (power_mw) |
 | band | .ac over the band grid (61 points, 4 to 10 GHz), code 15, TEST low | s21_min_c15_db, s21_max_c15_db, s21_ripple_c15_db | s21_min_mismatch_slow_hot (s21_min_c15_db) |
 | startup | the bias block alone, a free and a forced 30 us power-up | start_ratio, i_ref_ua, startup_branch_ua, startup_kick_ua, i_lna_ua, i_det_ua, idd_ua | startup, startup_branch |
-| balun | .sp of C_in and the balun, 4 to 10 GHz, 61 points | s11_4g_db, s11_6g_db, s11_10g_db, s11_band_max_db | none |
+| balun | .sp of the input coil, C_in, the input damper and the balun, 4 to 10 GHz, 61 points | s11_4g_db, s11_6g_db, s11_10g_db, s11_band_max_db | none |
 | res_noise | .op and four .noise runs at 1 MHz | ideal_noise_ratio, rppd/rsil/rhigh_noise_ratio, rppd/rsil/rhigh_ohm | none |
 | xfmr_3port | .sp of the balun alone, 1 to 30 GHz in 0.1 GHz steps | cint_4g_ff, cint_10g_ff, cint_30g_ff, cint_zeros, cint_zero_first_ghz, cint_zero_last_ghz | none |
 | stage_4port | .op and .sp of the stage, 1 to 30 GHz in 0.1 GHz steps | v(inp), v(inn), v(outp), v(outn), v(i_lna), i(vdd) | none |
@@ -100,8 +100,9 @@ and no start_ratio, so the row fails.
 
 ## Input network and kit checks
 
-**balun.** C_in (cap_cmim, 36.5 um square, about 2.0 pF, as in the top level) is in series at RFIN, then the
-balun with its primary to ground. The secondary is loaded by a 70 ohm differential S-parameter port, the
+**balun.** The top level's input network is in series at RFIN (the 0.3 nH input coil, then C_in, a
+cap_cmim 40 um square, about 2.4 pF), the input damper (100 ohm rsil and 80 fF) runs from P+ to ground,
+and the balun follows with its primary to ground. The secondary is loaded by a 70 ohm differential S-parameter port, the
 stage's planned differential input resistance, standing in for the stage. Port 1 is 50 ohm. S11 is printed
 at 4, 6 and 10 GHz with its greatest value over the band grid. The whole amplifier's S11 is
 trimmed.s11_max_db.

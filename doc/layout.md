@@ -12,12 +12,14 @@ The picture comes from `make picture` (layout/picture.py on the built GDS, the k
 ## Floor plan
 
 The pair sits 16 um either side of the cell's vertical axis, with its emitters 20 um above the DAC.
-Everything of the x side is mirrored onto the y side: the transistors, C_ac, R_par, R_B, the damper
-resistors and every wire of c, b and e. Each capacitor between the halves sits on the axis instead, with
+Everything of the x side is mirrored onto the y side: the transistors, C_ac, R_par, R_B and every wire
+of c, b and e. Each capacitor between the halves sits on the axis instead, with
 its top plate (TopMetal1) reaching one side and its bottom plate (Metal5) the other, so no wire crosses the
-axis. The cross-coupling capacitors stack above the pair (c1 to b2 below, c2 to b1 above). C_E and the
-damper capacitor are each drawn as two anti-parallel halves, so e1 and e2 (and dm1 and dm2) each see one
-top plate and one bottom plate. blocks/ncap_core.sp holds the same halves.
+axis. The cross-coupling capacitors stack above the pair (c1 to b2 below, c2 to b1 above). C_E is drawn
+as two anti-parallel halves, so e1 and e2 each see one top plate and one bottom plate. blocks/ncap_core.sp
+holds the same halves. The cell once held a damper across the collectors (two 40 ohm rsil and two 25 fF
+halves above the cross-coupling capacitors); it was taken out with the schematic's, and its place is
+empty, so the cell keeps its outline.
 
 The collectors run up to the coil ports on the top edge in 3 um TopMetal1 straps, through via stacks of
 twelve cuts a level. The emitters leave on 2.8 um of Metal2 to ports on the side edges. At code 15 each

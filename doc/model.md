@@ -12,13 +12,15 @@ model_s21).
 Each block is run alone through `rfsim.spice.run(..., whole=False)`, so it gets the corner's models and
 the cell netlist that the sign-off tool hands to every bench, with the NCAP cell extracted. The blocks are
 placed by the model's own wiring (model/blocks.py). Only element values are read from blocks/ulu_span.sp,
-by instance name: C_in, the input damper (xrdp and xcdp), the NCAP's four coils and the six wire loads. The
+by instance name: the input coil and C_in (xlin and xcin), the input damper (xrdp and xcdp), the NCAP's
+four coils and the six wire loads. The input coil and C_in are run as one two-port, and the model refuses
+them unless xlin is a coil and xcin a cap_cmim, in series from RFIN to P+. The
 damper's two lines are run as they stand, with P+ and ground renamed, and the model refuses them unless
 xrdp is a kit resistor (rsil, rppd or rhigh) and xcdp a cap_cmim, in series from P+ to ground.
 
 | block | run | read |
 |---|---|---|
-| C_in | cap_cmim as a two-port, .sp 0.1 to 20.2 GHz | Y, and the corner's cap_cpara, temperature and supply |
+| input coil and C_in | coil and cap_cmim in series as a two-port, .sp 0.1 to 20.2 GHz | Y, and the corner's cap_cpara, temperature and supply |
 | input damper | rsil and cap_cmim as a one-port from P+ to ground, .sp 0.1 to 20.2 GHz (a second port on a spare resistor, because ngspice's .sp needs two) | Y |
 | balun | none: the lumped model of blocks/transformer.sp in Python (model/interwinding.py) at the corner's cap_cpara and temperature | Y of the three-port P+, S+, S- |
 | NCAP | ncap_core with its coils and the bias block, ports P+ and S+, all 16 codes | Y by .sp, noise correlation by .noise |
