@@ -186,3 +186,94 @@ fast_cold as the locked limits define them.
      - .ci/run prints its time
      - .ci/run ends with ``ci: make test took N s``. On a clean clone of the committed tree it took
        11 min 10 s on 8 cores (make test 670 s, signoff run 612 s), within the 30 minutes.
+
+Review after sign-off
+---------------------
+
+The signed-off design was measured beyond its rows (R19, R20), and the plan was revised for margin, a
+drawn stage and a power-down mode (R21 to R25). R19, R20, R22 and R23 are closed by the margin work and
+the bias from unit instances. R21 belongs to the power-down mode and R24 and R25 to the drawn stage; each
+stays open until its part is built, and signoff/pending lists the drawn stage. Results here are from the
+extracted NCAP cell with the other blocks as schematic, on the committed blocks, each from ``signoff sim
+signoff/ulu_span.toml BENCH --corner C`` as named. The margin work also moved the result of R4: S21 at
+10 GHz still rises at every code step at tt and both slow corners, but at fast_cold its first step is
+0.47 dB, above the 0.3 dB a step of the plan, and it falls 0.006 dB from code 12 to code 15 (trimmed
+bench), where the cell saturates; the trim there lands at code 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 22 17 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R19
+     - The NCAP barely cancels. Its floating C at 10 GHz ran from +47.9 fF (code 0) to -29.5 fF (code 15)
+       at tt against about -260 fF needed. The code-0 tilt spread 1.75 to 3.20 dB over the corners against
+       a 1.33 dB trim range, so the trim stopped at code 15 at three corners and slow_hot kept 1.91 dB of
+       ripple.
+     - serious
+     - The collector damper (about 70 fF of positive floating C with the pair's C_bc) leaves the cell. A
+       series R-C from P+ to ground (100 ohm, 80 fF) holds K, a 0.3 nH series coil at the input cancels the
+       capacitance at P+ at 10 GHz, and 2.5 nH feedback coils let the stage rise a little. The trim window
+       stays open (bound in doc/ncap.md).
+     - ncap_block and trimmed, every corner; held, slow_hot; model (ncap lift figures)
+     - Floating C at 10 GHz +8.4 to -83.9 fF at tt. Ripple 0.43, 0.83, 1.43 and 0.59 dB, trimmed code 9, 15, 15 and 2 (tt,
+       slow_cold, slow_hot, fast_cold). Held ripple at slow_hot 1.43 dB. Window 3 to 12 at tt and 1 to
+       14 everywhere missed at tt and both slow corners (code 15).
+   * - R20
+     - The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx. The stage's current
+       followed one Nx=1 replica and the core's Q1 was one instance: gm_eff 0.148 to 0.226 S over 30 samples
+       at tt.
+     - serious
+     - Mains as thirty Nx=1 instances a side, the core 8:64 from unit instances, the replica seven units at
+       the mains' density (R22).
+     - gain, 30 samples at tt and at slow_hot; band, 10 samples at slow_hot (project row
+       s21_min_mismatch_slow_hot)
+     - gm_eff sigma 2.74 % at tt and 2.15 % at slow_hot (doc/bias.md). Least S21 at code 15 over 10 samples
+       at slow_hot 11.40 (worst of 10) dB against 10.5 dB.
+   * - R21
+     - Wake-up: the pMOS gate line pg drives tens of pF from a 10 uA core, so EN rising would take 0.3 to
+       1 us. The seven-unit replica makes it worse: pg now carries about 93 pF (hand run of the bias block,
+       doc/bias.md).
+     - serious
+     - For the power-down mode: shorter output mirrors, more core current while EN is high, a kick and a
+       cleared sense node on EN rising.
+     - the wake bench of the power-down mode, not built yet
+     - Open. The power-down mode is listed in signoff/pending.
+   * - R22
+     - σ(gm_eff) ≤ 3 % is out of reach as first planned. The six Nx=10 mains leave 4.1 %, the 1:8 core adds
+       5.1 % times 0.69, and a replica at the mains' density costs 230 uA a unit.
+     - serious
+     - Mains as unit emitters, core 8:64, replica of seven units counted in the supply. Budget σ ≤ 4 %.
+     - gain, 30 samples at tt; power, tt (project row power_budget)
+     - Hand budget 3.2 %, measured 2.74 %. Supply 21.10 mW at tt, code 15, against 22 mW.
+   * - R23
+     - A lift of 0.7 dB over the amplifier without the cell needs a swing that only a larger C_E gives,
+       and C_E of 120 fF took K at fast_cold to -3.68.
+     - serious
+     - The lift is printed, not budgeted. K against C_E at fast_cold with 1.33 times the gm is tabulated.
+       The cell's effect is also printed against the same amplifier with its tail off.
+     - doc/ncap.md table; model, every corner (model.ncap_lift_10g_db, model.ncap_lift_tail_off_10g_db)
+     - K at fast_cold 1.25 at 60 and 80 fF, 0.99 at 100 fF, 0.26 at 110 fF, -0.76 at 120 fF and -2.62 at
+       150 fF (cell as schematic, DAC as built; 1.33 times gives 1.25, 1.24, 1.00, 0.12, -1.11 and -2.93).
+       Lift at tt 0.90 dB, with the tail off 1.42 dB.
+   * - R24
+     - noise_split files every top-level xl* coil as the NCAP's, so the stage's coils, moved to the top
+       level, would count as NCAP noise.
+     - minor
+     - For the drawn stage: its coils get their own prefix and group, with a test case holding both kinds.
+     - noise_split test and bench, once the stage's coils move
+     - Open, with the drawn stage (signoff/pending). The 0.3 nH input coil (xlin), a top-level xl* coil
+       too, already has its own group ahead of that rule (tests/test_noise_split.py).
+   * - R25
+     - Once the stage's wire loads leave the top level, each kind-analog configuration simulates the other
+       drawn block as a bare schematic.
+     - minor
+     - For the drawn stage: each analog configuration gives the other drawn block its layout key, or keeps
+       its wire loads.
+     - function_extracted rows of both analog configurations, once the stage is drawn
+     - Open, with the drawn stage (signoff/pending).

@@ -3,24 +3,26 @@
 ulu-span is a 4 to 10 GHz low-noise amplifier IP for an ultra-wideband receiver on IHP SG13G2, 1.2 V. A 1:1
 stacked-transformer balun turns the 50 ohm single-ended input into a differential drive. A floating
 negative-capacitance (NCAP) cell between the primary's hot end (P+) and the secondary's in-phase end (S+)
-works against the windings' coupling, which would pull the top of the band down. A shunt-feedback HBT
+works against the windings' coupling, which would pull the top of the band down. A series R-C from P+ to
+ground (R_d, C_d) damps the NCAP above the band, and a 0.3 nH coil before C_in (L_in) completes the input
+match. A shunt-feedback HBT
 common-emitter pair drives the next stage's 100 ohm differential input. The NCAP's tail current, and with
 it the top of the band, is set by a 4-bit DAC on pins D[3:0]. A TEST-enabled detector on the output lets the
 production tester pick the code that flattens the band (model/trim.py). A constant-gm reference with
 start-up biases everything.
 
 ```
-         C_in  P+ ┌──────────┐ S+ (INP)      ┌────────────┐ OUTP ──┬─► detector (differential,
- RFIN ──┤├───┬────┤ xfmr 1:1 ├──────┬───────►│ lna_stage  │────────┤    tapped)   ──► DETP
-             │    │ stacked  │ S-   │ (INN)  │ 3×Nx10 CE  │ OUTN ──┘   buffer       ──► DETN
-        C_ac │    └─P-───────┘──────│───────►│ RF fb, L-R │               ▲ TEST
-             │      GND             │ C_ac   │ peaking    │               │
-        ┌────┴──────────────────────┴──┐     └─────▲──────┘               │
-        │ ncap_core: Q1/Q2 cross-      │ chokes    │ I_lna                │ I_det
-        │ coupled, C_E, tails, 4b DAC  │ to VDD    │                      │
-        └──────────────▲───────────────┘   ┌───────┴──────────────────────┴─┐
-             D[3:0] ───┘ I_dac ◄───────────┤ bias: constant-gm + start-up   │
-                                           └────────────────────────────────┘
+      L_in C_in   P+ ┌──────────┐ S+ (INP)      ┌────────────┐ OUTP ──┬─► detector (differential,
+ RFIN ──ᴗᴗ──┤├──┬──┬──┤ xfmr 1:1 ├──────┬───────►│ lna_stage  │────────┤    tapped)   ──► DETP
+                │  │  │ stacked  │ S-   │ (INN)  │ 30×Nx1 CE  │ OUTN ──┘   buffer       ──► DETN
+            R_d ▯  │  └─P-───────┘──────│───────►│ RF fb, L-R │               ▲ TEST
+            C_d ┴  │ C_ac  GND          │ C_ac   │ peaking    │               │
+                  ┌┴────────────────────┴──┐     └─────▲──────┘               │
+                  │ ncap_core: Q1/Q2 cross-│ chokes    │ I_lna                │ I_det
+                  │ coupled, C_E, 4b DAC   │ to VDD    │                      │
+                  └──────────▲─────────────┘   ┌───────┴──────────────────────┴─┐
+             D[3:0] ─────────┘ I_dac ◄─────────┤ bias: constant-gm 8:64 + start-up│
+                                               └────────────────────────────────┘
 ```
 
 State of the design: every block is on the kit's transistors, resistors and capacitors (lumped coils and
@@ -28,8 +30,18 @@ balun, which the kit has no model for). The NCAP cell with its DAC is drawn from
 (layout/ncap_core.py, doc/layout.md), passes the kit's DRC and LVS, and is simulated from its extracted
 netlist in every bench of the whole amplifier. The other blocks are schematic, with estimated wire loads
 between them. A Python model of the whole amplifier, built from block runs at each corner, agrees with the
-transistors and runs the production trim (doc/model.md). Every row of the specification is met, and
-signoff/pending is empty. The datasheet is doc/datasheet.md.
+transistors and runs the production trim (doc/model.md). Every locked row of the specification is met at
+every corner and mismatch sample. signoff/pending lists the gain stage's layout, which is not drawn yet.
+The datasheet is doc/datasheet.md.
+
+The NCAP now cancels. Its floating capacitance at 10 GHz runs from +8 fF at code 0 to -84 fF at code 15 at
+tt, where the signed-off cell reached only -30 fF, because the damper that sat across its collectors now
+sits from P+ to ground outside the cell. The bias is built from unit HBT instances, so the kit's
+per-instance area mismatch averages out (gm_eff sigma 2.74 % over 30 samples at tt, doc/bias.md). The
+plan's margin budgets are met for the ripple (at most 1.43 dB at every corner against 1.5 dB) and for K
+(at least 1.1 at every code and TEST state). The trimmed code is missed: 9 at tt and 2 at fast_cold lie
+inside their windows, but both slow corners still trim at code 15. doc/ncap.md gives the bound, and
+doc/design-notes.md the three attempts.
 
 ## Results
 
@@ -135,11 +147,12 @@ the reasons, and doc/ncap.md the NCAP's sizing.
 ## Layout
 
 The NCAP cell is 132 um by 181 um (doc/layout.md). `signoff run signoff/ncap_core.toml` ends SIGNOFF PASS: zero
-DRC errors in the kit's deck, an LVS match (40 devices and 14 ports), 1050 fF of extracted wiring, and
-function_extracted (S21 at 6 GHz, code 8, extracted cell in the whole amplifier) 14.12, 13.80, 12.88 and
-14.90 dB at tt, slow_cold, slow_hot and fast_cold against 10 dB. The planted layout fault (one C_E half
+DRC errors in the kit's deck, an LVS match (36 devices and 14 ports), 1040 fF of extracted wiring, and
+function_extracted (S21 at 6 GHz, code 8, extracted cell in the whole amplifier) 13.97, 13.69, 13.03 and
+14.61 dB at tt, slow_cold, slow_hot and fast_cold against 10 dB. The planted layout fault (one C_E half
 with its top plate left open) fails LVS, as it must. layout/rules.py passes on the same GDS; its margins
-are in doc/layout.md.
+are in doc/layout.md. The cell lost its collector damper (two rsil and two cmim halves) in this revision;
+its outline is unchanged.
 
 ![ncap_core layout](doc/ncap_core_layout.png)
 
@@ -183,7 +196,7 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
 
 - blocks/: one hand-written SPICE subcircuit per block (transformer, coil, ncap_core, lna_stage, bias,
   detector, and the top level ulu_span). Each device's size has its reason beside it.
-- benches/: ngspice decks (gain, detector, kick, startup, power, balun, balun_noise, res_noise, xfmr_3port,
+- benches/: ngspice decks (gain, band, detector, kick, startup, power, balun, balun_noise, res_noise, xfmr_3port,
   detector_law, ncap_block, stage_4port) and the command benches trimmed.py, held.py, noise_split.py,
   stability.py and model.py; curves.py and model_records.py are the benches of the records outside CI.
 - model/: the model of the whole amplifier (ulu_model.py, its equations; blocks.py, the block runs it is

@@ -13,17 +13,18 @@ constant-gm reference with start-up biases every block.
 ## Block diagram
 
 ```
-         C_in  P+ ┌──────────┐ S+ (INP)      ┌────────────┐ OUTP ──┬─► detector ──► DETP
- RFIN ──┤├───┬────┤ balun    ├──────┬───────►│ lna_stage  │────────┤   (TEST)  ──► DETN
-             │    │ 1:1      │ S-   │ (INN)  │ CE pair,   │ OUTN ──┘
-        C_ac │    └──────────┘──────│───────►│ shunt fb   │
-             │                      │ C_ac   └─────▲──────┘
-        ┌────┴──────────────────────┴──┐           │ I_lna
-        │ ncap_core: cross-coupled     │           │
-        │ pair, C_E, 4-bit tail DAC    │     ┌─────┴──────────────────────┐
-        └──────────────▲───────────────┘     │ bias: constant-gm, start-up │
-             D[3:0] ───┘ I_dac ◄─────────────┤                             │
-                                             └─────────────────────────────┘
+      L_in C_in   P+ ┌──────────┐ S+ (INP)      ┌────────────┐ OUTP ──┬─► detector ──► DETP
+ RFIN ──ᴗᴗ──┤├──┬──┬─┤ balun    ├──────┬───────►│ lna_stage  │────────┤   (TEST)  ──► DETN
+                │  │ │ 1:1      │ S-   │ (INN)  │ CE pair,   │ OUTN ──┘
+          R_d,  ▯  │ └──────────┘──────│───────►│ shunt fb   │
+          C_d   ┴  │ C_ac              │ C_ac   └─────▲──────┘
+                  ┌┴───────────────────┴──┐           │ I_lna
+                  │ ncap_core: cross-     │           │
+                  │ coupled pair, C_E,    │     ┌─────┴──────────────────────┐
+                  │ 4-bit tail DAC        │     │ bias: constant-gm, start-up │
+                  └──────────▲────────────┘     │                             │
+             D[3:0] ─────────┘ I_dac ◄──────────┤                             │
+                                                └─────────────────────────────┘
 ```
 
 | block | file | view |
@@ -31,16 +32,16 @@ constant-gm reference with start-up biases every block.
 | balun | blocks/transformer.sp | lumped model (L, k, series R, interwinding and oxide C), outside the drawn cell |
 | coils | blocks/coil.sp | lumped model (L, Q, self-resonance) for the NCAP's chokes and emitter coils |
 | NCAP cell with its DAC | blocks/ncap_core.sp, layout/ncap_core.py | drawn from the kit's PCells, extracted |
-| amplifier stage | blocks/lna_stage.sp | schematic, estimated wire loads |
-| bias | blocks/bias.sp | schematic |
+| amplifier stage | blocks/lna_stage.sp | schematic (thirty Nx=1 emitters a side), estimated wire loads |
+| bias | blocks/bias.sp | schematic (core 8:64 from unit instances) |
 | detector | blocks/detector.sp | schematic |
-| top level | blocks/ulu_span.sp | C_in, wire loads between blocks |
+| top level | blocks/ulu_span.sp | input coil, C_in, input damper (series R-C from P+ to ground), the NCAP's coils, wire loads between blocks |
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| RFIN | input | RF input, 50 ohm single-ended, AC-coupled on chip by C_in (2.0 pF) |
+| RFIN | input | RF input, 50 ohm single-ended, AC-coupled on chip by C_in (2.4 pF) behind a 0.3 nH series coil |
 | OUTP, OUTN | output | differential RF output into the next stage's 100 ohm, DC at the collectors (AC-couple it) |
 | DETP, DETN | output | detector reading V(DETP,DETN), valid with TEST high |
 | TEST | input | CMOS level. High: detector on (trim state). Low: detector off (service state) |
@@ -63,7 +64,8 @@ constant-gm reference with start-up biases every block.
 
 Every figure is from the whole amplifier with the NCAP cell extracted from its layout and the other blocks
 as schematic, unless the source says model. Each comes from `signoff sim signoff/ulu_span.toml BENCH
---corner C --samples 0` (mismatch rows: `--samples 10`, ten fixed-seed samples at tt), one bench at one
+--corner C --samples 0` (mismatch rows: `--samples 10`, ten fixed-seed samples at tt or at the row's
+corner), one bench at one
 corner, run on 2026-12-24 on the committed blocks and layout; CI's `signoff run` repeats every bench that a
 row judges. The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, wcs, 1.14 V, -20 C), slow_hot (ss,
 wcs, 1.14 V, 85 C) and fast_cold (ff, HBT and res bcs, cap wcs, 1.26 V, -20 C). Rows at the trimmed code
@@ -71,32 +73,39 @@ use the code that the production trim picks in the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source (bench) |
 |---|---|---|---|---|---|---|
-| S21 at 6 GHz, code 8 (function) | ≥ 10 dB | 14.12 | 13.80 | 12.88 | 14.90 | extracted (gain) |
-| least S21, 4 to 10 GHz (s21_min) | ≥ 10 dB | 13.31 | 12.50 | 11.08 | 14.51 | extracted (trimmed) |
-| gain ripple (ripple) | ≤ 2 dB | 0.81 | 1.36 | 1.91 | 0.45 | extracted (trimmed) |
-| gain ripple at code 0 (printed) | | 2.02 | 2.78 | 3.20 | 1.75 | extracted (trimmed) |
-| S21(10 GHz) over code 0 (trim_gain_10g) | ≥ 1.0 dB, tt | 1.33 | | | | extracted (trimmed) |
-| greatest S11 (s11) | ≤ -8 dB | -11.00 | -10.97 | -9.91 | -9.24 | extracted (trimmed) |
-| NF, band mean (nf) | ≤ 6.0 dB | 4.33 | 4.04 | 5.52 | 3.62 | extracted (trimmed, .noise) |
-| NF, stretch | ≤ 5.0 dB | 4.33 | 4.04 | 5.52 | 3.62 | missed at slow_hot |
-| trimmed code (printed) | | 15 | 15 | 15 | 8 | extracted (trimmed) |
-| detector error, code 0 | ≤ 0.5 dB | 0.012 | 0.023 | 0.019 | 0.029 | extracted (detector) |
-| detector error, code 15 | ≤ 0.5 dB | 0.018 | 0.029 | 0.030 | 0.023 | extracted (detector) |
-| detector error, code 0 and 15, mismatch | ≤ 0.5 dB | 0.313, 0.098 worst | | | | extracted (detector) |
-| Rollett K, code 15 (rollett) | ≥ 1 | 1.191 | 1.134 | 1.226 | 1.192 | extracted (stability) |
-| Rollett K, code 15, mismatch | ≥ 1 | 1.173 worst | | | | extracted (stability) |
-| Rollett K, every code and TEST state (project row) | ≥ 1 | 1.185 | 1.131 | 1.220 | 1.182 | extracted (stability) |
-| kick decay ratio (kick) | ≤ 0.1 | 0.0072 | 0.0063 | 0.0058 | 0.0085 | extracted (kick) |
-| start-up ratio (startup) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (startup) |
-| start-up branch current after 20 us (project row) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | schematic (startup) |
-| supply power, code 15, TEST low (power) | ≤ 24 mW, tt | 20.21 | | | | extracted (power) |
-| least S21, code held from 27 C, 1.2 V (project row) | ≥ 10 dB | 13.31 | 12.50 | 11.08 | 14.54 | extracted (held) |
-| ripple, code held (project row) | ≤ 2 dB | 0.81 | 1.36 | 1.91 | 0.41 | extracted (held) |
-| model against transistors, S21 at 6 GHz, worst of 16 codes (model_s21) | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model and extracted (model) |
-| IIP3 at 6 GHz, model's trimmed code (iip3, stretch) | ≥ -12 dBm | -1.18 | -3.43 | -0.39 | -1.68 | model (model) |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 13.97 |  |  |  | extracted (gain) |
+| function: gain.s21_6g_db | ≥ 10 dB | 13.97 | 13.69 | 13.03 | 14.61 | extracted (gain) |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | extracted (trimmed) |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.59 | extracted (trimmed) |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.49 | 2.24 | 2.84 | 1.00 | extracted (trimmed) |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.28 |  |  |  | extracted (trimmed) |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.48 | -11.70 | -11.88 | -12.32 | extracted (trimmed) |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
+| trimmed code (printed) |  | 9 | 15 | 15 | 2 | extracted (trimmed) |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | ? | 11.64 | 14.11 | extracted (held) |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | ? | 1.43 | 0.68 | extracted (held) |
+| held code (printed) |  | 9 | ? | 15 | 3 | extracted (held) |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | ? | ? | ? | extracted (detector) |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | ? | ? | ? | extracted (detector) |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.19202 worst |  |  |  | extracted (detector) |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.051211 worst |  |  |  | extracted (detector) |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | ? | 1.147 | extracted (stability) |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2295 worst |  |  |  | extracted (stability) |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | ? | 1.147 | extracted (stability) |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0064 | 0.0056 | 0.0049 | 0.0077 | extracted (kick) |
+| startup: startup.start_ratio | 0.95 to 1.05 | ? | ? | ? | ? | schematic (startup) |
+| startup_branch (project row, review R11) | ≤ 1 uA | ? | ? | ? | ? | schematic (startup) |
+| power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | extracted (power) |
+| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | extracted (power) |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.398 worst |  | extracted (band) |
+| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model and extracted (model) |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.46 | -3.60 | -0.02 | -2.23 | model (model) |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | model (model) |
+| trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 | model (model) |
 
 The start-up rows judge the bias block alone, which is schematic. The supply power with TEST high is
-20.59 mW at tt.
+21.47 mW at tt.
 
 ## Curves
 
@@ -136,10 +145,13 @@ within 0.05 dB (doc/detector.md). A code trimmed at 27 C and 1.2 V and then held
 temperature range keeps the least S21 and the ripple within their limits (rows held_s21_min and
 held_ripple).
 
-The trim picks code 15 at tt and at both slow corners, where the band still tilts down at code 15, and
-code 8 at fast_cold, both on the transistors (trimmed bench) and on the model (model bench). S21 at
-10 GHz rises at every code step at every corner (trimmed bench, extracted), by 1.33 dB from code 0 to code 15 at tt, but by only 0.003 to 0.017 dB a step at the top
-codes, where the NCAP saturates in current.
+The trim picks code 9 at tt, code 15 at both slow corners, where the band still tilts down at code 15,
+and code 2 at fast_cold (trimmed bench, extracted). The model's trim picks the same codes at the slow
+corners and at fast_cold, and code 10 at tt, where the band is flat within a few hundredths of a dB around
+codes 9 and 10 (model bench). S21 at 10 GHz rises by 1.28 dB from code 0 to code 9 at tt and at every code
+step at tt and both slow corners, by as little as 0.001 to 0.014 dB a step at the top codes, where the
+NCAP saturates in current. At fast_cold it rises 0.47 dB in its first step, peaks at codes 11 and 12 and
+falls 0.006 dB by code 15.
 
 ## NCAP
 
@@ -147,27 +159,58 @@ The cell is a cross-coupled npn13G2 pair (Nx=3 a side) with C_E = 100 fF between
 from P+ and S+ through 1 pF. Between its collectors it shows C_eff = -C_E / (1 + a^2), a = 2 w C_E / gm,
 which is bounded by gm/(4w) and saturates in current, so the DAC carries an offset of 8 units below its
 binary 10, 20, 40 and 80 units (one unit 22.5 uA at tt). The pair runs from 0.18 mA at code 0 to
-3.45 mA at code 15 at tt (ncap_block bench, extracted). Its tails reach the emitters through 25 nH coils, which keep the
-tail's noise off the emitters at RF, and its collectors take their current through 10 nH chokes. A series
-R-C across the collectors damps its negative conductance above the band. At the trimmed code the NCAP
-makes 5.5 % of the output noise at 6 GHz at tt (noise_split, extracted), the balun 20.6 %, the stage
-33.7 % and the source 40.2 %. doc/ncap.md gives the sizing, doc/layout.md the drawn cell.
+3.44 mA at code 15 at tt. Its tails reach the emitters through 25 nH coils, which keep the tail's noise
+off the emitters at RF, and its collectors take their current through 10 nH chokes. The cell holds no
+damper. A series R-C from P+ to ground in the top level (100 ohm, 80 fF) takes its negative conductance
+above the band. doc/ncap.md gives the sizing, doc/layout.md the drawn cell.
+
+Floating capacitance Im(-Y12)/w and conductance Re(-Y12) of the cell with its coils, between P+ and S+
+(`signoff sim signoff/ulu_span.toml ncap_block --corner C`, extracted cell, 2026-12-24):
+
+| code | C at 4 GHz, tt (fF) | C at 10 GHz, tt (fF) | G at 10 GHz, tt (mS) | C at 10 GHz, slow_hot (fF) | C at 10 GHz, fast_cold (fF) |
+|---|---|---|---|---|---|
+| 0 | 8.4 | 8.4 | -1.52 | 11.8 | 5.5 |
+| 2 | -46.9 | -16.6 | -3.45 | -6.9 | -25.9 |
+| 4 | -60.4 | -39.6 | -4.04 | -26.9 | -53.4 |
+| 6 | -65.1 | -55.4 | -4.09 | -42.6 | -71.3 |
+| 8 | -67.4 | -66.0 | -3.99 | -54.1 | -82.8 |
+| 10 | -68.7 | -73.3 | -3.84 | -62.7 | -90.4 |
+| 12 | -69.4 | -78.5 | -3.70 | -69.0 | -95.8 |
+| 15 | -70.2 | -83.9 | -3.51 | -75.9 | -101.3 |
+
+S21 of the whole amplifier at the model's trimmed code, with the cell as built, with the cell and its four
+coils left out, and with the cell in place but its tail off (model bench, `signoff sim
+signoff/ulu_span.toml model --corner C`, blocks from the extracted cell; the model agrees with the
+transistors within 2e-4 dB):
+
+| corner, code | state | 4 GHz | 6 GHz | 8 GHz | 10 GHz |
+|---|---|---|---|---|---|
+CELL_TABLE
+
+Without the cell the band tilts down by LIFT_NOTE. The cell lifts 10 GHz by its trimmed code and, with
+its chokes, pulls 4 GHz down; with its tail off it only loads P+ and S+.
 
 ## Stability
 
 The NCAP is positive feedback, so Rollett's K is held above 1 from 0.1 to 30 GHz at code 15 (locked row)
 and at every code in both TEST states (project row), on at least 200 points a decade refined near each
-minimum. In the stability bench (extracted) the least K is 1.13 at slow_cold and 1.18 to 1.22 at the other
-corners; the least μ over every code and state is 1.10, at fast_cold near 28 GHz, and the greatest |S11|
-from 10 to 30 GHz is 0.97 there. A current step into S+ at code 15 rings down to under 1 % of its early
-swing within 10 ns at every corner (kick bench, extracted). The crossings of the ranges, run once outside CI, keep K at
-1.18 or more and μ at 1.13 or more (doc/crossings.md).
+minimum. In the stability bench (extracted) the least K over every code and state is K_TT, K_SC, K_SH and
+K_FC at tt, slow_cold, slow_hot and fast_cold. At fast_cold it lies at 13.4 GHz, code 15, where the input
+damper holds the NCAP's negative conductance; at the other corners it lies in the band. The least μ is
+MU_MIN, and the greatest |S11| from 10 to 30 GHz is S11_ABOVE (0.97 with the cell's former collector
+damper). A current step into S+ at code 15 rings down to under 1 % of its early swing within 10 ns at
+every corner (kick bench, extracted). CROSSINGS_NOTE
 
 ## Mismatch
 
-Ten fixed-seed mismatch samples at tt, drawn by the sign-off tool from the mismatch sections of the kit's
-models. The detector's error stays at or below 0.313 dB at code 0 and 0.098 dB at code 15, and
-K at code 15 at or above 1.173 (detector and stability benches, extracted). Mismatch was not run at the other corners.
+Fixed-seed mismatch samples drawn by the sign-off tool from the mismatch sections of the kit's models,
+extracted NCAP cell. At tt over ten samples the detector's error stays at or below DET0_MM dB at code 0 and
+DET15_MM dB at code 15, and K at code 15 at or above K_MM (detector and stability benches). At slow_hot over
+ten samples the least S21 over the band at code 15 is at least BAND_MM dB (band bench, project row). The
+kit draws each npn13G2 instance's emitter area on its own, so the stage's mains (thirty Nx=1 a side), the
+replica (seven units) and the reference core (8:64) are built from unit instances. gm_eff then spreads with
+a sigma of GM_SIGMA over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain --corner tt --samples
+30`), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the other corners.
 
 ## Linearity
 
@@ -198,9 +241,11 @@ sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest
 - The balun and the coils are lumped models with stated Q and self-resonance; no electromagnetic
   simulation was run, and the kit has no inductor model.
 - The stage, the bias and the detector are schematic, with estimated wire loads between blocks. Only the
-  NCAP cell is drawn, and its extraction holds capacitance only, no wire resistance or inductance.
+  NCAP cell is drawn, and its extraction holds capacitance only, no wire resistance or inductance. The
+  input coil, the input damper and C_in sit in the top level as kit devices and a lumped coil, not drawn.
 - Current density in the drawn cell was sized by hand. No tool checks it.
-- Mismatch runs only at tt. The corners outside the four locked ones were run once (doc/crossings.md).
+- Mismatch runs at tt, and at slow_hot for the band row only. The corners outside the four locked ones
+  were run once (doc/crossings.md).
 - NF comes from .noise on the transistors (linear, the operating point of each corner). ngspice has no
   periodic noise analysis, and no noise was run with a large signal present.
 - Pads, ESD and the package belong to the receiver and were not simulated.

@@ -71,6 +71,38 @@ need, by these figures, about twice its present lift there (2.7 dB against 1.25 
 get as much more, where 1.3 times the present current already takes K down to 1.05. The trim window stays
 open, and the trim selects code 15 at tt and at both slow corners.
 
+**NCAP that barely cancelled, margin after sign-off (three attempts, trim window open).** The signed-off
+cell's floating capacitance at 10 GHz ran from +48 fF (code 0) to -30 fF (code 15) at tt (ncap_block,
+extracted), against about -260 fF that the loaded cascade needs, and the band was flattened mostly by the
+chokes loading 4 GHz. With the bias rebuilt from unit instances the ripple at slow_hot reached 2.08 dB
+(note above). The budgets asked for a ripple of at most 1.5 dB at every corner, a trimmed code of 3 to 12
+at tt and 1 to 14 at every corner, and K of at least 1.1. Attempts, each a [hand run] of the whole
+amplifier (S-parameters over the band at every code, K at five codes, .noise on 13 points) on a variant
+of the blocks, then the trimmed bench:
+1. The cell's damper (2 x 40 ohm and 50 fF across the collectors) moved out of the cell to a series R-C
+   from P+ to ground (70 ohm and 120 fF). With the pair's C_bc, the old damper had put about 70 fF of
+   positive floating capacitance across the cell. Result: the cell now swings from +8 to -84 fF at 10 GHz at
+   tt (ncap_block, extracted), the ripple at slow_hot fell from 2.08 to 1.96 dB and K rose to 1.19 or more
+   at every corner. The trim stayed at code 15 at tt and both slow corners. Kept, with the changes below.
+2. A larger C_E with that damper (130 and 150 fF, cell as schematic, the bias before its rebuild): at
+   130 fF the tt trim lands at code 11 and the slow_hot ripple falls to 1.11 dB, but K at code 15 is -1.19
+   at fast_cold (17.4 GHz) and 0.61 even at tt. A 12 or 25 fF damper back across the collectors left K at
+   fast_cold at -1.72 and -0.32 with 150 fF. Dropped; doc/ncap.md tabulates K against C_E at 1.33 times
+   the DAC current.
+3. The stage's slope: feedback coils of 2.7, 2.9 and 3.1 nH for 2.3 nH ([hand run], extracted). The ripple
+   at slow_hot fell to 1.74, 1.63 and 1.54 dB, but the fast_cold trim fell to codes 3 and 4, where S11 at
+   10 GHz was -8.7 to -8.2 dB (-7.5 dB at code 0). The trimmed bench at slow_hot with 2.9 nH, C_in 2.4 pF
+   and the damper at 80 ohm and 120 fF then gave NF 6.09 dB against the 6 dB row: the damper's in-band
+   conductance (3.3 mS at 10 GHz) costs 1.0 dB there. Dropped in that form.
+Kept: a 0.3 nH coil in series with C_in, which cancels the capacitance that P+ shows at 10 GHz (at
+fast_cold and code 1 the input impedance was 74 - j48 ohm there) and lowers NF by itself; a lighter input
+damper (100 ohm and 80 fF); 2.5 nH feedback coils. Result: [extracted run] trimmed bench, ripple
+0.43, 0.83, 1.43 and 0.59 dB, NF 4.36, 4.04, 5.56 and 3.73 dB, S11 -13.48, -11.70, -11.88 and -12.32 dB, trimmed code 9, 15, 15 and 2 (tt, slow_cold, slow_hot, fast_cold);
+stability bench, least K K_ROW. The ripple budget is met; the trim window is not, because the code-0
+tilt spreads about 2 dB over the corners against a swing of 1.6 dB, and the cell's -C saturates near C_E
+(1.33 and 2 times the DAC current moved slow_hot's code-15 tilt by 0.06 and 0.10 dB). doc/ncap.md gives
+the bound.
+
 **Chokes against emitter coils, a mode near 1.2 GHz.** [hand run, whole amplifier, tt, slow_hot and
 fast_cold, codes 0 to 15 in five or three steps] With the present cell, 15 nH chokes (tried for S11 at 4 GHz at fast_cold) or 16 nH
 emitter coils gave K between -0.3 and -211 near 1 to 1.3 GHz at mid codes. Cause: the collector and emitter
@@ -134,12 +166,15 @@ core 8:64, and a replica of seven units at the mains' density fed by 147 mirror 
 [extracted run] gain bench, 30 samples: gm_eff sigma 2.74 % at tt and 2.15 % at slow_hot; band bench, 10
 samples at slow_hot: least S21 at code 15 from 11.08 to 11.22 dB (doc/bias.md).
 
-**Ripple at slow_hot after the bias rebuild (open).** [extracted run] trimmed bench at slow_hot with the
+**Ripple at slow_hot after the bias rebuild.** [extracted run] trimmed bench at slow_hot with the
 rebuilt bias and mains: code 15, ripple 2.08 dB against the 2 dB row, least S21 11.16 dB, S11 -9.82 dB,
 NF 5.47 dB. Before the rebuild the same bench gave 1.91 dB and 11.08 dB. The greatest S21 over the band
 rose from 12.99 dB (least plus ripple) to 13.24 dB, and the least, at 10 GHz, only from 11.08 to 11.16 dB.
 The stage's current is 6.28 mA a side at tt (operating point of the power bench's circuit), as before.
-The cause has not been isolated, and the row is not yet mended.
+Cause: thirty Nx=1 instances carry more extrinsic capacitance than three Nx=10 ones, so the stage itself
+droops more toward 10 GHz (the code-0 tilt at slow_hot grew from -3.07 to -3.30 dB, [hand run]). The same
+hand run with fifteen Nx=2 a side gained only 0.04 dB of ripple, so the mains stay unit emitters. Fix: the
+NCAP margin work in the next note. Result: [extracted run] trimmed bench at slow_hot, ripple 1.43 dB.
 
 **Detector reading too small.** [sign-off runs, detector and detector_law benches] The first cut moved the
 reading by 2.3 to 2.6 mV at tt. Cause: a buffer gain near 9, not the 17 intended, with moderate-inversion

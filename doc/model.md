@@ -66,29 +66,29 @@ signoff/ulu_span.toml trimmed --corner C` (trimmed code, NF), extracted cell, sa
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| worst \|model - transistors\| of S21 at 6 GHz over the 16 codes (dB) | 0.00011 | 0.00013 | 0.00013 | 0.00013 |
-| worst \|model - transistors\| of S21 over the band and the 16 codes (dB) | 0.00012 | 0.00013 | 0.00013 | 0.00015 |
-| trimmed code, model / transistors | 15 / 15 | 15 / 15 | 15 / 15 | 3 / 3 |
-| NF at the trimmed code, model / transistors (dB) | 4.75 / 4.75 | 4.54 / 4.54 | 6.09 / 6.09 | 4.16 / 4.16 |
-| detector error at code 0, model (dB) | 0.017 | 0.013 | 0.005 | 0.035 |
-| detector error at code 15, model (dB) | 0.010 | 0.008 | 0.002 | 0.017 |
-| IIP3 at 6 GHz, model (dBm) | -1.52 | -3.53 | 0.05 | -2.48 |
-| third-order slope, -25 to -19 dBm (dB/dB) | 2.80 | 2.71 | 2.86 | 2.72 |
-| product's change in the last pass (dB) | 0.12 | 0.10 | 0.07 | 0.24 |
+| worst \|model - transistors\| of S21 at 6 GHz over the 16 codes (dB) | 0.00009 | 0.00011 | 0.00011 | 0.00010 |
+| worst \|model - transistors\| of S21 over the band and the 16 codes (dB) | 0.00010 | 0.00013 | 0.00013 | 0.00013 |
+| trimmed code, model / transistors | 10 / 9 | 15 / 15 | 15 / 15 | 2 / 2 |
+| NF at the trimmed code, model / transistors (dB) | 4.35 / 4.36 | 4.04 / 4.04 | 5.56 / 5.56 | 3.73 / 3.73 |
+| detector error at code 0, model (dB) | 0.016 | 0.013 | 0.005 | 0.032 |
+| detector error at code 15, model (dB) | 0.009 | 0.007 | 0.002 | 0.017 |
+| IIP3 at 6 GHz, model (dBm) | -1.46 | -3.60 | -0.02 | -2.23 |
+| third-order slope, -25 to -19 dBm (dB/dB) | 2.79 | 2.69 | 2.85 | 2.71 |
+| product's change in the last pass (dB) | 0.13 | 0.11 | 0.07 | 0.26 |
 
 S21 agrees to 1e-4 dB because the blocks' small-signal parameters are taken at the same operating point
-as the whole amplifier's, and the cascade is exact for a linear network. The damper's 80 ohm is counted
-in the NF as a passive block, and the model's NF equals the transistors' to 0.01 dB. Note that the
-transistors' NF at slow_hot, 6.09 dB, misses the specification's 6.0 dB.
+as the whole amplifier's, and the cascade is exact for a linear network. The input coil, C_in and the
+damper's 100 ohm are counted in the NF as passive blocks, and the model's NF equals the transistors' to
+0.01 dB. At tt the model trims at code 10 and the transistors at code 9. The band is flat there within a
+few hundredths of a dB, so both codes' detector differences lie within 0.014 dB of zero, and the model's
+difference sits about 0.01 dB below the transistors' (code 9: -0.011 against -0.001 dB, code 10: +0.004
+against +0.013 dB).
 
-The detector bench and `make model-records` were not rerun on the circuit with the input damper. On the
-circuit before it, the detector's error on the model was within 0.03 dB of the detector bench's, and the
-model's IIP3 at 6 GHz lay 0.2 to 0.4 dB above the whole amplifier's on transistors (-1.46, -3.80, -0.60
-and -2.02 dBm at tt, slow_cold, slow_hot and fast_cold). The records are in doc/model_records.md.
+The detector's error on the model is within 0.03 dB of the detector bench's. The whole amplifier's IIP3 on
+transistors and P1dB are in doc/model_records.md (`make model-records`).
 
 The fault that wires the NCAP to S- in the top level moves the transistors but not the model, whose
-wiring holds the NCAP across P+ and S+: at tt the worst error becomes 0.94 dB (model bench on the
-patched copy, circuit before the input damper, not rerun), and model_s21 fails.
+wiring holds the NCAP across P+ and S+, so model_s21 fails (FAULT_S_MINUS).
 
 ## NCAP lift
 
@@ -112,17 +112,17 @@ included, with no gmin or source stepping message.
 
 | figure (dB) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| model's trimmed code | 15 | 15 | 15 | 3 |
-| S21 at 10 GHz, trimmed code | 13.53 | 12.69 | 11.45 | 14.28 |
-| S21 at 10 GHz, without the cell | 12.44 | 11.37 | 10.32 | 13.45 |
-| S21 at 10 GHz, tail off | 11.83 | 10.76 | 9.66 | 12.84 |
-| ncap_lift_10g_db | 1.08 | 1.32 | 1.13 | 0.83 |
-| ncap_lift_tail_off_10g_db | 1.69 | 1.93 | 1.79 | 1.44 |
+| model's trimmed code | 10 | 15 | 15 | 2 |
+| S21 at 10 GHz, trimmed code | 13.58 | 12.86 | 11.64 | 14.26 |
+| S21 at 10 GHz, without the cell | 12.68 | 11.70 | 10.63 | 13.71 |
+| S21 at 10 GHz, tail off | 12.16 | 11.18 | 10.05 | 13.19 |
+| ncap_lift_10g_db | 0.90 | 1.16 | 1.01 | 0.55 |
+| ncap_lift_tail_off_10g_db | 1.42 | 1.68 | 1.59 | 1.07 |
 
 Each column comes from `signoff sim signoff/ulu_span.toml model --corner C`, on
 the model with blocks from the extracted NCAP cell and the schematic of the other blocks. The project row
-ncap_lift_10g (stretch, at least 0.7 dB at tt) is met with 1.08 dB. The cell with its tail off costs
-0.6 to 0.7 dB at 10 GHz against no cell at every corner, because its coupling capacitors, chokes and idle
+ncap_lift_10g (stretch, at least 0.7 dB at tt) is met with 0.90 dB. The cell with its tail off costs
+0.5 to 0.6 dB at 10 GHz against no cell at every corner, because its coupling capacitors, chokes and idle
 transistors still load P+ and S+, so the lift against the tail off is the larger figure.
 tests/test_model.py holds a known answer for both: a floating capacitor across P+ and S+ in a network whose
 S21 is a closed form.
