@@ -233,7 +233,8 @@ bench), where the cell saturates; the trim there lands at code 2.
        the mains' density (R22).
      - gain, 30 samples at tt and at slow_hot; band, 10 samples at slow_hot (project row
        s21_min_mismatch_slow_hot)
-     - gm_eff sigma 2.74 % at tt and 2.15 % at slow_hot (doc/bias.md). Least S21 at code 15 over 10 samples
+     - gm_eff sigma 2.74 % at tt and 2.15 % at slow_hot with the rebuilt bias, 3.06 % at tt on the final
+       blocks (input coil and damper added, doc/bias.md). Least S21 at code 15 over 10 samples
        at slow_hot 11.40 (worst of 10) dB against 10.5 dB.
    * - R21
      - Wake-up: the pMOS gate line pg drives tens of pF from a 10 uA core, so EN rising would take 0.3 to
@@ -250,7 +251,7 @@ bench), where the cell saturates; the trim there lands at code 2.
      - serious
      - Mains as unit emitters, core 8:64, replica of seven units counted in the supply. Budget σ ≤ 4 %.
      - gain, 30 samples at tt; power, tt (project row power_budget)
-     - Hand budget 3.2 %, measured 2.74 %. Supply 21.10 mW at tt, code 15, against 22 mW.
+     - Hand budget 3.2 %, measured 2.74 % with the rebuilt bias and 3.06 % on the final blocks. Supply 21.10 mW at tt, code 15, against 22 mW.
    * - R23
      - A lift of 0.7 dB over the amplifier without the cell needs a swing that only a larger C_E gives,
        and C_E of 120 fF took K at fast_cold to -3.68.

@@ -37,7 +37,7 @@ The datasheet is doc/datasheet.md.
 The NCAP now cancels. Its floating capacitance at 10 GHz runs from +8 fF at code 0 to -84 fF at code 15 at
 tt, where the signed-off cell reached only -30 fF, because the damper that sat across its collectors now
 sits from P+ to ground outside the cell. The bias is built from unit HBT instances, so the kit's
-per-instance area mismatch averages out (gm_eff sigma 2.74 % over 30 samples at tt, doc/bias.md). The
+per-instance area mismatch averages out (gm_eff sigma 3.06 % over 30 samples at tt, doc/bias.md). The
 plan's margin budgets are met for the ripple (at most 1.43 dB at every corner against 1.5 dB) and for K
 (at least 1.1 at every code and TEST state). The trimmed code is missed: 9 at tt and 2 at fast_cold lie
 inside their windows, but both slow corners still trim at code 15. doc/ncap.md gives the bound, and
@@ -50,99 +50,84 @@ are the locked corners (slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.
 HBT and res bcs, cap wcs, 1.26 V, -20 C). Each figure comes from `signoff sim signoff/ulu_span.toml BENCH
 --corner C --samples 0`, one bench at one corner at a time, run on 2026-12-24 on the committed blocks and
 layout (build/netlist/ncap_core.spice from `make netlist`). Mismatch rows come from the same command with
-`--samples 10` (ten fixed-seed samples at tt). The CI run's `signoff run` repeats every bench that a row
-judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone of this tree
-.ci/run took 22 min 45 s on 8 cores (make test 1365 s, of which pytest 51 s, the whole amplifier's spec
-check 990 s and its two circuit faults 286 s); both configurations end SIGNOFF PASS, and its worst figure
-of every row equals the table's. The benches that
-judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
+`--samples 10` (ten fixed-seed samples, at tt or at the row's corner). The CI run's `signoff run` repeats
+every bench that a row judges, and its report (build/signoff/ulu_span/report.json) is the record. CI_SENTENCE
+The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.12 |  |  |  | met |
-| function: gain.s21_6g_db | ≥ 10 dB | 14.12 | 13.80 | 12.88 | 14.90 | met |
-| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.31 | 12.50 | 11.08 | 14.51 | met |
-| ripple: trimmed.ripple_db | ≤ 2 dB | 0.81 | 1.36 | 1.91 | 0.45 | met |
-| ripple_code0 (printed): trimmed.ripple_code0_db | none | 2.02 | 2.78 | 3.20 | 1.75 | printed |
-| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.33 |  |  |  | met |
-| s11: trimmed.s11_max_db | ≤ -8 dB | -11.00 | -10.97 | -9.91 | -9.24 | met |
-| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.33 | 4.04 | 5.52 | 3.62 | met |
-| nf_stretch (stretch) | ≤ 5.0 dB | 4.33 | 4.04 | 5.52 | 3.62 | stretch, missed at slow_hot |
-| trimmed code (printed) |  | 15 | 15 | 15 | 8 |  |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.31 | 12.50 | 11.08 | 14.54 | met |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.81 | 1.36 | 1.91 | 0.41 | met |
-| held code (printed) |  | 15 | 15 | 15 | 15 |  |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.012 | 0.023 | 0.019 | 0.029 | met |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.018 | 0.029 | 0.030 | 0.023 | met |
-| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.313 worst | | | | met |
-| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.098 worst | | | | met |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.191 | 1.134 | 1.226 | 1.192 | met |
-| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.173 worst | | | | met |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.185 | 1.131 | 1.220 | 1.182 | met |
-| kick: kick.decay_ratio | ≤ 0.1 | 0.0072 | 0.0063 | 0.0058 | 0.0085 | met |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 13.97 |  |  |  | met |
+| function: gain.s21_6g_db | ≥ 10 dB | 13.97 | 13.69 | 13.03 | 14.61 | met |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | met |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.59 | met |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.49 | 2.24 | 2.84 | 1.00 | printed |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.28 |  |  |  | met |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.48 | -11.70 | -11.88 | -12.32 | met |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | met |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | stretch |
+| trimmed code (printed) |  | 9 | 15 | 15 | 2 |  |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | met |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.68 | met |
+| held code (printed) |  | 9 | 15 | 15 | 3 |  |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | 0.028 | 0.023 | 0.023 | met |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | 0.028 | 0.033 | 0.011 | met |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.19202 worst | | | | met |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.051211 worst | | | | met |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | 1.287 | 1.147 | met |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2295 worst | | | | met |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | 1.282 | 1.147 | met |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0064 | 0.0056 | 0.0049 | 0.0077 | met |
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | met |
-| power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 20.21 |  |  |  | met |
+| power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | met |
+| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | met |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB | | | 11.398 worst | | met |
 | model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.18 | -3.43 | -0.39 | -1.68 | stretch, met |
-| trimmed code, model bench / trimmed bench (printed) |  | 15 / 15 | 15 / 15 | 15 / 15 | 8 / 8 |  |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.46 | -3.60 | -0.02 | -2.23 | stretch |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | stretch |
+| trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 |  |
 
-The same benches with ncap_core simulated from its schematic (`signoff sim` with a copy of the
-configuration that has no layout key for it, same day, same blocks), for the rows that the cell moves:
-
-| row | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| function: gain.s21_6g_db | 14.13 | 13.84 | 12.92 | 14.87 |
-| s21_min | 13.45 | 12.67 | 11.28 | 14.42 |
-| ripple | 0.67 | 1.18 | 1.69 | 0.55 |
-| trim_gain_10g | 1.25 |  |  |  |
-| s11 | -12.41 | -12.39 | -11.38 | -8.90 |
-| nf | 4.29 | 3.98 | 5.47 | 3.63 |
-| trimmed code | 15 | 15 | 15 | 4 |
-| rollett (code 15) | 1.193 | 1.132 | 1.228 | 1.017 |
-| rollett_all_codes | 1.187 | 1.129 | 1.223 | 1.017 |
-
-The drawn cell's wiring costs 0.14 to 0.20 dB of least S21 and adds 0.14 to 0.22 dB of ripple at tt and
-the slow corners, where the trim is at code 15. At fast_cold the schematic's least K (1.017 at 26.4 GHz,
-a mode of the NCAP above the band) rises to 1.19 with the extracted wiring, whose capacitance loads the
-pair; the extraction holds capacitance only, no wire resistance or inductance.
-
-Printed alongside, at tt (extracted): gain.av_db 17.61 dB and gain.gm_eff 0.183 S. trimmed: S21 at 10 GHz
-rises from 11.98 dB at code 0 to 13.31 dB at code 15, and at every corner it rises at every code step,
-though by only 0.003 to 0.017 dB at the top codes, where the cell saturates in current. power.power_test_mw is
-20.59 mW. stability: least μ 1.097 (fast_cold); greatest |S11| from 10 to 30 GHz 0.97 (fast_cold).
-noise_split at the trimmed code, 6 GHz, share of the output noise at tt: source 40.2 %, stage 33.7 %,
-balun 20.6 %, NCAP 5.5 % (its coils 2.2 %, resistors 1.8 %, pair 1.5 %, DAC under 0.01 %), bias and
-detector under 0.01 %. ncap_block at slow_cold: the cell draws 0.13 mA at code 0 and 2.44 mA at code 15,
-with its tail at 0.22 V. balun (C_in, the balun and a 70 ohm differential port): S11 is -11.3, -9.4 and
--6.6 dB at 4, 6 and 10 GHz. res_noise: rppd, rsil and rhigh make the thermal noise of an ideal resistor
-within 0.01 %. The crossings are in doc/crossings.md; every crossing ran and met its rows, with least K
-1.179 and least μ 1.131.
+Printed alongside, at tt (extracted): gain.av_db 17.46 dB and gain.gm_eff 0.178 S. trimmed: S21 at
+10 GHz rises from 12.29 dB at code 0 to 13.61 dB at code 15. It rises at every code step at tt and
+both slow corners, by as little as 0.001 to 0.014 dB at the top codes, where the cell saturates in current.
+At fast_cold it peaks at codes 11 and 12 and falls 0.006 dB by code 15, and its first step is 0.47 dB,
+above the plan's 0.3 dB a step; the trim there lands at code 2. power.power_test_mw is 21.47 mW. stability: least μ 1.109 (fast_cold); greatest |S11| from
+10 to 30 GHz 0.79 (fast_cold), against 0.97 for the signed-off cell with its collector damper. noise_split at the
+trimmed code, 6 GHz, share of the output noise at tt: source 39.1 %, stage 33.4 %, balun
+20.0 %, NCAP 5.2 % (its coils 2.1 %, resistors 1.6 %, pair 1.5 %, DAC under 0.01 %),
+input damper 1.8 %, input coil 0.5 %, C_in 0.04 %, bias and detector under 0.01 %. ncap_block
+at tt: the cell's floating capacitance at 10 GHz runs from +8.4 fF at code 0 to -83.9 fF at code 15, and
+it draws 0.18 mA at code 0 and 3.44 mA at code 15; at slow_cold 2.44 mA at code 15, with its tail at
+0.22 V. balun (the input coil, C_in, the input damper and the balun into a 70 ohm differential port): S11
+is -9.95, -9.21 and -8.52 dB at 4, 6 and 10 GHz at tt. The crossings (`make crossings`, doc/crossings.md) all ran and met their rows, with least K
+1.102 (ss with bcs passives, 1.14 V, -20 C) and least μ 1.074.
 
 Model (model bench, blocks from the extracted cell and the schematic of the others; doc/model.md): S21
-at 6 GHz agrees with the transistors within 1.2e-4 dB over the 16 codes at every corner, its trim picks
-the transistors' code at every corner (15, 15, 15, 8), its NF at that code equals the trimmed bench's to
-0.01 dB, and its detector error is 0.000 to 0.040 dB. Its IIP3 at 6 GHz comes from a large-signal solution
-of its blocks, in which the second-order terms mix back; it lies 0.2 to 0.4 dB above the whole amplifier's
-on transistors at every corner (tt -1.18 against -1.46 dBm, `make model-records`). The records over the
-band, with P1dB from the transistors (-8.75 dBm at 6 GHz, tt), are in doc/model_records.md.
+at 6 GHz agrees with the transistors within 1.2e-4 dB over the 16 codes at every corner, and its NF at
+its trimmed code equals the trimmed bench's within 0.01 dB. Its trim picks the transistors' code at three
+corners (15, 15, 2) and code 10 against 9 at tt, where the band is flat within a few hundredths of a dB
+around those codes. Its detector error is 0.002 to 0.032 dB. Without the cell the amplifier's S21 at
+10 GHz is 12.68, 11.70, 10.63 and 13.71 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts
+10 GHz by 0.90, 1.16, 1.01 and 0.55 dB at the model's trimmed code, and by 1.42 to
+1.68 dB over the same cell with its tail off. The signed-off cell lifted 10 GHz by 0.15 dB at tt and
+0.03 dB at slow_hot over no cell. The records over the band, with IIP3 and P1dB on transistors, are in
+doc/model_records.md (`make model-records`).
 
-Faults (each a [[fault]] entry, applied by the sign-off tool to a copy): the NCAP wired to S- in the top
-level leaves the model apart from the transistors by 0.94 to 1.05 dB over the four corners (model_s21
-fails); one cross-coupling
-capacitor returned to its own transistor, in the schematic and drawn so, breaks the pair's loop, so the
-stability and kick benches cannot see it (K rises), but the trim no longer lifts S21 at 10 GHz
-(trim_gain_10g 0.11 dB at tt, fails); and the layout fault of signoff/ncap_core.toml fails LVS. Each was
-checked by hand once on a patched copy, with the clean copy passing the same row.
+Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from `signoff run
+signoff/ulu_span.toml --only faults` on this tree): the NCAP wired to S- in the top level leaves the model
+apart from the transistors by 1.35, 1.60, 1.69 and 1.28 dB (tt, slow_cold, slow_hot, fast_cold), so
+model_s21 fails; one cross-coupling capacitor returned to its own transistor, in the schematic and drawn
+so, breaks the pair's loop, so the stability and kick benches cannot see it (K rises), but the trim no
+longer lifts S21 at 10 GHz (trim_gain_10g 0.12 dB at tt, fails); and the layout fault of
+signoff/ncap_core.toml fails LVS.
 
-The budgets of the plan against these runs: S21(6 GHz) at code 8 is 14.12 dB at tt against 13.0 dB, the
-least S21 over the band is at least 11.08 dB at every corner against 10.5 dB, NF is 4.33 dB at tt and
-5.52 dB at slow_hot against 5.0 and 5.8 dB, and the supply is 20.21 mW at tt, code 15, against 22.7 mW.
-Missed: the trimmed code is 15 at tt and at both slow corners, against 6 to 10 at tt and 2 to 13 at every
-corner; S11 at the trimmed code is -9.24 dB at fast_cold and -9.91 dB at slow_hot, against -10 dB; and the
-least Rollett K is 1.13 to 1.19 in the band at tt, slow_cold and fast_cold against 1.2 (1.23 at slow_hot).
-Margins that are thin: ripple 1.91 dB at slow_hot against 2 dB. doc/design-notes.md gives the attempts and
-the reasons, and doc/ncap.md the NCAP's sizing.
+The budgets of the plan against these runs. Met: the ripple is at most 1.43 dB at every corner against 1.5 dB;
+K is at least 1.147 at every code and TEST state against 1.1; gm_eff's sigma over 30
+samples at tt is 3.06 % against 4 % (doc/bias.md); the least S21 at code 15 over 10 samples at slow_hot is
+11.398 dB against 10.5 dB; the supply at tt, code 15, is 21.10 mW against 22 mW; S11 at the trimmed code
+is -11.70 dB or less at every corner against -10 dB; NF is 4.36 dB at tt and 5.56 dB at slow_hot
+against 5.0 and 5.8 dB. Missed: the trimmed code is 15 at both slow corners against 1 to 14 (9 at tt and 2
+at fast_cold lie inside their windows). doc/ncap.md gives the bound and doc/design-notes.md the attempts.
 
 ## Layout
 

@@ -86,13 +86,16 @@ and the mean behind the last column is taken from the 30 samples' logs.
 | S21 at 6 GHz, code 8 | tt | 14.00 dB | 13.85 dB | 14.28 dB | 0.129 dB | |
 | S21 at 6 GHz, code 8 | slow_hot | 13.12 dB | 12.99 dB | 13.34 dB | 0.102 dB | |
 
-The measured 2.74 % at tt is inside the 4 % budget and below the hand figure. Thirty samples give a sigma
-to about ±13 %, and the hand budget leaves out the resistors and the pMOS mirror.
+These runs were made on the rebuilt bias before the input coil, the input damper and the 2.5 nH feedback
+coils (doc/ncap.md). The same command at tt on the final blocks gives gm_eff 0.1671 to 0.1875 S with a
+sigma of 0.00545 S (3.06 %, nominal 0.1781 S), and S21 at 6 GHz 13.69 to 14.25 dB (sigma 0.15 dB). Both
+are inside the 4 % budget and below the hand figure. Thirty samples give a sigma to about ±13 %, and the
+hand budget leaves out the resistors and the pMOS mirror.
 
 The gain where it is least is held by the project's row s21_min_mismatch_slow_hot, the least S21 over the
 band grid at code 15 in ten samples at slow_hot (band bench, `signoff sim signoff/ulu_span.toml band
---corner slow_hot --samples 10 --out DIR`, schematic with the extracted NCAP cell). It gave 11.08 to
-11.22 dB (sigma 0.050 dB) against 10.5 dB, and 11.16 dB without mismatch.
+--corner slow_hot --samples 10 --out DIR`, schematic with the extracted NCAP cell). On the final blocks
+it gave 11.40 to 11.77 dB (sigma 0.117 dB) against 10.5 dB; before the margin work, 11.08 to 11.22 dB.
 
 The band bench also prints the ripple at code 15, which is 2.08 dB at slow_hot without mismatch and 2.01
 to 2.22 dB in the ten samples. The trim picks code 15 at slow_hot, and the trimmed bench gives the same

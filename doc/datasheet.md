@@ -83,19 +83,19 @@ use the code that the production trim picks in the same run.
 | nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
 | nf_stretch (stretch) | ≤ 5.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
 | trimmed code (printed) |  | 9 | 15 | 15 | 2 | extracted (trimmed) |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | ? | 11.64 | 14.11 | extracted (held) |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | ? | 1.43 | 0.68 | extracted (held) |
-| held code (printed) |  | 9 | ? | 15 | 3 | extracted (held) |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | ? | ? | ? | extracted (detector) |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | ? | ? | ? | extracted (detector) |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | extracted (held) |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.68 | extracted (held) |
+| held code (printed) |  | 9 | 15 | 15 | 3 | extracted (held) |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | 0.028 | 0.023 | 0.023 | extracted (detector) |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | 0.028 | 0.033 | 0.011 | extracted (detector) |
 | detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.19202 worst |  |  |  | extracted (detector) |
 | detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.051211 worst |  |  |  | extracted (detector) |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | ? | 1.147 | extracted (stability) |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | 1.287 | 1.147 | extracted (stability) |
 | rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2295 worst |  |  |  | extracted (stability) |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | ? | 1.147 | extracted (stability) |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | 1.282 | 1.147 | extracted (stability) |
 | kick: kick.decay_ratio | ≤ 0.1 | 0.0064 | 0.0056 | 0.0049 | 0.0077 | extracted (kick) |
-| startup: startup.start_ratio | 0.95 to 1.05 | ? | ? | ? | ? | schematic (startup) |
-| startup_branch (project row, review R11) | ≤ 1 uA | ? | ? | ? | ? | schematic (startup) |
+| startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (startup) |
+| startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | schematic (startup) |
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | extracted (power) |
 | power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | extracted (power) |
 | s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.398 worst |  | extracted (band) |
@@ -185,31 +185,37 @@ transistors within 2e-4 dB):
 
 | corner, code | state | 4 GHz | 6 GHz | 8 GHz | 10 GHz |
 |---|---|---|---|---|---|
-CELL_TABLE
+| tt, code 10 | cell at the trimmed code | 13.59 | 13.97 | 13.95 | 13.58 |
+| tt, code 10 | without the cell | 14.10 | 14.05 | 13.69 | 12.68 |
+| tt, code 10 | tail off | 13.70 | 13.66 | 13.31 | 12.16 |
+| slow_hot, code 15 | cell at the trimmed code | 12.85 | 13.03 | 12.60 | 11.64 |
+| slow_hot, code 15 | without the cell | 13.40 | 13.11 | 12.32 | 10.63 |
+| slow_hot, code 15 | tail off | 12.96 | 12.70 | 11.89 | 10.05 |
 
-Without the cell the band tilts down by LIFT_NOTE. The cell lifts 10 GHz by its trimmed code and, with
+Without the cell, S21 falls 1.42 dB from 4 to 10 GHz at tt and 2.77 dB at slow_hot. The cell lifts 10 GHz by its trimmed code and, with
 its chokes, pulls 4 GHz down; with its tail off it only loads P+ and S+.
 
 ## Stability
 
 The NCAP is positive feedback, so Rollett's K is held above 1 from 0.1 to 30 GHz at code 15 (locked row)
 and at every code in both TEST states (project row), on at least 200 points a decade refined near each
-minimum. In the stability bench (extracted) the least K over every code and state is K_TT, K_SC, K_SH and
-K_FC at tt, slow_cold, slow_hot and fast_cold. At fast_cold it lies at 13.4 GHz, code 15, where the input
+minimum. In the stability bench (extracted) the least K over every code and state is 1.229, 1.175, 1.282 and
+1.147 at tt, slow_cold, slow_hot and fast_cold. At fast_cold it lies at 13.4 GHz, code 15, where the input
 damper holds the NCAP's negative conductance; at the other corners it lies in the band. The least μ is
-MU_MIN, and the greatest |S11| from 10 to 30 GHz is S11_ABOVE (0.97 with the cell's former collector
+1.109 (fast_cold, 13.6 GHz), and the greatest |S11| from 10 to 30 GHz is 0.79 (fast_cold) (0.97 with the cell's former collector
 damper). A current step into S+ at code 15 rings down to under 1 % of its early swing within 10 ns at
-every corner (kick bench, extracted). CROSSINGS_NOTE
+every corner (kick bench, extracted). The crossings of the ranges, run once outside CI, keep K at 1.102 or more and μ at 1.074 or
+more (doc/crossings.md).
 
 ## Mismatch
 
 Fixed-seed mismatch samples drawn by the sign-off tool from the mismatch sections of the kit's models,
-extracted NCAP cell. At tt over ten samples the detector's error stays at or below DET0_MM dB at code 0 and
-DET15_MM dB at code 15, and K at code 15 at or above K_MM (detector and stability benches). At slow_hot over
-ten samples the least S21 over the band at code 15 is at least BAND_MM dB (band bench, project row). The
+extracted NCAP cell. At tt over ten samples the detector's error stays at or below 0.192 dB at code 0 and
+0.051 dB at code 15, and K at code 15 at or above 1.230 (detector and stability benches). At slow_hot over
+ten samples the least S21 over the band at code 15 is at least 11.40 dB (band bench, project row). The
 kit draws each npn13G2 instance's emitter area on its own, so the stage's mains (thirty Nx=1 a side), the
 replica (seven units) and the reference core (8:64) are built from unit instances. gm_eff then spreads with
-a sigma of GM_SIGMA over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain --corner tt --samples
+a sigma of 3.06 % (0.1671 to 0.1875 S) over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain --corner tt --samples
 30`), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the other corners.
 
 ## Linearity

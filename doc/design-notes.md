@@ -98,7 +98,7 @@ Kept: a 0.3 nH coil in series with C_in, which cancels the capacitance that P+ s
 fast_cold and code 1 the input impedance was 74 - j48 ohm there) and lowers NF by itself; a lighter input
 damper (100 ohm and 80 fF); 2.5 nH feedback coils. Result: [extracted run] trimmed bench, ripple
 0.43, 0.83, 1.43 and 0.59 dB, NF 4.36, 4.04, 5.56 and 3.73 dB, S11 -13.48, -11.70, -11.88 and -12.32 dB, trimmed code 9, 15, 15 and 2 (tt, slow_cold, slow_hot, fast_cold);
-stability bench, least K K_ROW. The ripple budget is met; the trim window is not, because the code-0
+stability bench, least K over every code and TEST state 1.229, 1.175, 1.282 and 1.147. The ripple budget is met; the trim window is not, because the code-0
 tilt spreads about 2 dB over the corners against a swing of 1.6 dB, and the cell's -C saturates near C_E
 (1.33 and 2 times the DAC current moved slow_hot's code-15 tilt by 0.06 and 0.10 dB). doc/ncap.md gives
 the bound.
