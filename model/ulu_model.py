@@ -2,7 +2,7 @@
 
 Nodes of the whole amplifier, as the architecture wires them:
 
-    RFIN --C_in-- P+ ==balun== S+ (INP), S- (INN) == stage == OUTP, OUTN -- 100 ohm
+    RFIN --L_in, C_in-- P+ ==balun== S+ (INP), S- (INN) == stage == OUTP, OUTN -- 100 ohm
                   P+ --NCAP-- S+
                   P+ --damper-- ground
 
@@ -18,7 +18,7 @@ block at temperature T has C = 2 k T (Y + Y^H). The noise factor is
     F = 1 + sum over blocks of t^T C t*  /  (|t_RFIN|^2 4 k T0 / 50).
 
 The balun is the lumped model of blocks/transformer.sp (model/interwinding.py, scikit-rf) at the corner's
-cap_cpara and temperature; C_in, the input damper, the NCAP cell and the stage come from their block runs
+cap_cpara and temperature; the input coil with C_in, the input damper, the NCAP cell and the stage come from their block runs
 (model/blocks.py).
 
 The NCAP's lift is S21 at a code less S21 with the cell in another state: REMOVED (its block, coils and all,
