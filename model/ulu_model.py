@@ -3,8 +3,8 @@
 Nodes of the whole amplifier, as the architecture wires them:
 
     RFIN --L_in, C_in-- P+ ==balun== S+ (INP), S- (INN) == stage == OUTP, OUTN -- 100 ohm
-                  P+ --NCAP-- S+
-                  P+ --damper-- ground
+                        P+ --NCAP-- S+
+                        P+ --damper-- ground
 
 The source is its Norton form (EMF Vs = 1 behind 50 ohm), so with Z = Y^-1
 
