@@ -110,8 +110,9 @@ around those codes. Its detector error is 0.002 to 0.032 dB. Without the cell th
 10 GHz is 12.68, 11.70, 10.63 and 13.71 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts
 10 GHz by 0.90, 1.16, 1.01 and 0.55 dB at the model's trimmed code, and by 1.42 to
 1.68 dB over the same cell with its tail off. The signed-off cell lifted 10 GHz by 0.15 dB at tt and
-0.03 dB at slow_hot over no cell. The records over the band, with IIP3 and P1dB on transistors, are in
-doc/model_records.md (`make model-records`).
+0.03 dB at slow_hot over no cell. The records over the band, with IIP3 and P1dB on transistors
+(doc/model_records.md, `make model-records`), were not renewed for this revision: a corner takes 36 to
+41 minutes, and the run was stopped before it wrote its record. They still describe the design before it.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from `signoff run
 signoff/ulu_span.toml --only faults` on this tree): the NCAP wired to S- in the top level leaves the model

@@ -223,8 +223,12 @@ a sigma of 3.06 % (0.1671 to 0.1875 S) over 30 samples at tt (`signoff sim signo
 The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 GHz apart at -25 and
 -19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
 on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
-IIP3 on transistors at 6 GHz checks the model. All from `make model-records` (doc/model_records.md), on
-2026-12-24, extracted NCAP cell.
+IIP3 on transistors at 6 GHz checks the model. The table below is from `make model-records`
+(doc/model_records.md) on the design before this revision (collector damper in the cell, bias from single
+instances, no input coil or input damper). `make model-records` was started on the present blocks, but it
+takes 36 to 41 minutes a corner on a loaded machine and was stopped before it wrote its record, so the
+table was not renewed. On the present blocks the model bench gives IIP3 at 6 GHz of -1.46, -3.60, -0.02
+and -2.23 dBm (tt, slow_cold, slow_hot, fast_cold), within 0.4 dB of the earlier figures.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|

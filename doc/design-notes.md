@@ -237,6 +237,13 @@ DAC. The parallel fingers are now merged into one device per group before simula
 
 ## Benches
 
+**trimmed bench timed out in a full run.** [CI run on a clean clone] With the bias built from unit
+instances (72 HBTs in the core, 67 in the stage) every transistor-level run takes about twice as long,
+and with every bench of `signoff run` sharing 8 cores the trimmed bench at slow_hot had not finished
+after its 20 minutes, so s21_min, ripple, s11 and nf had no value there and the spec check failed. Fix:
+the command benches and the detector get 60 minutes (signoff/ulu_span.toml). The whole run then takes
+longer than the 30 minutes that CI aims at (README).
+
 **gain bench, gm_eff.** Altering the load resistor to 1 mohm to read the short-circuit current leaves
 its 10 nF DC block in the branch (2.7 ohm at 6 GHz), so a current taken across the whole branch is
 wrong; gm_eff is read from the drop across the resistor alone, V(OUTP) - V(oblk).

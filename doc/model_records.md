@@ -1,5 +1,9 @@
 # Model records
 
+These records belong to the design before the NCAP's damper moved to P+, the input coil was added and the
+bias was rebuilt from unit instances. They were not rerun on the present blocks (doc/datasheet.md, section
+"Linearity"); `make model-records` renews them.
+
 Written by `make model-records` (records/model.py), which runs the bench model_records (benches/model_records.py) once per corner through the sign-off tool, so the blocks are simulated with the corner's models and the NCAP cell as extracted. S21, S11, NF and the detector's error by code are the model's (service state; the detector's error in the trim state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is given, with the product's slope between the levels and its change in the solution's last pass. P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the same code. The model gives no P1dB: its large-signal runs hold each port's DC and so miss the compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz from the same two tones.
 
 ## tt
