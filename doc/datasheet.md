@@ -228,7 +228,7 @@ IIP3 on transistors at 6 GHz checks the model. The table below is from `make mod
 instances, no input coil or input damper). `make model-records` was started on the present blocks, but it
 takes 36 to 41 minutes a corner on a loaded machine and was stopped before it wrote its record, so the
 table was not renewed. On the present blocks the model bench gives IIP3 at 6 GHz of -1.46, -3.60, -0.02
-and -2.23 dBm (tt, slow_cold, slow_hot, fast_cold), within 0.4 dB of the earlier figures.
+and -2.23 dBm (tt, slow_cold, slow_hot, fast_cold), within 0.6 dB of the earlier figures.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|
