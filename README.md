@@ -51,7 +51,12 @@ HBT and res bcs, cap wcs, 1.26 V, -20 C). Each figure comes from `signoff sim si
 --corner C --samples 0`, one bench at one corner at a time, run on 2026-12-24 on the committed blocks and
 layout (build/netlist/ncap_core.spice from `make netlist`). Mismatch rows come from the same command with
 `--samples 10` (ten fixed-seed samples, at tt or at the row's corner). The CI run's `signoff run` repeats
-every bench that a row judges, and its report (build/signoff/ulu_span/report.json) is the record. CI_SENTENCE
+every bench that a row judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone
+of this tree (commit a9c5cd2) .ci/run passed with an empty HOME: make test took 2643 s (44 min) on 8 cores,
+of which pytest 46 s (389 passed), the whole amplifier's spec check 1969 s and its two circuit faults
+592 s, and both configurations end SIGNOFF PASS. That misses the 30 minutes that CI aims at: the bias
+built from unit instances doubles the time of every transistor-level run. The later commits change
+only documents.
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
