@@ -1,5 +1,7 @@
 * lna_stage
-.subckt lna_stage inp inn outp outn vdd gnd ibias
+.subckt lna_stage inp inn outp outn vdd gnd ibias fbp fbqp fbn fbqn lp ln
+* The four coils (feedback, fbp to fbqp and fbn to fbqn; loads, lp to outp and ln to outn) sit in the top
+* level: the kit has no inductor model, so the drawn cell gives a port at each coil end.
 
 * INPUT PAIR
 * Thirty unit emitters a side keep the emitter resistance near 1 ohm, so gm_eff stays near 0.18 S at 6.3 mA.
@@ -69,21 +71,16 @@ xq2_29 outn inn gnd gnd npn13G2 Nx=1
 xq2_30 outn inn gnd gnd npn13G2 Nx=1
 
 * SHUNT FEEDBACK
-* The coil in series with RF weakens the feedback toward 10 GHz and so cancels the input pole of the
-* pair's Miller capacitance. At 2.5 nH the stage rises a little toward 10 GHz, which takes part of the
-* balun's droop off the NCAP. A larger coil raises S11 at 10 GHz at fast_cold.
+* RF, then the feedback coil (top level, fbp to fbqp), then the DC block to the base.
 xrfp outp fbp gnd rppd w=4u l=4.2u                    ; RF 290 ohm, noise against the input match
-xlfp fbp fbqp coil l=2.5n q=12 fq=6g srf=26g rdc=1
 xcfp fbqp inp cap_cmim w=35.4u l=35.4u                ; 1.9 pF, DC block
 xrfn outn fbn gnd rppd w=4u l=4.2u
-xlfn fbn fbqn coil l=2.5n q=12 fq=6g srf=26g rdc=1
 xcfn fbqn inn cap_cmim w=35.4u l=35.4u
 
 * LOADS
+* The load resistor to vdd, then the load coil (top level, lp to outp).
 xrlp vdd lp gnd rppd w=20u l=0.5u                     ; 10 ohm, 65 mV at 6.5 mA
-xllp lp outp coil l=5n q=12 fq=6g srf=21g rdc=2
 xrln vdd ln gnd rppd w=20u l=0.5u
-xlln ln outn coil l=5n q=12 fq=6g srf=21g rdc=2
 
 * REPLICA BIAS
 * Seven unit emitters at the mains' current density, 210 uA each. The base resistor is 30/7 RB, so the

@@ -30,7 +30,18 @@ xle1 ne1 nt coil l=25n q=7 fq=4g srf=8g rdc=14     ; 8.5 turns, 6 um wide, 280 u
 xle2 ne2 nt coil l=25n q=7 fq=4g srf=8g rdc=14
 
 * AMPLIFIER
-xs inp inn outp outn vdd gnd i_lna lna_stage
+xs inp inn outp outn vdd gnd i_lna sfp sfqp sfn sfqn slp sln lna_stage
+
+* STAGE COILS
+* Estimated TopMetal2 spirals beside the stage cell (sizes from the modified Wheeler formula, 2 um
+* gaps). The feedback coil in series with RF weakens the feedback toward 10 GHz and so cancels the input
+* pole of the pair's Miller capacitance. At 2.5 nH the stage rises a little toward 10 GHz, which takes part
+* of the balun's droop off the NCAP; a larger coil raises S11 at 10 GHz at fast_cold. The load coils peak
+* the collectors toward 10 GHz.
+xslfp sfp sfqp coil l=2.5n q=12 fq=6g srf=26g rdc=1    ; 2.5 turns, 8 um wide, 210 um across
+xslfn sfn sfqn coil l=2.5n q=12 fq=6g srf=26g rdc=1
+xsllp slp outp coil l=5n q=12 fq=6g srf=21g rdc=2      ; 3.5 turns, 8 um wide, 240 um across
+xslln sln outn coil l=5n q=12 fq=6g srf=21g rdc=2
 
 * BIAS
 xb vdd gnd i_lna i_dac i_det test bias
