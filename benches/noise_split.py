@@ -12,21 +12,22 @@ from model import trim  # noqa: E402
 from trimmed import CONTROL_START, SOURCE, transistor_trim  # noqa: E402
 
 # Device groups: the first pattern that matches a device's path wins. The NCAP cell's devices are grouped
-# by their models, read from the netlist, because the extracted cell names them X0, X1 and so on. Its
-# coils sit in the top level beside the cell, so they are grouped by their instance names there. The input
-# coil is a top-level xl* too, so its group comes first.
+# by their models, read from the netlist, because the extracted cell names them X0, X1 and so on. The
+# coils of both drawn cells sit in the top level beside them, so they are grouped by their instance names
+# there (xlc and xle for the NCAP's, xsl for the stage's); a coil of another name is in no group and fails.
 HEAD = [
     ("balun", r"\.xdut\.xt\."),
     ("input_cap", r"\.xdut\.xcin\."),
     ("input_coil", r"\.xdut\.xlin\."),
     ("input_damper", r"\.xdut\.x[rc]dp\."),
     ("stage", r"\.xdut\.xs\."),
+    ("stage_coils", r"\.xdut\.xsl[fl][pn]\."),
 ]
 NCAP_KINDS = {"npn13g2": "ncap_pair", "sg13_lv_nmos": "ncap_dac", "sg13_lv_pmos": "ncap_dac",
               "rppd": "ncap_resistors", "rsil": "ncap_resistors"}
 TAIL = [
     ("ncap_other", r"\.xdut\.xn\."),
-    ("ncap_coils", r"\.xdut\.xl"),
+    ("ncap_coils", r"\.xdut\.xl[ce][12]\."),
     ("bias", r"\.xdut\.xb\."),
     ("detector", r"\.xdut\.xd\."),
     ("fixture", r"^r\w+$"),

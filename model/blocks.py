@@ -3,8 +3,8 @@
 Every run goes through rfsim.spice with whole=False, so it loads the sign-off tool's corner header and cell
 netlist (the NCAP cell as extracted) or, by hand, the kit's typical models and the schematic blocks. The
 blocks are placed here by the model's own wiring, never by blocks/ulu_span.sp's: only element values
-(the input coil and C_in, the input damper, the NCAP's coils, the wire loads) are read from the top level, by instance
-name.
+(the input coil and C_in, the input damper, the NCAP's and the stage's coils, the wire loads) are read from the
+top level, by instance name.
 
 Y-parameters come from ngspice's .sp (its Y_i_j vectors). Noise comes as the correlation matrix of the
 short-circuit noise currents at the ports, C_ij = <I_i I_j*> (one-sided, A^2/Hz), read from .noise with
@@ -47,18 +47,24 @@ TWO_TONE_WINDOW_S = 10e-9    # one common period of tones 0.1 GHz apart
 LEVELS_DBM = (-25.0, -19.0)  # each tone, available at RFIN: third order, above the simulator's floor
 CONVERGED_DB = 0.5           # the product's change in the last pass
 
-# the stage with its bias block and the detector on its outputs; the DAC output into a stand-in diode
+# the stage with its coils, its bias block and the detector on its outputs; the DAC output into a stand-in
+# diode
 STAGE_TEXT = """.param test=0
 vdd vdd 0 {vdd}
 vtest testpin 0 {test*vdd}
 rtest testpin test 100
-xs inp inn outp outn vdd 0 i_lna lna_stage
+xs inp inn outp outn vdd 0 i_lna sfp sfqp sfn sfqn slp sln lna_stage
 xb vdd 0 i_lna i_dac i_det test bias
 xd outp outn detp detn test vdd 0 i_det detector
 rdetp detp 0 1meg
 rdetn detn 0 1meg
 xqdac i_dac i_dac 0 0 npn13G2 Nx=1
 """
+
+
+NCAP_COILS = ("xlc1", "xlc2", "xle1", "xle2")
+STAGE_COILS = {"xslfp": ("sfp", "sfqp"), "xslfn": ("sfn", "sfqn"), "xsllp": ("slp", "outp"),
+               "xslln": ("sln", "outn")}
 
 
 class BlockError(RuntimeError):
@@ -73,11 +79,13 @@ class TopValues:
     c_in: str                 # the input coil and C_in in series, nodes a (RFIN) and b (P+)
     damper: tuple[str, str]   # the input damper's R and C, P+ as node a, ground as 0
     coils: tuple[str, ...]    # the NCAP's four coils, nodes as in the top level
+    stage_coils: tuple[str, ...]  # the stage's feedback and load coils, nodes as in the top level
     wires: dict               # wire load name -> farads
 
 
 def top_values(path=TOP) -> TopValues:
-    """C_in, the input damper, the NCAP's coils and the wire loads, by instance name, from the top level."""
+    """C_in, the input damper, the NCAP's and the stage's coils and the wire loads, by instance name, from the
+    top level."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path}: no such file")
@@ -86,15 +94,25 @@ def top_values(path=TOP) -> TopValues:
         words = line.split(";")[0].split()
         if words and not words[0].startswith("*"):
             lines[words[0].lower()] = words
-    need = ["xlin", "xcin", "xrdp", "xcdp", "xlc1", "xlc2", "xle1", "xle2", "cwrf", "cwpp", "cwip", "cwin", "cwop",
-            "cwon"]
+    wire_names = ["cwrf", "cwpp", "cwip", "cwin", "cwop", "cwon"]
+    need = ["xlin", "xcin", "xrdp", "xcdp", *NCAP_COILS, *STAGE_COILS, *wire_names]
     missing = [name for name in need if name not in lines]
     if missing:
         raise BlockError(f"{path}: no {', '.join(missing)} in the top level")
-    coils = tuple(" ".join(lines[name]) for name in ("xlc1", "xlc2", "xle1", "xle2"))
-    wires = {name: wire_value(lines[name][3], name) for name in need[8:]}
+    coils = tuple(" ".join(lines[name]) for name in NCAP_COILS)
+    stage_coils = tuple(coil_line(lines[name], STAGE_COILS[name], path) for name in STAGE_COILS)
+    wires = {name: wire_value(lines[name][3], name) for name in wire_names}
     return TopValues(input_lines(lines["xlin"], lines["xcin"], path), damper_lines(lines["xrdp"], lines["xcdp"], path),
-                     coils, wires)
+                     coils, stage_coils, wires)
+
+
+def coil_line(words, nodes, where):
+    """A stage coil's instance line, checked to be a coil between the nodes that STAGE_TEXT gives it."""
+    if len(words) < 4 or words[3].lower() != "coil":
+        raise BlockError(f"{where}: {words[0]} is not a coil")
+    if {node.lower() for node in words[1:3]} != set(nodes):
+        raise BlockError(f"{where}: {words[0]} is not between {' and '.join(nodes)}")
+    return " ".join(words)
 
 
 def input_lines(coil, capacitor, where):
@@ -314,22 +332,28 @@ def run_ncap_tail_off(folder, top: TopValues):
     return y_matrix(folder / "ncap_y_tail_off.txt", 2, GRID_HZ)[1]
 
 
-def run_stage(folder):
+def stage_text(top: TopValues):
+    """The stage with its four coils, its bias block and the detector."""
+    return "\n".join([STAGE_TEXT, *top.stage_coils])
+
+
+def run_stage(folder, top: TopValues):
     """Service and trim states' Y[f, 4, 4] over the grid, and the service state's C[f, 4, 4] over the band;
     ports inp, inn, outp, outn."""
     folder = Path(folder)
+    text = stage_text(top)
     ports = ["inp", "inn", "outp", "outn"]
     control = [".control", *CONTROL]
     for test in (0, 1):
         control += [f"alterparam test={test}", "reset", f"sp {GRID_CARD}",
                     f"wrdata stage_y{test}.txt {y_vectors(4)}", "destroy all"]
-    spice.run("model_stage_sp", "\n".join([STAGE_TEXT, *sp_ports(ports, dc_block=True), *control, ".endc"]),
+    spice.run("model_stage_sp", "\n".join([text, *sp_ports(ports, dc_block=True), *control, ".endc"]),
               folder, whole=False)
     ys = {test: y_matrix(folder / f"stage_y{test}.txt", 4, GRID_HZ)[1] for test in (0, 1)}
     probe_lines, outputs = noise_probes(ports, dc_block=True)
     control = [".options sparse", ".control", *CONTROL, "alterparam test=0", "reset",
                *noise_commands(outputs, "stage_n")]
-    spice.run("model_stage_noise", "\n".join([STAGE_TEXT, *probe_lines, *control, ".endc"]), folder, whole=False)
+    spice.run("model_stage_noise", "\n".join([text, *probe_lines, *control, ".endc"]), folder, whole=False)
     return ys, noise_correlation(outputs, folder, "stage_n", 4)[1]
 
 
@@ -403,7 +427,7 @@ def run_all(folder, workers=4, shapes=None):
                 "damper": pool.submit(run_damper, folder / "input", top),
                 "ncap": pool.submit(run_ncap, folder / "ncap", top),
                 "ncap_tail_off": pool.submit(run_ncap_tail_off, folder / "ncap", top),
-                "stage": pool.submit(run_stage, folder / "stage")}
+                "stage": pool.submit(run_stage, folder / "stage", top)}
         runs = {"top": top, **{name: job.result() for name, job in jobs.items()}}
         runs["detector"] = run_detector(folder / "detector", shapes(runs), map_function=pool.map)
         return runs
@@ -415,7 +439,7 @@ def third_order_runner(top: TopValues, code, folder, window_s, map_function=map)
     """A callable for ulu_model.Model.third_order: runs the stage (service state) and the NCAP at code,
     each driven at its ports by the given tones, and returns each block's currents {block: {port: {f: I}}}.
     Each call's runs go to folder under its tag."""
-    texts = {"stage": STAGE_TEXT, "ncap": ncap_text(top, code)}
+    texts = {"stage": stage_text(top), "ncap": ncap_text(top, code)}
 
     def run(drive, fit_hz, tag):
         def one(block):

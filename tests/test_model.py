@@ -212,6 +212,9 @@ def test_top_level_values_are_read():
     assert top.c_in.splitlines()[0].startswith("xlin a m coil ")
     assert top.c_in.splitlines()[1].startswith("xcin m b cap_cmim")
     assert len(top.coils) == 4 and all(" coil " in f" {line} " for line in top.coils)
+    assert [line.split()[:3] for line in top.stage_coils] == [["xslfp", "sfp", "sfqp"], ["xslfn", "sfn", "sfqn"],
+                                                              ["xsllp", "slp", "outp"], ["xslln", "sln", "outn"]]
+    assert "l=2.5n" in top.stage_coils[0] and "l=5n" in top.stage_coils[2]
 
 
 def test_garbled_wire_value_fails(tmp_path):
@@ -236,6 +239,9 @@ def test_top_level_damper_is_read_as_a_block_of_its_own():
     ("xrdp pp dpp gnd rsil w=1u l=13.2u", "xrdp pp dpp gnd rdamper", "not a kit resistor"),
     ("xcdp dpp gnd cap_cmim", "xcdp dpp gnd rsil", "not a cap_cmim"),
     ("xcdp dpp gnd cap_cmim", "xcdp dpp inp cap_cmim", "series R-C"),
+    ("xsllp slp outp coil", "xsload slp outp coil", "no xsllp"),
+    ("xslfn sfn sfqn coil", "xslfn sfn sfqn cap_cmim", "xslfn is not a coil"),
+    ("xslln sln outn coil", "xslln sln outp coil", "xslln is not between sln and outn"),
     ("xrdp pp dpp gnd rsil", "xrdp pp gnd gnd rsil", "series R-C"),
     ("xrdp pp dpp gnd rsil", "xrdp pp dpp vdd rsil", "body"),
 ])
@@ -250,7 +256,7 @@ def test_top_level_input_network_that_is_missing_or_miswired_fails(tmp_path, old
 
 def test_damper_block_run_gives_its_one_port(tmp_path):
     """An ideal 80 ohm and 120 fF in place of the kit's devices: Y = 1 / (R + 1/(j w C)) from P+ to ground."""
-    top = blocks.TopValues(c_in="", damper=("rdp a m 80", "cdp m 0 120f"), coils=(), wires={})
+    top = blocks.TopValues(c_in="", damper=("rdp a m 80", "cdp m 0 120f"), coils=(), stage_coils=(), wires={})
     y = blocks.run_damper(tmp_path, top)
     w = 2 * np.pi * blocks.GRID_HZ
     assert y.shape == (N, 1, 1)

@@ -4,6 +4,7 @@ makes F = 2. The raw file is written by the test itself."""
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import noise_split as ns
@@ -95,6 +96,9 @@ BENCH_NAMES = {
     "n.xdut.xn.xm3.nsg13_lv_nmos": "ncap_dac",
     "n.xdut.xn.xrp1.nr1": "ncap_resistors",
     "r.xdut.xlc1.rloss": "ncap_coils",
+    "r.xdut.xle2.rloss": "ncap_coils",
+    "r.xdut.xslfp.rloss": "stage_coils",
+    "r.xdut.xslln.rloss": "stage_coils",
     "q.xdut.xb.xq2a.qnpn13g2": "bias",
     "n.xdut.xd.xmp1m.nsg13_lv_pmos": "detector",
 }
@@ -111,6 +115,21 @@ def bench_group(netlist, device):
 def test_bench_groups_take_the_names_ngspice_writes(device, group):
     schematic = (Path(__file__).resolve().parents[1] / "blocks" / "ncap_core.sp").read_text()
     assert bench_group(schematic, device) == group
+
+
+def test_a_top_level_coil_of_neither_cell_is_in_no_group():
+    schematic = (Path(__file__).resolve().parents[1] / "blocks" / "ncap_core.sp").read_text()
+    vectors = {"onoise_spectrum": np.array([2e-9]), "inoise_spectrum": np.array([1e-9]),
+               "onoise_r.xdut.xslfp.rloss": np.array([1e-9]), "onoise_r.xdut.xlx1.rloss": np.array([1.7320508e-9])}
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import noise_split as bench
+    with pytest.raises(ns.NoiseSplitError, match=r"xdut\.xlx1\.rloss is in no group"):
+        ns.shares(vectors, bench.groups(schematic))
+    del vectors["onoise_r.xdut.xlx1.rloss"]
+    vectors["onoise_r.xdut.xlc1.rloss"] = np.array([1.7320508e-9])
+    split = ns.shares(vectors, bench.groups(schematic))
+    assert split["stage_coils"] == pytest.approx(split["ncap_coils"] / 3, rel=1e-6)
 
 
 # the same groups from an extracted cell, whose devices Magic numbers
