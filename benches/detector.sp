@@ -51,7 +51,7 @@ foreach c 0 15
   alterparam amp=20m
   alterparam ftone=4g
   reset
-  tran 1p 10n 0 1p
+  tran 1p 10n 0 1.5p
   let vdet = v(detp)-v(detn)
   let vtap = v(xdut.xd.a)-v(xdut.xd.b)
   meas tran v4_code{$c} avg vdet from=7n to=10n
@@ -64,7 +64,7 @@ foreach c 0 15
   * 10 GHz
   alterparam ftone=10g
   reset
-  tran 1p 10n 0 1p
+  tran 1p 10n 0 1.5p
   let vdet = v(detp)-v(detn)
   let vtap = v(xdut.xd.a)-v(xdut.xd.b)
   meas tran v10_code{$c} avg vdet from=7n to=10n

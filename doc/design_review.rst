@@ -73,10 +73,12 @@ fast_cold as the locked limits define them.
      - Gear at a 5 ps step reads a 10 GHz tone about 0.3 GHz high, which biases D10 - D4 by about one
        trim step.
      - moderate
-     - Tone transients use trap with a 1 ps maximum step.
+     - Tone transients use trap with a 1.5 ps maximum step (1 ps before the drawn stage, which made the
+       runs longer).
      - tests/test_timestep.py (a known RLC's transient ratio at 10 and 4 GHz against .ac)
-     - Passes: at 1 ps the transient is within 0.02 dB of .ac (about 0.006 dB), and at 4 ps it misses by
-       more than 0.02 dB (about 0.09 dB), as the test requires.
+     - Passes: at 1 ps the transient is within 0.02 dB of .ac (about 0.006 dB), at 1.5 ps too (about
+       0.013 dB), and at 4 ps it misses by more than 0.02 dB (about 0.09 dB), as the test requires. 2 ps
+       would miss (0.023 dB), so it is not used.
    * - R7
      - A trim written again inside the bench would test a second implementation, not the production
        trim.

@@ -15,7 +15,7 @@ R_SOURCE = 50.0
 # 10 nF is 2.7 mohm, which holds the port voltage to the drive's within about 1e-4 at the stage's currents.
 DC_BLOCK = "10n"
 PORT_ANCHOR = "1g"        # DC path for a port that the block reaches through capacitors alone
-MAX_STEP = "1p"
+MAX_STEP = "1.5p"
 # The HBTs' self-heating (about 6 ns for an Nx=10 device in the kit's model) and the NCAP cell's slow
 # start set the settling. After 5 ns the stage's third-order currents were 0.8 % high and the NCAP cell's
 # did not yet grow as the cube. After 15 ns the stage agrees with a 45 ns run and the cell with a 30 ns

@@ -86,6 +86,13 @@ def test_one_ps_step_matches_ac(tmp_path):
     assert abs(tran_db - ac_db) < 0.02, f"transient {tran_db:.4f} dB against .ac {ac_db:.4f} dB"
 
 
+def test_benches_step_matches_ac(tmp_path):
+    # 1.5 ps, the tone transients' step in the trimmed and detector benches and the model's runs
+    ac_db, tran_db, steps = run(tmp_path, "1.5p")
+    assert steps[10] <= 1.5001e-12
+    assert abs(tran_db - ac_db) < 0.02, f"transient {tran_db:.4f} dB against .ac {ac_db:.4f} dB"
+
+
 def test_four_ps_step_misses(tmp_path):
     ac_db, tran_db, steps = run(tmp_path, "4p")
     assert abs(tran_db - ac_db) > 0.02, (f"4 ps: transient {tran_db:.4f} dB against .ac {ac_db:.4f} dB "
