@@ -1,0 +1,310 @@
+"""Layout of lna_stage, the shunt-feedback HBT pair with its replica bias, from the kit's PCells (writes build/gds/lna_stage.gds)."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import ncap_dac  # noqa: E402  (puts the kit's PCell library on the path and registers SG13_dev)
+import pya  # noqa: E402
+
+LAYERS = {"pSD": 14, "M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126,
+          "V1": 19, "V2": 29, "V3": 49, "V4": 66, "TV1": 125}
+STACK = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1"}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = {"M1": ("V1", 0.19, 0.48, 0.1), "M2": ("V2", 0.19, 0.48, 0.1), "M3": ("V3", 0.19, 0.48, 0.1),
+        "M4": ("V4", 0.19, 0.48, 0.1), "M5": ("TV1", 0.42, 0.84, 0.45)}  # cut above, size, pitch, inset
+MIRROR = pya.DTrans(pya.DTrans.M90)
+FLIP = pya.DTrans(pya.DTrans.M0)
+
+# INPUT PAIR
+# Six rows of ten unit HBTs. Each row deals its units to the two sides as ABBA ABBA AB, and every other row
+# takes the complement, so the two sides share one centroid and each side's units mirror the other's.
+COLUMNS = [round(sign * (3.95 + 6.6 * k), 2) for sign in (-1, 1) for k in range(5)]
+COLUMNS.sort()
+ROW_PITCH = 7.56  # the pSD boxes of a row pair abut across the collector channel
+ROWS = 6
+PATTERN = "pnnppnnppn"
+TRACK = 1.64  # TopMetal1 track width
+NEAR, FAR = 1.9, 5.66  # track centres from a row's emitters
+OFFSET = 0.55  # riser offset from a unit's centre, so two risers pass each other in one column
+
+# TRUNKS (left side; the n side mirrors them)
+OUT_TRUNK = (-40.0, -37.0)
+IN_TRUNK = (-46.0, -43.0)
+JUMP_X = -34.2  # Metal5 jumper end beside the collector trunk
+GND_STRAP = (-36.6, -33.6)
+EDGE_TIE = -34.8
+
+# REPLICA AND BIAS
+REPLICA_Y = -11.5
+REPLICA_COLUMNS = [round(6.6 * k, 2) for k in range(-3, 4)]
+IBIAS_LINE = -9.4
+BR_LINE = -13.7
+RAIL = (-16.2, -15.2)  # gnd rail with its substrate tie
+BOTTOM = -41.0
+TOP = 53.0
+EDGE = 86.0
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def pcell(self, name, x, y, mirror=False, flip=False, **params):
+        values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
+        device = self.layout.create_cell(name, "SG13_dev", values)
+        place = pya.DTrans(pya.DVector(x, y))
+        if flip:
+            place = place * FLIP
+        if mirror:
+            place = MIRROR * place
+        self.cell.insert(pya.DCellInstArray(device.cell_index(), place))
+
+    def rect(self, layer, x1, y1, x2, y2, mirror=False):
+        if mirror:
+            x1, x2 = -x2, -x1
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(LAYERS[layer], 0)).insert(box)
+
+    def via(self, bottom, top, x, y, columns=2, rows=2, mirror=False, top_columns=1, top_rows=1):
+        self.pcell("via_stack", -x if mirror else x, y, b_layer=STACK[bottom], t_layer=STACK[top],
+                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch, mirror=False):
+        """An array of square cuts, centred in the box."""
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2, 3)
+        bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2, 3)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.rect(layer, x, y, x + size, y + size, mirror)
+
+    def plates(self, low, high, x1, y1, x2, y2, mirror=False, cut_x=None, cut_y=None):
+        """Plates from metal low to metal high over one box, joined by arrays of cuts (within cut_x, cut_y)."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for metal in levels:
+            self.rect(metal, x1, y1, x2, y2, mirror)
+        cx1, cx2 = cut_x or (x1, x2)
+        cy1, cy2 = cut_y or (y1, y2)
+        for metal in levels[:-1]:
+            cut, size, pitch, inset = CUTS[metal]
+            self.cuts(cut, cx1 + inset, cy1 + inset, cx2 - inset, cy2 - inset, size, pitch, mirror)
+
+    def label(self, text, layer, x, y):
+        self.cell.shapes(self.layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, x, y))
+
+
+def tap(d, x1, x2, y, away, reach, mirror=False):
+    """A row of Via1 cuts on a resistor's Metal1 end at height y, and Metal2 reaching away from the body."""
+    d.cuts("V1", x1 + 0.05, y - 0.1, x2 - 0.05, y + 0.1, 0.19, 0.41, mirror)
+    d.rect("M2", x1, y - 0.15 * away, x2, y + reach * away, mirror)
+
+
+# INPUT PAIR
+def rows():
+    """(row, y, flipped, side of each column)"""
+    for row in range(ROWS):
+        sides = PATTERN if row % 2 == 0 else PATTERN.translate(str.maketrans("pn", "np"))
+        yield row, row * ROW_PITCH, row % 2 == 1, sides
+
+
+def channels():
+    """(strip, rows facing it, the lower and upper track centres, their nets)"""
+    y = [row * ROW_PITCH for row in range(ROWS)]
+    found = [("b", (None, 0), y[0] - FAR, y[0] - NEAR, ("inp", "inn"))]
+    for pair in range(ROWS // 2):
+        low, high = 2 * pair, 2 * pair + 1
+        found.append(("c", (low, high), y[low] + NEAR, y[high] - NEAR, ("outp", "outn")))
+    for pair in range(1, ROWS // 2):
+        low, high = 2 * pair - 1, 2 * pair
+        found.append(("b", (low, high), y[low] + NEAR, y[high] - NEAR, ("inp", "inn") if pair == 1 else ("inn", "inp")))
+    found.append(("b", (ROWS - 1, None), y[-1] + NEAR, y[-1] + FAR, ("inp", "inn")))
+    return found
+
+
+def pair(d):
+    reach = max(abs(x) for x in COLUMNS) + OFFSET + 0.82
+    net_of = {"c": {"p": "outp", "n": "outn"}, "b": {"p": "inp", "n": "inn"}}
+    for row, y, flipped, sides in rows():
+        for x in COLUMNS:
+            d.pcell("npn13G2", x, y, flip=flipped, Nx=1)
+
+        # emitters: Metal2 and Metal3 from strap to strap
+        d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785, cut_x=(GND_STRAP[1], -GND_STRAP[1]))
+        d.cuts("V1", -0.3, y - 0.6, 0.3, y + 0.6, 0.19, 0.48)
+
+    for kind, (low, high), low_y, high_y, nets in channels():
+        for row in (low, high):
+            if row is None:
+                continue
+            y = row * ROW_PITCH
+            flipped = row % 2 == 1
+            sides = PATTERN if row % 2 == 0 else PATTERN.translate(str.maketrans("pn", "np"))
+            up = row == low
+            offset = -OFFSET if up else OFFSET
+            sign = 1 if up else -1
+            for x, side in zip(COLUMNS, sides):
+                net = net_of[kind][side]
+                track = low_y if nets[0] == net else high_y
+                xr = x + offset
+                d.rect("M1", xr - 0.35, y + sign * 1.05, xr + 0.35, track + sign * 0.31)
+                d.via("M1", "TM1", xr, track)
+
+        # tracks
+        for net, track in zip(nets, (low_y, high_y)):
+            mirror = net.endswith("n")
+            if kind == "c":
+                d.rect("TM1", OUT_TRUNK[1], track - TRACK / 2, reach, track + TRACK / 2, mirror)
+            else:
+                # base track: Metal5 under the collector trunk to the base trunk
+                d.rect("TM1", JUMP_X - 1.05, track - TRACK / 2, reach, track + TRACK / 2, mirror)
+                d.rect("M5", IN_TRUNK[0] + 1.5 - 0.73, track - 0.31, JUMP_X + 0.73, track + 0.31, mirror)
+                d.via("M5", "TM1", JUMP_X, track, mirror=mirror, top_columns=2)
+                d.via("M5", "TM1", IN_TRUNK[0] + 1.5, track, mirror=mirror, top_columns=2)
+
+    # substrate ties: one column on the axis, one at each edge under the gnd straps
+    bottom, top = -3.3, (ROWS - 1) * ROW_PITCH + 3.3
+    d.pcell("ptap1", -0.5, bottom, w="1u", l=f"{top - bottom:.2f}u")
+    d.rect("pSD", -0.7, bottom - 0.03, 0.7, top + 0.03)
+    for mirror in (False, True):
+        d.pcell("ptap1", -EDGE_TIE - 1.0 if mirror else EDGE_TIE, RAIL[1] + 0.3, w="1u",
+                l=f"{top - RAIL[1] - 0.3:.2f}u")
+        d.rect("M1", EDGE_TIE + 0.08, RAIL[1] - 0.1, EDGE_TIE + 0.92, RAIL[1] + 0.6, mirror)
+        d.rect("pSD", EDGE_TIE - 0.03, RAIL[1] - 0.1, EDGE_TIE + 1.2, top + 0.03, mirror)
+        d.plates("M2", "M3", GND_STRAP[0], BOTTOM, GND_STRAP[1], top, mirror)
+        d.cuts("V1", EDGE_TIE + 0.2, RAIL[0] + 0.1, EDGE_TIE + 0.8, top - 0.3, 0.19, 0.48, mirror)
+
+    # trunks: collectors up to the load coil ports, bases down to the input ports
+    first = min(low for kind, _, low, _, _ in channels() if kind == "c")
+    base_top = max(high for kind, _, _, high, _ in channels() if kind == "b")
+    for mirror in (False, True):
+        d.rect("TM1", OUT_TRUNK[0], first - TRACK / 2, OUT_TRUNK[1], TOP, mirror)
+        d.rect("TM1", IN_TRUNK[0], BOTTOM, IN_TRUNK[1], base_top + TRACK / 2, mirror)
+
+
+# REPLICA
+def replica(d):
+    y = REPLICA_Y
+    for x in REPLICA_COLUMNS:
+        d.pcell("npn13G2", x, y, Nx=1)
+        d.rect("M1", x - 0.35, y + 1.05, x + 0.35, IBIAS_LINE + 0.3)
+        d.cuts("V1", x - 0.3, IBIAS_LINE - 0.1, x + 0.3, IBIAS_LINE + 0.1, 0.19, 0.41)
+        d.rect("M1", x - 0.35, BR_LINE - 0.3, x + 0.35, y - 1.05)
+        d.cuts("V1", x - 0.3, BR_LINE - 0.1, x + 0.3, BR_LINE + 0.1, 0.19, 0.41)
+    span = max(REPLICA_COLUMNS) + 0.7
+    d.rect("M2", -span, IBIAS_LINE - 0.3, span, IBIAS_LINE + 0.3)
+    d.rect("M2", -span, BR_LINE - 0.3, span, BR_LINE + 0.3)
+    d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785, cut_x=(GND_STRAP[1], -GND_STRAP[1]))
+
+    # ibias: replica collectors up to TopMetal1, down to the AC ground capacitor
+    d.via("M2", "TM1", 0.0, IBIAS_LINE)
+    d.rect("TM1", -3.0, -19.0, 3.0, IBIAS_LINE + 0.82)
+
+
+# BIAS
+def bias(d):
+    # C_B 20 um square on the axis: top plate ibias, bottom plate gnd
+    d.pcell("cmim", -10.0, -38.2, w="20u", l="20u")
+    d.rect("TM1", -2.0, BOTTOM, 2.0, -37.0)
+    d.rect("M5", -8.0, -18.0, 8.0, RAIL[1])
+    for x in (-6.0, -2.0, 2.0, 6.0):
+        d.via("M1", "M5", x, sum(RAIL) / 2)
+
+    # R_BR, ibias to br
+    d.pcell("rppd", 12.0, -35.0, w="0.5u", l="16.4u", b=0)
+    tap(d, 12.02, 12.48, -18.32, 1, 4.9)
+    tap(d, 12.02, 12.48, -35.28, -1, 1.4)
+    d.via("M2", "TM1", 12.25, -36.3)
+    d.rect("TM1", 9.0, -37.12, 13.07, -35.48)
+
+    # ibias line on Metal4 to the two base resistors
+    d.rect("M4", -41.35, -36.6, 41.35, -36.0)
+
+    # gnd rail with its substrate tie, joined to the straps by the tie columns' cuts
+    d.pcell("ptap1", -EDGE + 0.5, RAIL[0], w=f"{2 * EDGE - 1.0:.2f}u", l="1u")
+
+
+# ONE SIDE
+# Drawn for the p side and mirrored for the n side: R_B, C_F, R_F, R_L and their wiring.
+def side(d, mirror):
+    # R_B 2 kohm, ibias to the base trunk
+    d.pcell("rppd", -41.5, -30.0, mirror, w="1u", l="7.4u", b=0)
+    tap(d, -41.48, -40.52, -30.28, -1, 6.0, mirror)
+    d.via("M2", "M4", -41.0, -36.3, mirror=mirror)
+    tap(d, -41.48, -40.52, -22.32, 1, 1.5, mirror)
+    d.via("M2", "TM1", -41.0, -21.0, mirror=mirror)
+    d.rect("TM1", IN_TRUNK[1] - 0.5, -21.82, -40.18, -20.18, mirror)
+
+    # C_F 1.9 pF: bottom plate to the base trunk, top plate to the feedback coil port
+    d.pcell("cmim", -83.4, 0.0, mirror, w="35.4u", l="35.4u")
+    d.rect("M5", -47.6, 2.0, IN_TRUNK[1] - 0.3, 33.4, mirror)
+    # TopVia1 to the trunk, clear of the base jumpers' own cuts
+    jumpers = sorted(y for kind, _, low, high, nets in channels() if kind == "b"
+                     for net, y in zip(nets, (low, high)) if net == ("inn" if mirror else "inp") and 2.0 < y < 33.4)
+    edges = [2.1] + [y for jumper in jumpers for y in (jumper - 1.3, jumper + 1.3)] + [33.3]
+    for y1, y2 in zip(edges[::2], edges[1::2]):
+        d.cuts("TV1", IN_TRUNK[0] + 0.42, y1, IN_TRUNK[1] - 0.42, y2, 0.42, 0.84, mirror)
+    d.rect("TM1", -EDGE, 30.5, -83.0, 33.5, mirror)
+
+    # R_F 290 ohm, collector trunk to the feedback coil port
+    d.pcell("rppd", -83.5, 40.0, mirror, w="4u", l="4.2u", b=0)
+    tap(d, -83.48, -79.52, 44.48, 1, 3.0, mirror)
+    d.plates("M2", "TM1", -83.48, 46.2, -79.52, 48.2, mirror)
+    d.rect("TM1", -83.48, 46.2, OUT_TRUNK[1], 48.2, mirror)
+    tap(d, -83.48, -79.52, 39.72, -1, 2.5, mirror)
+    d.plates("M2", "TM1", -83.48, 37.0, -79.52, 38.9, mirror)
+    d.rect("TM1", -EDGE, 37.0, -79.52, 38.9, mirror)
+
+    # R_L 10 ohm, vdd to the load coil port
+    d.pcell("rppd", -30.0, 48.0, mirror, w="20u", l="0.5u", b=0)
+    tap(d, -29.98, -10.02, 47.72, -1, 2.7, mirror)
+    tap(d, -29.98, -10.02, 48.78, 1, 2.0, mirror)
+    d.plates("M2", "TM1", -29.98, 49.3, -10.02, 50.78, mirror)
+    d.rect("TM1", -29.98, 49.3, -10.02, TOP, mirror)
+
+    # substrate tie along the outer edge
+    d.pcell("ptap1", -EDGE + 0.5, RAIL[1] + 0.3, mirror, w="1u", l=f"{50.0 - RAIL[1] - 0.3:.2f}u")
+    d.rect("M1", -EDGE + 0.58, RAIL[1] - 0.1, -EDGE + 1.42, RAIL[1] + 0.6, mirror)
+    d.rect("pSD", -EDGE + 0.47, RAIL[1] - 0.1, -EDGE + 1.53, RAIL[1] + 0.4, mirror)
+
+
+def draw(layout):
+    cell = layout.create_cell("lna_stage")
+    d = Drawing(layout, cell)
+    pair(d)
+    replica(d)
+    bias(d)
+    side(d, False)
+    side(d, True)
+
+    # vdd: Metal3 and Metal4 under both load resistors, up to the port on the top edge
+    d.plates("M2", "M4", -29.98, 45.0, 29.98, 46.8)
+    d.plates("M3", "M4", -3.5, 45.0, 3.5, TOP, cut_y=(46.9, TOP))
+
+    # ports
+    for name, layer, x, y in (("outp", "TM1", -38.5, TOP - 0.5), ("outn", "TM1", 38.5, TOP - 0.5),
+                              ("lp", "TM1", -20.0, TOP - 0.5), ("ln", "TM1", 20.0, TOP - 0.5),
+                              ("vdd", "M3", 0.0, TOP - 0.5),
+                              ("fbp", "TM1", -EDGE + 0.5, 38.0), ("fbn", "TM1", EDGE - 0.5, 38.0),
+                              ("fbqp", "TM1", -EDGE + 0.5, 32.0), ("fbqn", "TM1", EDGE - 0.5, 32.0),
+                              ("inp", "TM1", -44.5, BOTTOM + 0.5), ("inn", "TM1", 44.5, BOTTOM + 0.5),
+                              ("ibias", "TM1", 0.0, BOTTOM + 0.5), ("gnd", "M2", -35.1, BOTTOM + 0.5)):
+        d.label(name, layer, x, y)
+    return cell
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw(layout)
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "lna_stage.gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    main()
