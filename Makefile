@@ -10,11 +10,13 @@
 #               IIP3 and P1dB over the band with transistor checks, written to doc/model_records.md
 #   make touchstone  build/touchstone/ulu_span_CORNER.s2p, the two-port at the trimmed code of each corner,
 #               from the same runs (never committed)
-#   make gds    build/gds/ncap_core.gds from layout/ncap_core.py (never committed)
-#   make netlist  build/netlist/ncap_core.spice: Magic's extraction of that GDS (signoff extract) with the
-#               DAC's parallel fingers merged, which the whole amplifier's benches simulate
-#   make rules  layout/rules.py on that GDS: LU.b and the spacing beside wide lines
-#   make picture  doc/ncap_core_layout.png, a picture of that layout
+#   make gds    build/gds/ncap_core.gds and build/gds/lna_stage.gds from layout/ncap_core.py and
+#               layout/lna_stage.py (never committed)
+#   make netlist  build/netlist/ncap_core.spice: Magic's extraction of the NCAP cell (signoff extract) with
+#               the DAC's parallel fingers merged, which the whole amplifier's benches simulate, and
+#               build/netlist/lna_stage.spice, the gain stage's extraction as signoff writes it
+#   make rules  layout/rules.py on both GDS files: LU.b and the spacing beside wide lines
+#   make picture  doc/ncap_core_layout.png and doc/lna_stage_layout.png, pictures of the two layouts
 #   make test   what CI runs: pytest, the GDS and layout/rules.py on it, then `signoff run` on each
 #               configuration in signoff/, then the pending list (signoff/pending)
 PYTHON_BASE ?= /usr/bin/python3
@@ -23,6 +25,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/ncap_core.gds
 NETLIST := build/netlist/ncap_core.spice
+STAGE_GDS := build/gds/lna_stage.gds
+STAGE_NETLIST := build/netlist/lna_stage.spice
 RECORDS := build/records/curves.stamp
 
 .PHONY: run test pytest signoff crossings venv clean gds netlist rules picture curves touchstone model-records
@@ -60,20 +64,31 @@ model-records: venv gds netlist
 $(GDS): layout/ncap_core.py layout/ncap_dac.py $(VENV)/.installed
 	$(PY) layout/ncap_core.py $@
 
-gds: $(GDS)
+$(STAGE_GDS): layout/lna_stage.py layout/ncap_dac.py $(VENV)/.installed
+	$(PY) layout/lna_stage.py $@
+
+gds: $(GDS) $(STAGE_GDS)
 
 $(NETLIST): $(GDS) blocks/ncap_core.sp layout/merge_fingers.py
 	signoff extract signoff/ncap_core.toml ncap_core
 	@mkdir -p $(dir $@)
 	$(PY) layout/merge_fingers.py build/extracted/ncap_core.spice $@
 
-netlist: $(NETLIST)
+# The stage has no MOS fingers to merge, so its extraction is copied unchanged.
+$(STAGE_NETLIST): $(STAGE_GDS) blocks/lna_stage.sp
+	signoff extract signoff/lna_stage.toml lna_stage
+	@mkdir -p $(dir $@)
+	cp build/extracted/lna_stage.spice $@
 
-rules: $(GDS)
+netlist: $(NETLIST) $(STAGE_NETLIST)
+
+rules: $(GDS) $(STAGE_GDS)
 	$(PY) layout/rules.py $(GDS)
+	$(PY) layout/rules.py $(STAGE_GDS)
 
-picture: $(GDS)
+picture: $(GDS) $(STAGE_GDS)
 	$(PY) layout/picture.py $(GDS) doc/ncap_core_layout.png
+	$(PY) layout/picture.py $(STAGE_GDS) doc/lna_stage_layout.png 1200 700
 
 pytest: venv
 	$(PY) -m pytest -q tests

@@ -265,10 +265,11 @@ def side(d, mirror):
     d.plates("M2", "TM1", -29.98, 49.3, -10.02, 50.78, mirror)
     d.rect("TM1", -29.98, 49.3, -10.02, TOP, mirror)
 
-    # substrate tie along the outer edge
-    d.pcell("ptap1", -EDGE + 0.5, RAIL[1] + 0.3, mirror, w="1u", l=f"{50.0 - RAIL[1] - 0.3:.2f}u")
-    d.rect("M1", -EDGE + 0.58, RAIL[1] - 0.1, -EDGE + 1.42, RAIL[1] + 0.6, mirror)
-    d.rect("pSD", -EDGE + 0.47, RAIL[1] - 0.1, -EDGE + 1.53, RAIL[1] + 0.4, mirror)
+    # substrate ties along the outer edge and between C_F and the base trunk
+    for x, top in ((-EDGE + 0.5, 50.0), (-47.3, 36.0)):
+        d.pcell("ptap1", x, RAIL[1] + 0.3, mirror, w="1u", l=f"{top - RAIL[1] - 0.3:.2f}u")
+        d.rect("M1", x + 0.08, RAIL[1] - 0.1, x + 0.92, RAIL[1] + 0.6, mirror)
+        d.rect("pSD", x - 0.03, RAIL[1] - 0.1, x + 1.03, RAIL[1] + 0.4, mirror)
 
 
 def draw(layout):
