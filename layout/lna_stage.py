@@ -1,4 +1,7 @@
-"""Layout of lna_stage, the shunt-feedback HBT pair with its replica bias, from the kit's PCells (writes build/gds/lna_stage.gds)."""
+"""Layout of lna_stage, the shunt-feedback HBT pair and its replica bias, from the kit's PCells.
+
+Writes build/gds/lna_stage.gds.
+"""
 import os
 import sys
 
@@ -19,8 +22,7 @@ FLIP = pya.DTrans(pya.DTrans.M0)
 # INPUT PAIR
 # Six rows of ten unit HBTs. Each row deals its units to the two sides as ABBA ABBA AB, and every other row
 # takes the complement, so the two sides share one centroid and each side's units mirror the other's.
-COLUMNS = [round(sign * (3.95 + 6.6 * k), 2) for sign in (-1, 1) for k in range(5)]
-COLUMNS.sort()
+COLUMNS = sorted(round(sign * (3.95 + 6.6 * k), 2) for sign in (-1, 1) for k in range(5))  # tie column on the axis
 ROW_PITCH = 7.56  # the pSD boxes of a row pair abut across the collector channel
 ROWS = 6
 PATTERN = "pnnppnnppn"
@@ -28,10 +30,12 @@ TRACK = 1.64  # TopMetal1 track width
 NEAR, FAR = 1.9, 5.66  # track centres from a row's emitters
 OFFSET = 0.55  # riser offset from a unit's centre, so two risers pass each other in one column
 
-# TRUNKS (left side; the n side mirrors them)
-OUT_TRUNK = (-40.0, -37.0)
-IN_TRUNK = (-46.0, -43.0)
-JUMP_X = -34.2  # Metal5 jumper end beside the collector trunk
+# TRUNKS, P SIDE
+# The base trunk lies inside, so the bases reach it on TopMetal1 alone and the collectors cross it on
+# Metal5 jumpers. A jumper's resistance is then in series with the load, not with the base.
+BASE_TRUNK = (-40.0, -37.0)
+OUT_TRUNK = (-46.0, -43.0)
+JUMP = (-35.2, -32.0)  # collector track end, over its Metal5 jumper
 GND_STRAP = (-36.6, -33.6)
 EDGE_TIE = -34.8
 
@@ -104,15 +108,17 @@ def tap(d, x1, x2, y, away, reach, mirror=False):
 
 
 # INPUT PAIR
-def rows():
-    """(row, y, flipped, side of each column)"""
-    for row in range(ROWS):
-        sides = PATTERN if row % 2 == 0 else PATTERN.translate(str.maketrans("pn", "np"))
-        yield row, row * ROW_PITCH, row % 2 == 1, sides
+def sides(row):
+    return PATTERN if row % 2 == 0 else PATTERN.translate(str.maketrans("pn", "np"))
 
 
 def channels():
-    """(strip, rows facing it, the lower and upper track centres, their nets)"""
+    """(kind, rows below and above, lower and upper track centres, their nets)
+
+    Collector channels lie between a row pair's collectors, base channels between bases and outside the
+    outer rows. Each side's base track has one neighbour of its own collector and two of the other's, so
+    the couplings from base to collector partly cancel in differential operation.
+    """
     y = [row * ROW_PITCH for row in range(ROWS)]
     found = [("b", (None, 0), y[0] - FAR, y[0] - NEAR, ("inp", "inn"))]
     for pair in range(ROWS // 2):
@@ -120,52 +126,50 @@ def channels():
         found.append(("c", (low, high), y[low] + NEAR, y[high] - NEAR, ("outp", "outn")))
     for pair in range(1, ROWS // 2):
         low, high = 2 * pair - 1, 2 * pair
-        found.append(("b", (low, high), y[low] + NEAR, y[high] - NEAR, ("inp", "inn") if pair == 1 else ("inn", "inp")))
+        nets = ("inp", "inn") if pair == 1 else ("inn", "inp")
+        found.append(("b", (low, high), y[low] + NEAR, y[high] - NEAR, nets))
     found.append(("b", (ROWS - 1, None), y[-1] + NEAR, y[-1] + FAR, ("inp", "inn")))
     return found
 
 
 def pair(d):
-    reach = max(abs(x) for x in COLUMNS) + OFFSET + 0.82
-    net_of = {"c": {"p": "outp", "n": "outn"}, "b": {"p": "inp", "n": "inn"}}
-    for row, y, flipped, sides in rows():
+    for row in range(ROWS):
+        y = row * ROW_PITCH
         for x in COLUMNS:
-            d.pcell("npn13G2", x, y, flip=flipped, Nx=1)
+            d.pcell("npn13G2", x, y, flip=row % 2 == 1, Nx=1)
 
-        # emitters: Metal2 and Metal3 from strap to strap
-        d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785, cut_x=(GND_STRAP[1], -GND_STRAP[1]))
+        # emitter bus to both gnd straps
+        d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785,
+                 cut_x=(GND_STRAP[1], -GND_STRAP[1]))
         d.cuts("V1", -0.3, y - 0.6, 0.3, y + 0.6, 0.19, 0.48)
 
+    # risers from each unit's collector or base to its own track
+    reach = max(abs(x) for x in COLUMNS) + OFFSET + 0.82
+    net_of = {"c": {"p": "outp", "n": "outn"}, "b": {"p": "inp", "n": "inn"}}
     for kind, (low, high), low_y, high_y, nets in channels():
         for row in (low, high):
             if row is None:
                 continue
             y = row * ROW_PITCH
-            flipped = row % 2 == 1
-            sides = PATTERN if row % 2 == 0 else PATTERN.translate(str.maketrans("pn", "np"))
-            up = row == low
-            offset = -OFFSET if up else OFFSET
-            sign = 1 if up else -1
-            for x, side in zip(COLUMNS, sides):
-                net = net_of[kind][side]
-                track = low_y if nets[0] == net else high_y
-                xr = x + offset
+            sign = 1 if row == low else -1
+            for x, side in zip(COLUMNS, sides(row)):
+                track = low_y if nets[0] == net_of[kind][side] else high_y
+                xr = x - sign * OFFSET
                 d.rect("M1", xr - 0.35, y + sign * 1.05, xr + 0.35, track + sign * 0.31)
                 d.via("M1", "TM1", xr, track)
 
         # tracks
         for net, track in zip(nets, (low_y, high_y)):
             mirror = net.endswith("n")
-            if kind == "c":
-                d.rect("TM1", OUT_TRUNK[1], track - TRACK / 2, reach, track + TRACK / 2, mirror)
-            else:
-                # base track: Metal5 under the collector trunk to the base trunk
-                d.rect("TM1", JUMP_X - 1.05, track - TRACK / 2, reach, track + TRACK / 2, mirror)
-                d.rect("M5", IN_TRUNK[0] + 1.5 - 0.73, track - 0.31, JUMP_X + 0.73, track + 0.31, mirror)
-                d.via("M5", "TM1", JUMP_X, track, mirror=mirror, top_columns=2)
-                d.via("M5", "TM1", IN_TRUNK[0] + 1.5, track, mirror=mirror, top_columns=2)
+            if kind == "b":
+                d.rect("TM1", BASE_TRUNK[0], track - TRACK / 2, reach, track + TRACK / 2, mirror)
+                continue
+            d.rect("TM1", JUMP[0], track - TRACK / 2, reach, track + TRACK / 2, mirror)
+            d.rect("M5", OUT_TRUNK[0] + 0.2, track - TRACK / 2, JUMP[1], track + TRACK / 2, mirror)
+            for x1, x2 in ((OUT_TRUNK[0] + 0.42, OUT_TRUNK[1] - 0.42), (JUMP[0] + 0.42, JUMP[1] - 0.1)):
+                d.cuts("TV1", x1, track - 0.21, x2, track + 0.21, 0.42, 0.84, mirror)
 
-    # substrate ties: one column on the axis, one at each edge under the gnd straps
+    # substrate ties on the axis and under the gnd straps
     bottom, top = -3.3, (ROWS - 1) * ROW_PITCH + 3.3
     d.pcell("ptap1", -0.5, bottom, w="1u", l=f"{top - bottom:.2f}u")
     d.rect("pSD", -0.7, bottom - 0.03, 0.7, top + 0.03)
@@ -177,12 +181,12 @@ def pair(d):
         d.plates("M2", "M3", GND_STRAP[0], BOTTOM, GND_STRAP[1], top, mirror)
         d.cuts("V1", EDGE_TIE + 0.2, RAIL[0] + 0.1, EDGE_TIE + 0.8, top - 0.3, 0.19, 0.48, mirror)
 
-    # trunks: collectors up to the load coil ports, bases down to the input ports
+    # trunks, collectors up to the load coil ports and bases down to the input ports
     first = min(low for kind, _, low, _, _ in channels() if kind == "c")
     base_top = max(high for kind, _, _, high, _ in channels() if kind == "b")
     for mirror in (False, True):
         d.rect("TM1", OUT_TRUNK[0], first - TRACK / 2, OUT_TRUNK[1], TOP, mirror)
-        d.rect("TM1", IN_TRUNK[0], BOTTOM, IN_TRUNK[1], base_top + TRACK / 2, mirror)
+        d.rect("TM1", BASE_TRUNK[0], BOTTOM, BASE_TRUNK[1], base_top + TRACK / 2, mirror)
 
 
 # REPLICA
@@ -197,16 +201,17 @@ def replica(d):
     span = max(REPLICA_COLUMNS) + 0.7
     d.rect("M2", -span, IBIAS_LINE - 0.3, span, IBIAS_LINE + 0.3)
     d.rect("M2", -span, BR_LINE - 0.3, span, BR_LINE + 0.3)
-    d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785, cut_x=(GND_STRAP[1], -GND_STRAP[1]))
+    d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785,
+             cut_x=(GND_STRAP[1], -GND_STRAP[1]))
 
-    # ibias: replica collectors up to TopMetal1, down to the AC ground capacitor
+    # ibias from the replica collectors to C_B
     d.via("M2", "TM1", 0.0, IBIAS_LINE)
     d.rect("TM1", -3.0, -19.0, 3.0, IBIAS_LINE + 0.82)
 
 
 # BIAS
 def bias(d):
-    # C_B 20 um square on the axis: top plate ibias, bottom plate gnd
+    # C_B on the axis, its bottom plate tied to the gnd rail
     d.pcell("cmim", -10.0, -38.2, w="20u", l="20u")
     d.rect("TM1", -2.0, BOTTOM, 2.0, -37.0)
     d.rect("M5", -8.0, -18.0, 8.0, RAIL[1])
@@ -236,18 +241,13 @@ def side(d, mirror):
     d.via("M2", "M4", -41.0, -36.3, mirror=mirror)
     tap(d, -41.48, -40.52, -22.32, 1, 1.5, mirror)
     d.via("M2", "TM1", -41.0, -21.0, mirror=mirror)
-    d.rect("TM1", IN_TRUNK[1] - 0.5, -21.82, -40.18, -20.18, mirror)
+    d.rect("TM1", -41.0, -21.82, BASE_TRUNK[0] + 0.5, -20.18, mirror)
 
-    # C_F 1.9 pF: bottom plate to the base trunk, top plate to the feedback coil port
-    d.pcell("cmim", -83.4, 0.0, mirror, w="35.4u", l="35.4u")
-    d.rect("M5", -47.6, 2.0, IN_TRUNK[1] - 0.3, 33.4, mirror)
-    # TopVia1 to the trunk, clear of the base jumpers' own cuts
-    jumpers = sorted(y for kind, _, low, high, nets in channels() if kind == "b"
-                     for net, y in zip(nets, (low, high)) if net == ("inn" if mirror else "inp") and 2.0 < y < 33.4)
-    edges = [2.1] + [y for jumper in jumpers for y in (jumper - 1.3, jumper + 1.3)] + [33.3]
-    for y1, y2 in zip(edges[::2], edges[1::2]):
-        d.cuts("TV1", IN_TRUNK[0] + 0.42, y1, IN_TRUNK[1] - 0.42, y2, 0.42, 0.84, mirror)
-    d.rect("TM1", -EDGE, 30.5, -83.0, 33.5, mirror)
+    # C_F 1.9 pF, its bottom plate joined to the base trunk below the collector trunk's foot
+    d.pcell("cmim", -83.4, -6.0, mirror, w="35.4u", l="35.4u")
+    d.rect("M5", -47.6, -6.4, BASE_TRUNK[1] - 0.3, 0.3, mirror)
+    d.cuts("TV1", BASE_TRUNK[0] + 0.42, -6.3, BASE_TRUNK[1] - 0.42, 0.2, 0.42, 0.84, mirror)
+    d.rect("TM1", -EDGE, 26.3, -83.0, 29.3, mirror)
 
     # R_F 290 ohm, collector trunk to the feedback coil port
     d.pcell("rppd", -83.5, 40.0, mirror, w="4u", l="4.2u", b=0)
@@ -266,7 +266,7 @@ def side(d, mirror):
     d.rect("TM1", -29.98, 49.3, -10.02, TOP, mirror)
 
     # substrate ties along the outer edge and between C_F and the base trunk
-    for x, top in ((-EDGE + 0.5, 50.0), (-47.3, 36.0)):
+    for x, top in ((-EDGE + 0.5, 50.0), (-47.3, 30.0)):
         d.pcell("ptap1", x, RAIL[1] + 0.3, mirror, w="1u", l=f"{top - RAIL[1] - 0.3:.2f}u")
         d.rect("M1", x + 0.08, RAIL[1] - 0.1, x + 0.92, RAIL[1] + 0.6, mirror)
         d.rect("pSD", x - 0.03, RAIL[1] - 0.1, x + 1.03, RAIL[1] + 0.4, mirror)
@@ -281,17 +281,17 @@ def draw(layout):
     side(d, False)
     side(d, True)
 
-    # vdd: Metal3 and Metal4 under both load resistors, up to the port on the top edge
+    # vdd bus under both load resistors
     d.plates("M2", "M4", -29.98, 45.0, 29.98, 46.8)
     d.plates("M3", "M4", -3.5, 45.0, 3.5, TOP, cut_y=(46.9, TOP))
 
     # ports
-    for name, layer, x, y in (("outp", "TM1", -38.5, TOP - 0.5), ("outn", "TM1", 38.5, TOP - 0.5),
+    for name, layer, x, y in (("outp", "TM1", -44.5, TOP - 0.5), ("outn", "TM1", 44.5, TOP - 0.5),
                               ("lp", "TM1", -20.0, TOP - 0.5), ("ln", "TM1", 20.0, TOP - 0.5),
                               ("vdd", "M3", 0.0, TOP - 0.5),
                               ("fbp", "TM1", -EDGE + 0.5, 38.0), ("fbn", "TM1", EDGE - 0.5, 38.0),
-                              ("fbqp", "TM1", -EDGE + 0.5, 32.0), ("fbqn", "TM1", EDGE - 0.5, 32.0),
-                              ("inp", "TM1", -44.5, BOTTOM + 0.5), ("inn", "TM1", 44.5, BOTTOM + 0.5),
+                              ("fbqp", "TM1", -EDGE + 0.5, 27.8), ("fbqn", "TM1", EDGE - 0.5, 27.8),
+                              ("inp", "TM1", -38.5, BOTTOM + 0.5), ("inn", "TM1", 38.5, BOTTOM + 0.5),
                               ("ibias", "TM1", 0.0, BOTTOM + 0.5), ("gnd", "M2", -35.1, BOTTOM + 0.5)):
         d.label(name, layer, x, y)
     return cell
