@@ -235,6 +235,22 @@ with the dummies), and the trimmed bench took 7.5 minutes at tt against 2.0 minu
 DAC. The parallel fingers are now merged into one device per group before simulation
 (layout/merge_fingers.py, doc/layout.md), which gave the same figures to 0.001 dB in 2.3 minutes.
 
+**Gain stage layout, coupling from base to collector.** From `signoff extract signoff/lna_stage.toml
+lna_stage` on the first cut of layout/lna_stage.py, whose TopMetal1 tracks put each base track beside its
+own collector track twice and beside the other side's once. Magic gave 16.4 fF from inp to outp and
+6.2 fF from inp to outn. The stage's gain multiplies the first at the base, and in differential operation
+the second cancels part of it. Fix: the base tracks reordered so that each has one neighbour from its own
+collectors and two from the other side's, and the tracks narrowed from 2.1 to 1.64 um. Result: 9.3 fF to
+each, inp to inn 28.1 to 24.0 fF and outp to outn 26.3 to 23.1 fF.
+
+**Gain stage layout, base jumpers.** After that fix the base tracks still crossed the collector trunk on
+Metal5 jumpers 0.62 um wide and 11 um long, about 1.8 ohm each at the kit's 0.103 ohm/sq, in series with
+the bases of ten units whose own base resistance is about 11 ohm (rbx and rbi of npn13G2 at Nx=1, from the
+model card). Fix: the base trunk moved inside the collector trunk, so the bases reach it on TopMetal1
+alone, and the collectors cross it on 1.64 um Metal5 jumpers with three TopVia1 at each end, in series
+with the load. Result: inp to outp 10.9 fF against 9.3 fF to outn (the jumpers pass under the base trunk),
+and 391.3 fF of wiring in the whole cell.
+
 ## Benches
 
 **trimmed bench timed out in a full run.** [CI run on a clean clone] With the bias built from unit
