@@ -17,7 +17,7 @@
 #               build/netlist/lna_stage.spice, the gain stage's extraction as signoff writes it
 #   make rules  layout/rules.py on both GDS files: LU.b and the spacing beside wide lines
 #   make picture  doc/ncap_core_layout.png and doc/lna_stage_layout.png, pictures of the two layouts
-#   make test   what CI runs: pytest, the GDS and layout/rules.py on it, then `signoff run` on each
+#   make test   what CI runs: pytest, the GDS files and layout/rules.py on them, then `signoff run` on each
 #               configuration in signoff/, then the pending list (signoff/pending)
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
