@@ -46,7 +46,7 @@ crossings: venv
 
 # The four corners run one after another, each about 5 min of transistor trim. records/run.py is left out of
 # the stamp's sources, so a change to the plots does not rerun the corners.
-$(RECORDS): $(NETLIST) $(VENV)/.installed records/ulu_span_records.toml signoff/ulu_span.toml \
+$(RECORDS): $(NETLIST) $(STAGE_NETLIST) $(VENV)/.installed records/ulu_span_records.toml signoff/ulu_span.toml \
 		benches/curves.py benches/trimmed.py benches/stability.py model/trim.py $(wildcard rfsim/*.py) \
 		$(wildcard blocks/*.sp) $(wildcard benches/*.sp)
 	$(PY) records/run.py simulate

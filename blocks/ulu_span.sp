@@ -51,12 +51,14 @@ xd outp outn detp detn test vdd gnd i_det detector
 
 * WIRE LOADS
 * Estimated at 0.1 fF per um of top-metal track over the substrate, lengths from the floor plan. They are
-* the tracks between blocks (pad to C_in, C_in and the NCAP cell to P+, the secondary to the bases, the
-* collectors to the output). The NCAP cell's own wiring comes from its extraction.
+* the tracks between blocks that neither drawn cell holds: pad to C_in, C_in and the NCAP cell to P+, the
+* secondary to the stage's base ports (100 um), and the stage's collector ports to the load coils, the
+* detector and the output (100 um). The wiring inside the NCAP cell and the stage comes from their
+* extractions, and each coil is placed against its ports.
 cwrf rfin gnd 10f
 cwpp pp gnd 15f
-cwip inp gnd 15f
-cwin inn gnd 15f
-cwop outp gnd 20f
-cwon outn gnd 20f
+cwip inp gnd 10f
+cwin inn gnd 10f
+cwop outp gnd 10f
+cwon outn gnd 10f
 .ends ulu_span

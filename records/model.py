@@ -1,5 +1,6 @@
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -9,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 from rfsim import spice  # noqa: E402
 
 CONFIG = "records/ulu_span_records.toml"
-NAME = "ulu_span_records"
 BENCH = "model_records"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 CODES = range(16)
@@ -22,12 +22,14 @@ class RecordError(RuntimeError):
 
 
 def run_corner(corner):
-    """(figures, messages, command, seconds) of the records bench at one corner; a failed run raises."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0"]
+    """(figures, messages, command, seconds) of the records bench at one corner, in its own run folder so
+    that the corners can run at once; a failed run raises."""
+    out = ROOT / "build" / "records" / "model" / corner
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "--out", str(out)]
     began = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
     seconds = time.monotonic() - began
-    folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{BENCH}" / "spec" / BENCH / corner
+    folder = out / "spec" / BENCH / corner
     logs = sorted(folder.glob("*.log"))
     if done.returncode != 0 or not logs:
         raise RecordError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-400:]}")
@@ -82,19 +84,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Runs the model's records at the four corners and writes them.")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "model_records.md")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable)")
+    parser.add_argument("--parallel", type=int, default=2, help="corners run at once (default 2)")
     args = parser.parse_args(argv)
+    if args.parallel < 1:
+        parser.error("--parallel must be at least 1")
     results, failed = {}, []
-    for corner in args.corner or CORNERS:
+
+    def one(corner):
         try:
-            results[corner] = run_corner(corner)
-            print(f"{corner}: {len(results[corner][0])} figures in {results[corner][3] / 60:.1f} min", flush=True)
+            return corner, run_corner(corner), None
         except (RecordError, OSError, subprocess.TimeoutExpired) as error:
-            failed.append(f"- {corner}: {error}")
-            print(f"{corner}: {error}", flush=True)
+            return corner, None, error
+
+    corners = list(dict.fromkeys(args.corner or CORNERS))
+    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        for corner, result, error in pool.map(one, corners):
+            if error is None:
+                results[corner] = result
+                print(f"{corner}: {len(result[0])} figures in {result[3] / 60:.1f} min", flush=True)
+            else:
+                failed.append(f"- {corner}: {error}")
+                print(f"{corner}: {error}", flush=True)
     lines = ["# Model records", "",
              "Written by `make model-records` (records/model.py), which runs the bench model_records "
              "(benches/model_records.py) once per corner through the sign-off tool, so the blocks are "
-             "simulated with the corner's models and the NCAP cell as extracted. S21, S11, NF and the "
+             "simulated with the corner's models and the NCAP cell and the gain stage as extracted. S21, S11, NF and the "
              "detector's error by code are the model's (service state; the detector's error in the trim "
              "state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with "
              "tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is "
