@@ -157,12 +157,14 @@ are written by `make curves`.
 
     make run     # the whole amplifier at tt: production trim on the transistors, the trimmed code, S21, S11
                  # and NF over the band, and doc/s21_tt.png
-    make gds     # build/gds/ncap_core.gds from layout/ncap_core.py (never committed)
-    make netlist # build/netlist/ncap_core.spice: the cell extracted (signoff extract), parallel fingers merged
-    make rules   # layout/rules.py on the GDS: LU.b and the spacing beside wide lines
-    make picture # doc/ncap_core_layout.png
-    make test    # the test command that CI runs: pytest, the GDS and layout/rules.py, then `signoff run` on
-                 # each configuration in signoff/ (ulu_span and ncap_core), then signoff/pending
+    make gds     # build/gds/ncap_core.gds and build/gds/lna_stage.gds from layout/ncap_core.py and
+                 # layout/lna_stage.py (never committed)
+    make netlist # build/netlist/ncap_core.spice (parallel fingers merged) and build/netlist/lna_stage.spice:
+                 # both cells extracted (signoff extract)
+    make rules   # layout/rules.py on both GDS files: LU.b and the spacing beside wide lines
+    make picture # doc/ncap_core_layout.png and doc/lna_stage_layout.png
+    make test    # the test command that CI runs: pytest, the GDS files and layout/rules.py, then `signoff run`
+                 # on each configuration in signoff/ (ulu_span, ncap_core and lna_stage), then signoff/pending
     make crossings  # each block's shortest bench once at the crossings of the ranges, outside CI; writes
                     # doc/crossings.md
     make curves     # the datasheet's plots (doc/curves_*.png) from the four corners, outside CI
@@ -198,21 +200,23 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
   twoport.py with Rollett's K from scikit-rf, touchstone.py, waveform.py).
 - records/: the records configuration (a copy of the sign-off configuration's cells with the curves and
   model_records benches) and the scripts behind `make curves`, `make touchstone` and `make model-records`.
-- layout/: the NCAP cell's layout script (ncap_core.py, with its DAC in ncap_dac.py), the rule measurement
-  (rules.py), the finger merge of the extracted netlist (merge_fingers.py) and the layout picture
-  (picture.py).
+- layout/: the layout scripts of the NCAP cell (ncap_core.py, with its DAC in ncap_dac.py) and of the gain
+  stage (lna_stage.py), the rule measurement (rules.py), the finger merge of the NCAP's extracted netlist
+  (merge_fingers.py) and the layout pictures (picture.py).
 - crossings/: the crossing corners (a configuration that includes signoff/ulu_span.toml) and the script
   behind `make crossings`.
 - tests/: pytest for the model, measurement and layout code. The project's own test inputs in tests/cases/
   are the first cut's lumped balun and the small cells that the rule tests draw (rules_cells.py); there are
   no outside files (tests/fixtures/ does not exist). The other tests, the noise split's raw file of known
-  densities among them, write their inputs themselves. tests/faults/ holds the planted faults: the layout
-  fault (one C_E half's plate open, caught by LVS), a cross-coupling capacitor returned to its own
-  transistor (caught by trim_gain_10g) and the NCAP wired to S- (caught by model_s21).
+  densities among them, write their inputs themselves. tests/faults/ holds the planted faults: two layout
+  faults (one C_E half's plate open in the NCAP cell, one feedback resistor's end open in the stage, both
+  caught by LVS), a cross-coupling capacitor returned to its own transistor (caught by trim_gain_10g) and
+  the NCAP wired to S- (caught by model_s21).
 - signoff/: the sign-off configurations (ulu_span.toml, kind models, every row of the whole amplifier;
-  ncap_core.toml, kind analog, the drawn cell), the locked limits (copies, unchanged) and pending.
+  ncap_core.toml and lna_stage.toml, kind analog, the two drawn cells), the locked limits (copies,
+  unchanged) and pending.
 - doc/: the datasheet (datasheet.md), the design review table (design_review.rst), design notes (each
   failure met, with its cause and fix), and one note per block: balun.md (geometry sweep and choice),
-  ncap.md (sizing and damping), layout.md (the drawn cell), bias.md, detector.md, benches.md, model.md;
+  ncap.md (sizing and damping), layout.md (the two drawn cells), bias.md, detector.md, benches.md, model.md;
   the records crossings.md (`make crossings`) and model_records.md (`make model-records`), and the plots
   curves_*.png (`make curves`).

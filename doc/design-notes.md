@@ -235,6 +235,27 @@ with the dummies), and the trimmed bench took 7.5 minutes at tt against 2.0 minu
 DAC. The parallel fingers are now merged into one device per group before simulation
 (layout/merge_fingers.py, doc/layout.md), which gave the same figures to 0.001 dB in 2.3 minutes.
 
+**Ripple at slow_hot with the drawn stage.** [extracted run] `signoff run signoff/ulu_span.toml --only
+spec` with both cells extracted, first stage layout, 2.5 nH feedback coils: ripple 2.40 dB and least S21
+10.49 dB at slow_hot (code 15), held ripple 2.40 dB, and the least S21 of ten mismatch samples at slow_hot
+10.33 dB against the project row's 10.5 dB. With the stage as schematic the same corner gave 1.43 and
+11.64 dB. Cause: the stage's extraction holds 105 fF at each base and 86 fF at each collector (p-n
+coupling counted twice), against the 15 fF and 20 fF the top level had estimated, and both pull 10 GHz
+down. A hand deck of the whole amplifier (.sp over the band at every code, each corner, both cells
+extracted) split the cost at slow_hot, code 15: 85 fF more at each base alone took 0.38 dB off 10 GHz and
+65 fF more at each collector alone 0.42 dB; removing the p-n coupling of the extraction gave back 0.37 dB,
+and halving its ground terms 0.19 dB. Attempts, ripple at slow_hot code 15 from that deck (2.40 dB at the
+start):
+- load coils 4.5 and 4 nH: 2.39 and 2.36 dB, so the collectors' resonance is not what droops;
+- feedback coils 3 nH (srf 23 GHz for the larger spiral): 2.15 dB, fast_cold trims at code 2 and K stays
+  1.24 there. Kept. At 3.5 nH 2.10 dB, but fast_cold trims at code 1, the window's edge;
+- C_E 110 and 120 fF: 2.29 and 2.18 dB, but K at fast_cold, code 15, falls to 1.15 and 0.47. Not kept;
+- damper capacitor 60 fF: 2.27 dB, K at fast_cold, code 15, 1.16 (1.09 with 3 nH coils, under the 1.1
+  budget). Not kept;
+- input coil 0.5 nH: 2.48 dB; with 3 nH feedback coils, input coil 0.2 nH or C_in 1.9 pF: 2.21 and 2.22
+  dB. Not kept;
+- the stage redrawn for less capacitance at its bases and collectors (next notes).
+
 **Gain stage layout, coupling from base to collector.** From `signoff extract signoff/lna_stage.toml
 lna_stage` on the first cut of layout/lna_stage.py, whose TopMetal1 tracks put each base track beside its
 own collector track twice and beside the other side's once. Magic gave 16.4 fF from inp to outp and

@@ -10,10 +10,11 @@ model_s21).
 ## Blocks
 
 Each block is run alone through `rfsim.spice.run(..., whole=False)`, so it gets the corner's models and
-the cell netlist that the sign-off tool hands to every bench, with the NCAP cell extracted. The blocks are
+the cell netlist that the sign-off tool hands to every bench, with the NCAP cell and the stage extracted. The blocks are
 placed by the model's own wiring (model/blocks.py). Only element values are read from blocks/ulu_span.sp,
 by instance name: the input coil and C_in (xlin and xcin), the input damper (xrdp and xcdp), the NCAP's
-four coils and the six wire loads. The input coil and C_in are run as one two-port, and the model refuses
+four coils, the stage's four coils (xslfp, xslfn, xsllp, xslln, each refused unless it is a coil between
+the stage ports it belongs to) and the six wire loads. The input coil and C_in are run as one two-port, and the model refuses
 them unless xlin is a coil and xcin a cap_cmim, in series from RFIN to P+. The
 damper's two lines are run as they stand, with P+ and ground renamed, and the model refuses them unless
 xrdp is a kit resistor (rsil, rppd or rhigh) and xcdp a cap_cmim, in series from P+ to ground.
@@ -25,7 +26,7 @@ xrdp is a kit resistor (rsil, rppd or rhigh) and xcdp a cap_cmim, in series from
 | balun | none: the lumped model of blocks/transformer.sp in Python (model/interwinding.py) at the corner's cap_cpara and temperature | Y of the three-port P+, S+, S- |
 | NCAP | ncap_core with its coils and the bias block, ports P+ and S+, all 16 codes | Y by .sp, noise correlation by .noise |
 | NCAP, tail off | ncap_core with its coils, its ibias pin at ground, no bias block, code 0 | Y by .sp |
-| stage | lna_stage with the bias block and the detector on its outputs, ports INP, INN, OUTP, OUTN, TEST low and high | Y by .sp in both states, noise correlation by .noise (TEST low) |
+| stage | lna_stage with its four coils, the bias block and the detector on its outputs, ports INP, INN, OUTP, OUTN, TEST low and high | Y by .sp in both states, noise correlation by .noise (TEST low) |
 | detector | the detector and the bias block, TEST high, OUTP and OUTN driven by ideal sources at 4 and 10 GHz, five amplitudes and tone off | V(DETP,DETN), mean from 7 to 10 ns as the trim reads it |
 | stage and NCAP, large signal | each driven at its ports by ideal tones (through 10 nF) at the voltages that the network solution gives | port currents at the tones and products |
 
