@@ -23,18 +23,22 @@ FLIP = pya.DTrans(pya.DTrans.M0)
 # Six rows of ten unit HBTs. Each row deals its units to the two sides as ABBA ABBA AB, and every other row
 # takes the complement, so the two sides share one centroid and each side's units mirror the other's.
 COLUMNS = sorted(round(sign * (3.95 + 6.6 * k), 2) for sign in (-1, 1) for k in range(5))  # tie column on the axis
-ROW_PITCH = 7.56  # the pSD boxes of a row pair abut across the collector channel
+ROW_PITCH = 9.56  # 2 um more than the pSD boxes need, to part the p and n tracks of a channel
 ROWS = 6
 PATTERN = "pnnppnnppn"
 TRACK = 1.64  # TopMetal1 track width
-NEAR, FAR = 1.9, 5.66  # track centres from a row's emitters
-OFFSET = 0.55  # riser offset from a unit's centre, so two risers pass each other in one column
+NEAR = 1.9
+FAR = ROW_PITCH - NEAR  # track centres from a row's emitters
+ARRAY_Y = 2.0  # the lowest row's emitters
+LIFT = 14.0  # what lies above the array, raised with it
+OFFSET = 0.55  # short riser offset from a unit's centre
+SPREAD = 1.65  # long riser offset, a quarter of the column pitch
 
 # TRUNKS, P SIDE
 # The base trunk lies inside, so the bases reach it on TopMetal1 alone and the collectors cross it on
 # Metal5 jumpers. A jumper's resistance is then in series with the load, not with the base.
-BASE_TRUNK = (-40.0, -37.0)
-OUT_TRUNK = (-46.0, -43.0)
+BASE_TRUNK = (-38.64, -37.0)
+OUT_TRUNK = (-46.0, -43.9)
 JUMP = (-35.2, -32.0)  # collector track end, over its Metal5 jumper
 GND_STRAP = (-36.6, -33.6)
 EDGE_TIE = -34.8
@@ -46,7 +50,7 @@ IBIAS_LINE = -9.4
 BR_LINE = -13.7
 RAIL = (-16.2, -15.2)  # gnd rail with its substrate tie
 BOTTOM = -41.0
-TOP = 53.0
+TOP = 53.0 + LIFT
 EDGE = 86.0
 
 
@@ -119,7 +123,7 @@ def channels():
     outer rows. Each side's base track has one neighbour of its own collector and two of the other's, so
     the couplings from base to collector partly cancel in differential operation.
     """
-    y = [row * ROW_PITCH for row in range(ROWS)]
+    y = [ARRAY_Y + row * ROW_PITCH for row in range(ROWS)]
     found = [("b", (None, 0), y[0] - FAR, y[0] - NEAR, ("inp", "inn"))]
     for pair in range(ROWS // 2):
         low, high = 2 * pair, 2 * pair + 1
@@ -134,27 +138,31 @@ def channels():
 
 def pair(d):
     for row in range(ROWS):
-        y = row * ROW_PITCH
+        y = ARRAY_Y + row * ROW_PITCH
         for x in COLUMNS:
             d.pcell("npn13G2", x, y, flip=row % 2 == 1, Nx=1)
 
         # emitter bus to both gnd straps
-        d.plates("M2", "M3", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785,
-                 cut_x=(GND_STRAP[1], -GND_STRAP[1]))
+        d.rect("M2", GND_STRAP[0], y - 0.785, -GND_STRAP[0], y + 0.785)
         d.cuts("V1", -0.3, y - 0.6, 0.3, y + 0.6, 0.19, 0.48)
 
     # risers from each unit's collector or base to its own track
+    # A riser to the far track of a channel passes one of the other row, which belongs to the other side.
+    # Both jog apart at the pin to a quarter pitch, so the two do not run side by side.
     reach = max(abs(x) for x in COLUMNS) + OFFSET + 0.82
     net_of = {"c": {"p": "outp", "n": "outn"}, "b": {"p": "inp", "n": "inn"}}
     for kind, (low, high), low_y, high_y, nets in channels():
         for row in (low, high):
             if row is None:
                 continue
-            y = row * ROW_PITCH
+            y = ARRAY_Y + row * ROW_PITCH
             sign = 1 if row == low else -1
             for x, side in zip(COLUMNS, sides(row)):
                 track = low_y if nets[0] == net_of[kind][side] else high_y
-                xr = x - sign * OFFSET
+                far = abs(track - y) > 3.0 and low is not None and high is not None
+                xr = x - sign * (SPREAD if far else OFFSET)
+                if far:
+                    d.rect("M1", min(x, xr) - 0.35, y + sign * 1.01, max(x, xr) + 0.35, y + sign * 1.71)
                 d.rect("M1", xr - 0.35, y + sign * 1.05, xr + 0.35, track + sign * 0.31)
                 d.via("M1", "TM1", xr, track)
 
@@ -170,7 +178,7 @@ def pair(d):
                 d.cuts("TV1", x1, track - 0.21, x2, track + 0.21, 0.42, 0.84, mirror)
 
     # substrate ties on the axis and under the gnd straps
-    bottom, top = -3.3, (ROWS - 1) * ROW_PITCH + 3.3
+    bottom, top = ARRAY_Y - 3.3, ARRAY_Y + (ROWS - 1) * ROW_PITCH + 3.3
     d.pcell("ptap1", -0.5, bottom, w="1u", l=f"{top - bottom:.2f}u")
     d.rect("pSD", -0.7, bottom - 0.03, 0.7, top + 0.03)
     for mirror in (False, True):
@@ -250,23 +258,23 @@ def side(d, mirror):
     d.rect("TM1", -EDGE, 26.3, -83.0, 29.3, mirror)
 
     # R_F 290 ohm, collector trunk to the feedback coil port
-    d.pcell("rppd", -83.5, 40.0, mirror, w="4u", l="4.2u", b=0)
-    tap(d, -83.48, -79.52, 44.48, 1, 3.0, mirror)
-    d.plates("M2", "TM1", -83.48, 46.2, -79.52, 48.2, mirror)
-    d.rect("TM1", -83.48, 46.2, OUT_TRUNK[1], 48.2, mirror)
-    tap(d, -83.48, -79.52, 39.72, -1, 2.5, mirror)
-    d.plates("M2", "TM1", -83.48, 37.0, -79.52, 38.9, mirror)
-    d.rect("TM1", -EDGE, 37.0, -79.52, 38.9, mirror)
+    d.pcell("rppd", -83.5, 40.0 + LIFT, mirror, w="4u", l="4.2u", b=0)
+    tap(d, -83.48, -79.52, 44.48 + LIFT, 1, 3.0, mirror)
+    d.plates("M2", "TM1", -83.48, 46.2 + LIFT, -79.52, 48.2 + LIFT, mirror)
+    d.rect("TM1", -83.48, 46.2 + LIFT, OUT_TRUNK[1], 48.2 + LIFT, mirror)
+    tap(d, -83.48, -79.52, 39.72 + LIFT, -1, 2.5, mirror)
+    d.plates("M2", "TM1", -83.48, 37.0 + LIFT, -79.52, 38.9 + LIFT, mirror)
+    d.rect("TM1", -EDGE, 37.0 + LIFT, -79.52, 38.9 + LIFT, mirror)
 
     # R_L 10 ohm, vdd to the load coil port
-    d.pcell("rppd", -30.0, 48.0, mirror, w="20u", l="0.5u", b=0)
-    tap(d, -29.98, -10.02, 47.72, -1, 2.7, mirror)
-    tap(d, -29.98, -10.02, 48.78, 1, 2.0, mirror)
-    d.plates("M2", "TM1", -29.98, 49.3, -10.02, 50.78, mirror)
-    d.rect("TM1", -29.98, 49.3, -10.02, TOP, mirror)
+    d.pcell("rppd", -30.0, 48.0 + LIFT, mirror, w="20u", l="0.5u", b=0)
+    tap(d, -29.98, -10.02, 47.72 + LIFT, -1, 2.7, mirror)
+    tap(d, -29.98, -10.02, 48.78 + LIFT, 1, 2.0, mirror)
+    d.plates("M2", "TM1", -29.98, 49.3 + LIFT, -10.02, 50.78 + LIFT, mirror)
+    d.rect("TM1", -29.98, 49.3 + LIFT, -10.02, TOP, mirror)
 
     # substrate ties along the outer edge and between C_F and the base trunk
-    for x, top in ((-EDGE + 0.5, 50.0), (-47.3, 30.0)):
+    for x, top in ((-EDGE + 0.5, 50.0 + LIFT), (-47.3, 30.0)):
         d.pcell("ptap1", x, RAIL[1] + 0.3, mirror, w="1u", l=f"{top - RAIL[1] - 0.3:.2f}u")
         d.rect("M1", x + 0.08, RAIL[1] - 0.1, x + 0.92, RAIL[1] + 0.6, mirror)
         d.rect("pSD", x - 0.03, RAIL[1] - 0.1, x + 1.03, RAIL[1] + 0.4, mirror)
@@ -282,14 +290,14 @@ def draw(layout):
     side(d, True)
 
     # vdd bus under both load resistors
-    d.plates("M2", "M4", -29.98, 45.0, 29.98, 46.8)
-    d.plates("M3", "M4", -3.5, 45.0, 3.5, TOP, cut_y=(46.9, TOP))
+    d.plates("M2", "M4", -29.98, 45.0 + LIFT, 29.98, 46.8 + LIFT)
+    d.plates("M3", "M4", -3.5, 45.0 + LIFT, 3.5, TOP, cut_y=(46.9 + LIFT, TOP))
 
     # ports
     for name, layer, x, y in (("outp", "TM1", -44.5, TOP - 0.5), ("outn", "TM1", 44.5, TOP - 0.5),
                               ("lp", "TM1", -20.0, TOP - 0.5), ("ln", "TM1", 20.0, TOP - 0.5),
                               ("vdd", "M3", 0.0, TOP - 0.5),
-                              ("fbp", "TM1", -EDGE + 0.5, 38.0), ("fbn", "TM1", EDGE - 0.5, 38.0),
+                              ("fbp", "TM1", -EDGE + 0.5, 38.0 + LIFT), ("fbn", "TM1", EDGE - 0.5, 38.0 + LIFT),
                               ("fbqp", "TM1", -EDGE + 0.5, 27.8), ("fbqn", "TM1", EDGE - 0.5, 27.8),
                               ("inp", "TM1", -38.5, BOTTOM + 0.5), ("inn", "TM1", 38.5, BOTTOM + 0.5),
                               ("ibias", "TM1", 0.0, BOTTOM + 0.5), ("gnd", "M2", -35.1, BOTTOM + 0.5)):
