@@ -251,6 +251,21 @@ alone, and the collectors cross it on 1.64 um Metal5 jumpers with three TopVia1 
 with the load. Result: inp to outp 10.9 fF against 9.3 fF to outn (the jumpers pass under the base trunk),
 and 391.3 fF of wiring in the whole cell.
 
+**Gain stage layout, wiring capacitance at slow_hot.** The first layout's wiring at the bases and
+collectors cost the whole amplifier about 1 dB of S21 at 10 GHz at slow_hot, and the ripple row failed
+there. Magic gave inp to inn 24.4 fF and outp to outn 22.8 fF, each counted twice per side in differential
+operation. Cause: in half the columns the two rows of a channel send their risers to the far tracks, and
+those two risers, one of each side, ran 0.4 um apart across the channel. Widening the channels by 4 um
+alone took inp to inn only to 17.1 fF, while keeping the rows uncomplemented (no passing risers, no common
+centroid, a test only) took it to 8.4 fF. Fix: the rows 2 um farther apart (9.56 um), the long risers jogged
+at the pin to a quarter of the column pitch, the emitter buses on Metal2 alone, the collector trunk 2.1 um
+and the base trunk 1.64 um wide. Result: `make netlist` and `signoff run signoff/lna_stage.toml --only`
+drc, lvs, pex and faults, all passing. inp to inn 12.7 fF, outp to outn 10.9 fF, inp to outp 9.2 fF against
+8.9 fF to outn, and to gnd 61.4 fF at inp and 47.1 fF at outp (55.5 and 40.2 fF before), so a side's
+differential load falls from 104 to 87 fF at the bases and from 86 to 69 fF at the collectors. The cell is
+14 um taller (172 by 108 um). The gain and trimmed benches were not run on it, so the ripple row at
+slow_hot is still open.
+
 ## Benches
 
 **trimmed bench timed out in a full run.** [CI run on a clean clone] With the bias built from unit

@@ -109,8 +109,8 @@ edges), runs summed along a jogged neighbour, and every other rule of the kit.
 ## Gain stage
 
 The gain stage (lna_stage) is drawn from the kit's PCells by layout/lna_stage.py, which places and wires
-every device by hand and writes build/gds/lna_stage.gds. The cell is 172 um wide and 94 um tall, from
-x = -86 to 86 um about its vertical axis and from y = -41 to 53 um. The four coils stay in the top level,
+every device by hand and writes build/gds/lna_stage.gds. The cell is 172 um wide and 108 um tall, from
+x = -86 to 86 um about its vertical axis and from y = -41 to 67 um. The four coils stay in the top level,
 and the cell gives a port at each coil end.
 
 ![lna_stage layout](lna_stage_layout.png)
@@ -120,25 +120,28 @@ The picture comes from `make picture` (layout/picture.py on the built GDS, the k
 ### Floor plan
 
 The sixty main HBTs (npn13G2, Nx=1) stand in six rows of ten at a pitch of 6.6 um, with a substrate tie
-column on the axis. Each row deals its units to the two sides as ABBA ABBA AB and the next row takes the
+column on the axis. The rows are 9.56 um apart, the lowest at y = 2 um. Each row deals its units to the two sides as ABBA ABBA AB and the next row takes the
 complement, so both sides have their centroid at the centre of the array and the units of one side are the
 mirror image of the other's. The rows are flipped in pairs, so a channel between two rows holds either
 their collectors or their bases.
 
-Each channel holds two TopMetal1 tracks 1.64 um wide, one for each side, and every unit reaches its own
-track through a Metal1 riser and a via stack. The risers of the two rows in a channel are offset by
-0.55 um either way from the unit's centre, so they pass each other in one column. Every track runs across
+Each channel holds two TopMetal1 tracks 1.64 um wide, one for each side, at its edges 1.9 um from the
+rows, so the two are 4.1 um apart. Every unit reaches its own track through a Metal1 riser and a via
+stack. A riser to the near track is offset by 0.55 um from the unit's centre. Where a column's units go to
+the far tracks, the two risers belong to opposite sides and pass each other, so both jog at the pin to
+1.65 um either way (a quarter of the column pitch) and run 2.6 um apart. Every track runs across
 the whole array, so the two sides have equal track lengths and each side has as many short risers as long
 ones. The track order gives each base track one neighbour from its own collectors and two from the other
 side's, so the coupling from base to collector largely cancels in differential operation.
 
 The p side's collector tracks join a 3 um TopMetal1 trunk at the left of the array, which runs up to the
-outp port on the top edge. The base tracks join a 3 um trunk inside it, which runs down to the inp port on
-the bottom edge. The collector tracks cross the base trunk on Metal5 jumpers 1.64 um wide with three
-TopVia1 at each end, so no jumper resistance is in series with a base. The n side is the mirror image.
+outp port on the top edge. The base tracks join a 1.64 um trunk inside it, which runs down to the inp
+port on the bottom edge. The collector tracks cross the base trunk on Metal5 jumpers 1.64 um wide with
+three TopVia1 at the track end and two at the trunk, so no jumper resistance is in series with a base. The
+collector trunk is 2.1 um wide, the least that holds those two cuts. The n side is the mirror image.
 
-The emitters of a row share a Metal2 and Metal3 bus, joined at both ends to gnd straps of Metal2 and
-Metal3 3 um wide. The straps run over tie columns down to the bottom edge. Because the sides alternate
+The emitters of a row share a Metal2 bus, joined at both ends to gnd straps of Metal2 and Metal3 3 um
+wide. The bus has no Metal3, to keep gnd metal away from the tracks above it. The straps run over tie columns down to the bottom edge. Because the sides alternate
 along every row, the signal currents of the two sides close locally in the bus.
 
 The replica's seven units form a row under the array, centred on the axis, with their collector line
@@ -166,9 +169,10 @@ TopVia1. No tool checks current density here.
 |---|---|---|---|
 | unit collector riser | 0.21 mA | Metal1 0.7 um, 4 cuts a level, 1 TopVia1 | 0.7 mA |
 | collector track | 2.1 mA | TopMetal1 1.64 um | 25 mA |
-| collector jumper | 2.1 mA | Metal5 1.64 um, 3 TopVia1 each end | 3.3 mA |
-| collector trunk | 6.3 mA | TopMetal1 3 um | 45 mA |
-| emitter bus of a row | 2.1 mA, fed from both ends | Metal2 and Metal3 1.57 um | 6.3 mA |
+| collector jumper | 2.1 mA | Metal5 1.64 um, 3 TopVia1 at the track | 3.3 mA |
+| collector jumper at the trunk | 2.1 mA | 2 TopVia1 | 2.8 mA |
+| collector trunk | 6.3 mA | TopMetal1 2.1 um | 31 mA |
+| emitter bus of a row | 2.1 mA, fed from both ends | Metal2 1.57 um | 3.1 mA |
 | gnd strap | about 7 mA | Metal2 and Metal3 3 um | 12 mA |
 | load resistor ends | 6.5 mA | 48 Via1 cuts each | 19 mA |
 | vdd bus, each half | 6.5 mA | Metal2 to Metal4 1.8 um | 10.8 mA |
@@ -180,7 +184,7 @@ TopVia1. No tool checks current density here.
 | outp, outn | TopMetal1 | top edge, x = -44.5 and 44.5 um (load coils) |
 | lp, ln | TopMetal1 | top edge, x = -30 to -10 um and 10 to 30 um (load coils) |
 | vdd | Metal3 | top edge, x = 0 |
-| fbp, fbn | TopMetal1 | side edges, y = 37.0 to 38.9 um (feedback coils) |
+| fbp, fbn | TopMetal1 | side edges, y = 51.0 to 52.9 um (feedback coils) |
 | fbqp, fbqn | TopMetal1 | side edges, y = 26.3 to 29.3 um (feedback coils) |
 | inp, inn | TopMetal1 | bottom edge, x = -38.5 and 38.5 um |
 | ibias | TopMetal1 | bottom edge, x = 0 |
@@ -195,36 +199,53 @@ lines (`make rules`), and a planted fault (tests/faults/lna_stage_rf_open.patch,
 open) must fail LVS.
 
 Results on the committed layout, from `signoff run signoff/lna_stage.toml --only` with drc, lvs, pex and
-faults in turn: no DRC violation in either deck, 77 devices and 13 ports matched, 391.3 fF of wiring, and
+faults in turn: no DRC violation in either deck, LVS clean, extraction passed with 390.1 fF of wiring, and
 the fault caught by LVS. `make rules` prints a least LU.b margin of 17.90 um (an HBT's collector contact
-2.1 um from the HBT's own substrate ring) and 0.18 um for M1.e, and finds no wide line with a neighbour
-to judge on the other metals. The gain bench was not run on this layout.
+2.1 um from the HBT's own substrate ring) and finds no wide line with a neighbour to judge on any metal,
+and `pytest tests/test_layout_rules.py` passes. The gain bench was not run on this layout.
 
 ### Wiring capacitance
 
-Magic's extraction (build/netlist/lna_stage.spice, capacitance only) against an estimate from the drawn
-metal of each net. The estimate takes each layer's area and perimeter, leaving out the capacitor plates,
-with the technology LEF's values to substrate: 0.0349, 0.0181, 0.0120, 0.0089, 0.0071 and 0.0056 fF/um2
-for Metal1 to TopMetal1, and 0.032, 0.045, 0.045, 0.045, 0.044 and 0.051 fF/um of edge. For outp this is
-566 um2 of TopMetal1 (three tracks of 66.9 by 1.64 um, the trunk of 51.9 by 3 um and the branch to RF of
-40.5 by 2 um), 89 um2 of Metal5 jumpers and 74 um2 of Metal1 risers.
+Magic's extraction (build/netlist/lna_stage.spice from `make netlist`, capacitance only) against an
+estimate from the drawn metal of outp and inp. The estimate takes each layer's area and perimeter, leaving
+out the capacitor plates, the via pads and the HBTs' own pins, with the technology LEF's values to
+substrate: 0.0349, 0.0181, 0.0120, 0.0089, 0.0071 and 0.0056 fF/um2 for Metal1 to TopMetal1, and 0.032,
+0.045, 0.045, 0.045, 0.044 and 0.051 fF/um of edge. For outp this is 543 um2 of TopMetal1 (three tracks
+of 66.9 by 1.64 um, the trunk of 63.9 by 2.1 um and the branch to RF of 39.6 by 2 um), 68 um2 of Metal5
+jumpers and 91 um2 of Metal1 risers. For inp it is 629 um2 of TopMetal1 (four tracks of 70.4 by 1.64 um
+and the trunk of 99.3 by 1.64 um), 69 um2 of Metal5 to C_F and 89 um2 of Metal1 risers.
 
 | net | extracted, p and n (fF) | of which to gnd (fF) | estimate, area (fF) | estimate, area and edge (fF) |
 |---|---|---|---|---|
-| outp, outn | 85.8, 85.2 | 40.2, 40.0 | 7.3 | 67.6 |
-| inp, inn | 104.7, 105.8 | 55.5, 54.0 | 8.3 | 83.1 |
-| fbp, fbn | 3.0, 3.0 | 2.1, 2.1 | 0.5 | 3.8 |
-| fbqp, fbqn | 9.4, 9.4 | 4.2, 4.2 | 0.04 | 0.6 |
-| lp, ln | 12.5, 12.5 | 7.5, 7.5 | 2.2 | 13.6 |
-| ibias | 25.9 | 24.3 | 1.9 | 19.9 |
+| outp, outn | 78.9, 78.0 | 47.1, 46.6 | 6.7 | 52.4 |
+| inp, inn | 96.6, 98.5 | 61.4, 60.1 | 7.1 | 58.0 |
+| fbp, fbn | 3.0, 3.0 | 2.3, 2.3 | | |
+| fbqp, fbqn | 9.3, 9.3 | 4.4, 4.4 | | |
+| lp, ln | 12.5, 12.5 | 7.5, 7.5 | | |
+| ibias | 25.7 | 24.3 | | |
 
-The largest couplings between nets are inp to inn 24.4 fF, outp to outn 22.8 fF, inp to outp 10.9 fF
-(inn to outn 10.5 fF) and inp to outn 9.3 fF (inn to outp 9.3 fF). Area alone gives about a tenth of
-Magic's figure, because the tracks are narrow and 2 um thick. With the edges the estimate reaches about
-80 % of it, and the rest is the lateral coupling between tracks 2.1 um apart. fbqp is almost all the
-fringe of the DC-block capacitor's top plate, which the estimate leaves out with the plate. The two sides
-agree within 0.6 % at the outputs and 1.1 % at the inputs. The inputs differ because the outermost track
-below the array is inp, beside the replica, and the outermost above it is inn, beside the vdd bus.
+The couplings between the signal nets, against the first layout (6 rows 7.56 um apart, risers passing
+each other 0.4 um apart, Metal2 and Metal3 emitter buses, 3 um trunks):
+
+| pair | first layout (fF) | this layout (fF) |
+|---|---|---|
+| inp to inn | 24.4 | 12.7 |
+| outp to outn | 22.8 | 10.9 |
+| inp to outp (inn to outn) | 10.9 (10.5) | 9.2 (9.1) |
+| inp to outn (inn to outp) | 9.3 (9.3) | 8.9 (9.3) |
+| inp, inn to gnd | 55.5, 54.0 | 61.4, 60.1 |
+| outp, outn to gnd | 40.2, 40.0 | 47.1, 46.6 |
+
+In differential operation a side sees its ground term plus twice the p to n term, which falls from 104 to
+87 fF at the bases and from 86 to 69 fF at the collectors. Most of the first layout's p to n coupling lay
+between the passing risers, not between the tracks: with the risers kept apart the channels 2 um wider
+halve it, where the same widening alone took inp to inn only to 17.1 fF. The wider array lengthens the
+trunks, risers and tie columns, so the ground terms rise by about 6 fF, and dropping Metal3 from the
+emitter buses and narrowing the trunks recovers about 3 fF of that. The estimate reaches about 65 % of
+Magic's figure, and the rest is the lateral coupling between tracks and the HBTs' pins. The two sides agree
+within 1.1 % at the outputs and 1.9 % at the inputs (2.1 % on the ground term alone). The inputs differ
+because the outermost track below the array is inp, beside the replica, and the outermost above it is
+inn, beside the vdd bus.
 
 What the extraction leaves out: wire resistance and inductance (parasitics = "c"), so the collector
 jumpers and the base tracks add no resistance in simulation.
