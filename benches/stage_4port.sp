@@ -10,8 +10,8 @@
 vdd vdd 0 {vdd}
 vtest test 0 0
 xs inp inn outp outn vdd 0 i_lna sfp sfqp sfn sfqn slp sln lna_stage
-xslfp sfp sfqp coil l=3n q=12 fq=6g srf=23g rdc=1    ; the stage's coils, as in the top level
-xslfn sfn sfqn coil l=3n q=12 fq=6g srf=23g rdc=1
+xslfp sfp sfqp coil l=3.25n q=12 fq=6g srf=22g rdc=1    ; the stage's coils, as in the top level
+xslfn sfn sfqn coil l=3.25n q=12 fq=6g srf=22g rdc=1
 xsllp slp outp coil l=5n q=12 fq=6g srf=21g rdc=2
 xslln sln outn coil l=5n q=12 fq=6g srf=21g rdc=2
 xb vdd 0 i_lna i_dac i_det test bias    ; i_dac open

@@ -35,11 +35,11 @@ xs inp inn outp outn vdd gnd i_lna sfp sfqp sfn sfqn slp sln lna_stage
 * STAGE COILS
 * Estimated TopMetal2 spirals beside the stage cell (sizes from the modified Wheeler formula, 2 um
 * gaps). The feedback coil in series with RF weakens the feedback toward 10 GHz and so cancels the input
-* pole of the pair's Miller capacitance. At 3 nH the stage rises toward 10 GHz and takes part of the
-* balun's droop, and of the drawn stage's wiring capacitance, off the NCAP. At 3.5 nH fast_cold trims at
-* code 1, the edge of the trim window. The load coils peak the collectors toward 10 GHz.
-xslfp sfp sfqp coil l=3n q=12 fq=6g srf=23g rdc=1      ; 2.5 turns, 8 um wide, 240 um across
-xslfn sfn sfqn coil l=3n q=12 fq=6g srf=23g rdc=1
+* pole of the pair's Miller capacitance. At 3.25 nH the stage rises toward 10 GHz and takes part of the
+* balun's droop, and of the drawn stage's wiring capacitance, off the NCAP. At 3.5 nH fast_cold would trim
+* at code 0, outside the trim window. The load coils peak the collectors toward 10 GHz.
+xslfp sfp sfqp coil l=3.25n q=12 fq=6g srf=22g rdc=1   ; 2.5 turns, 8 um wide, 255 um across
+xslfn sfn sfqn coil l=3.25n q=12 fq=6g srf=22g rdc=1
 xsllp slp outp coil l=5n q=12 fq=6g srf=21g rdc=2      ; 3.5 turns, 8 um wide, 240 um across
 xslln sln outn coil l=5n q=12 fq=6g srf=21g rdc=2
 

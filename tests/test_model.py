@@ -214,7 +214,7 @@ def test_top_level_values_are_read():
     assert len(top.coils) == 4 and all(" coil " in f" {line} " for line in top.coils)
     assert [line.split()[:3] for line in top.stage_coils] == [["xslfp", "sfp", "sfqp"], ["xslfn", "sfn", "sfqn"],
                                                               ["xsllp", "slp", "outp"], ["xslln", "sln", "outn"]]
-    assert "l=3n" in top.stage_coils[0] and "l=5n" in top.stage_coils[2]
+    assert "l=3.25n" in top.stage_coils[0] and "l=5n" in top.stage_coils[2]
 
 
 def test_garbled_wire_value_fails(tmp_path):

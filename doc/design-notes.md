@@ -248,13 +248,22 @@ and halving its ground terms 0.19 dB. Attempts, ripple at slow_hot code 15 from 
 start):
 - load coils 4.5 and 4 nH: 2.39 and 2.36 dB, so the collectors' resonance is not what droops;
 - feedback coils 3 nH (srf 23 GHz for the larger spiral): 2.15 dB, fast_cold trims at code 2 and K stays
-  1.24 there. Kept. At 3.5 nH 2.10 dB, but fast_cold trims at code 1, the window's edge;
+  1.24 there. At 3.5 nH 2.10 dB, but fast_cold trims at code 1, the window's edge;
 - C_E 110 and 120 fF: 2.29 and 2.18 dB, but K at fast_cold, code 15, falls to 1.15 and 0.47. Not kept;
 - damper capacitor 60 fF: 2.27 dB, K at fast_cold, code 15, 1.16 (1.09 with 3 nH coils, under the 1.1
   budget). Not kept;
 - input coil 0.5 nH: 2.48 dB; with 3 nH feedback coils, input coil 0.2 nH or C_in 1.9 pF: 2.21 and 2.22
   dB. Not kept;
-- the stage redrawn for less capacitance at its bases and collectors (next notes).
+- the stage redrawn for less capacitance at its bases and collectors (next notes), with 3 nH coils: 1.94
+  dB, fast_cold at code 2. With 3.25 nH coils (srf 22 GHz) 1.85 dB and fast_cold at code 1; with 3.5 nH
+  1.78 dB, but fast_cold at code 0, outside the window. Kept: the redrawn stage and 3.25 nH. The stage's
+  replica current 5 % higher (154 mirror units) gave 1.87 dB and 0.17 dB more least S21 at 21.9 mW
+  against the 22 mW budget, so it was not kept.
+
+The ripple at slow_hot stays over the plan's 1.5 dB budget and inside the 2 dB row. The cause is the
+spread of the tilt at code 0 over the corners (from -0.3 dB at fast_cold to -3.1 dB at slow_hot with
+the final blocks, hand deck) against a trim range of about 1.55 dB. Every lever above moves the corners
+together, and C_E, the one that widens the range, is held by K at fast_cold (doc/ncap.md).
 
 **Gain stage layout, coupling from base to collector.** From `signoff extract signoff/lna_stage.toml
 lna_stage` on the first cut of layout/lna_stage.py, whose TopMetal1 tracks put each base track beside its
