@@ -194,10 +194,10 @@ Review after sign-off
 
 The signed-off design was measured beyond its rows (R19, R20), and the plan was revised for margin, a
 drawn stage and a power-down mode (R21 to R25). R19, R20, R22 and R23 are closed by the margin work and
-the bias from unit instances. R21 belongs to the power-down mode and R24 and R25 to the drawn stage; each
-stays open until its part is built, and signoff/pending lists the drawn stage. Results here are from the
-extracted NCAP cell with the other blocks as schematic, on the committed blocks, each from ``signoff sim
-signoff/ulu_span.toml BENCH --corner C`` as named. The margin work also moved the result of R4: S21 at
+the bias from unit instances. R24 and R25 are closed with the drawn stage. R21 belongs to the power-down
+mode, which stays open until it is built (signoff/pending). Results of R19 to R23 are from the extracted
+NCAP cell with the other blocks as schematic, each from ``signoff sim signoff/ulu_span.toml BENCH --corner
+C`` as named; the figures with both cells extracted are in the README. The margin work also moved the result of R4: S21 at
 10 GHz still rises at every code step at tt and both slow corners, but at fast_cold its first step is
 0.47 dB, above the 0.3 dB a step of the plan, and it falls 0.006 dB from code 12 to code 15 (trimmed
 bench), where the cell saturates; the trim there lands at code 2.
@@ -268,15 +268,17 @@ bench), where the cell saturates; the trim there lands at code 2.
      - noise_split files every top-level xl* coil as the NCAP's, so the stage's coils, moved to the top
        level, would count as NCAP noise.
      - minor
-     - For the drawn stage: its coils get their own prefix and group, with a test case holding both kinds.
-     - noise_split test and bench, once the stage's coils move
-     - Open, with the drawn stage (signoff/pending). The 0.3 nH input coil (xlin), a top-level xl* coil
-       too, already has its own group ahead of that rule (tests/test_noise_split.py).
+     - The stage's coils are named xsl* in the top level (xslfp, xslfn, xsllp, xslln) and grouped as
+       stage_coils; the NCAP's are grouped by their own names (xlc1, xlc2, xle1, xle2), so a coil of any
+       other name is in no group and the bench fails.
+     - tests/test_noise_split.py (both kinds of coil, and a coil of neither name); noise_split bench, tt
+     - Passes. NOISE_SPLIT_RESULT
    * - R25
      - Once the stage's wire loads leave the top level, each kind-analog configuration simulates the other
        drawn block as a bare schematic.
      - minor
-     - For the drawn stage: each analog configuration gives the other drawn block its layout key, or keeps
-       its wire loads.
-     - function_extracted rows of both analog configurations, once the stage is drawn
-     - Open, with the drawn stage (signoff/pending).
+     - signoff/ncap_core.toml and signoff/lna_stage.toml each list the other drawn cell with its layout and
+       extracted netlist, so no bench of either runs a drawn block as a bare schematic.
+     - function_extracted rows of both analog configurations, CI run on a clean clone
+     - Both end SIGNOFF PASS with the same figures: 14.17, 13.77, 13.09 and 14.96 dB (tt, slow_cold,
+       slow_hot, fast_cold), within 1e-5 dB of each other.

@@ -7,17 +7,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import ncap_dac  # noqa: E402  (puts the kit's PCell library on the path and registers SG13_dev)
-import pya  # noqa: E402
+import drawing  # noqa: E402
+import ncap_dac  # noqa: E402,F401  (puts the kit's PCell library on the path and registers SG13_dev)
 
-LAYERS = {"pSD": 14, "M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126,
-          "V1": 19, "V2": 29, "V3": 49, "V4": 66, "TV1": 125}
-STACK = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1"}
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 CUTS = {"M1": ("V1", 0.19, 0.48, 0.1), "M2": ("V2", 0.19, 0.48, 0.1), "M3": ("V3", 0.19, 0.48, 0.1),
         "M4": ("V4", 0.19, 0.48, 0.1), "M5": ("TV1", 0.42, 0.84, 0.45)}  # cut above, size, pitch, inset
-MIRROR = pya.DTrans(pya.DTrans.M90)
-FLIP = pya.DTrans(pya.DTrans.M0)
 
 # INPUT PAIR
 # Six rows of ten unit HBTs. Each row deals its units to the two sides as ABBA ABBA AB, and every other row
@@ -54,42 +49,7 @@ TOP = 53.0 + LIFT
 EDGE = 86.0
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def pcell(self, name, x, y, mirror=False, flip=False, **params):
-        values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-        device = self.layout.create_cell(name, "SG13_dev", values)
-        place = pya.DTrans(pya.DVector(x, y))
-        if flip:
-            place = place * FLIP
-        if mirror:
-            place = MIRROR * place
-        self.cell.insert(pya.DCellInstArray(device.cell_index(), place))
-
-    def rect(self, layer, x1, y1, x2, y2, mirror=False):
-        if mirror:
-            x1, x2 = -x2, -x1
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(LAYERS[layer], 0)).insert(box)
-
-    def via(self, bottom, top, x, y, columns=2, rows=2, mirror=False, top_columns=1, top_rows=1):
-        self.pcell("via_stack", -x if mirror else x, y, b_layer=STACK[bottom], t_layer=STACK[top],
-                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
-
-    def cuts(self, layer, x1, y1, x2, y2, size, pitch, mirror=False):
-        """An array of square cuts, centred in the box."""
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2, 3)
-        bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2, 3)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.rect(layer, x, y, x + size, y + size, mirror)
-
+class Drawing(drawing.Drawing):
     def plates(self, low, high, x1, y1, x2, y2, mirror=False, cut_x=None, cut_y=None):
         """Plates from metal low to metal high over one box, joined by arrays of cuts (within cut_x, cut_y)."""
         levels = METALS[METALS.index(low):METALS.index(high) + 1]
@@ -100,9 +60,6 @@ class Drawing:
         for metal in levels[:-1]:
             cut, size, pitch, inset = CUTS[metal]
             self.cuts(cut, cx1 + inset, cy1 + inset, cx2 - inset, cy2 - inset, size, pitch, mirror)
-
-    def label(self, text, layer, x, y):
-        self.cell.shapes(self.layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, x, y))
 
 
 def tap(d, x1, x2, y, away, reach, mirror=False):
@@ -305,15 +262,5 @@ def draw(layout):
     return cell
 
 
-def main():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "lna_stage.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    layout.write(out)
-
-
 if __name__ == "__main__":
-    main()
+    drawing.write(draw, "lna_stage")

@@ -6,37 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import ncap_dac  # noqa: E402  (puts the kit's PCell library on the path and registers SG13_dev)
 import pya  # noqa: E402
-
-LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126}
-STACK = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M5": "Metal5", "TM1": "TopMetal1"}
-MIRROR = pya.DTrans(pya.DTrans.M90)
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def pcell(self, name, x, y, mirror=False, **params):
-        values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-        device = self.layout.create_cell(name, "SG13_dev", values)
-        place = pya.DTrans(pya.DVector(x, y))
-        if mirror:
-            place = MIRROR * place
-        self.cell.insert(pya.DCellInstArray(device.cell_index(), place))
-
-    def rect(self, layer, x1, y1, x2, y2, mirror=False):
-        if mirror:
-            x1, x2 = -x2, -x1
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(LAYERS[layer], 0)).insert(box)
-
-    def via(self, bottom, top, x, y, columns=2, rows=2, mirror=False, top_columns=1):
-        self.pcell("via_stack", -x if mirror else x, y, b_layer=STACK[bottom], t_layer=STACK[top],
-                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=1)
-
-    def label(self, text, layer, x, y):
-        self.cell.shapes(self.layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, x, y))
+from drawing import Drawing, write  # noqa: E402
 
 
 def mim(drawing, side, x, y, mirror=False):
@@ -157,15 +127,5 @@ def draw(layout):
     return cell
 
 
-def main():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "ncap_core.gds")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    layout.write(out)
-
-
 if __name__ == "__main__":
-    main()
+    write(draw, "ncap_core")

@@ -9,6 +9,9 @@ for path in (KIT + "/pycell4klayout-api/source/python", KIT):
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import cut_origins  # noqa: E402
+
 # LAYERS
 POLY = (5, 0)
 CONT = (6, 0)
@@ -72,15 +75,8 @@ class Sheet:
         return cell
 
     def cuts(self, layer, x1, y1, x2, y2, size, pitch):
-        """An array of square cuts, centred in the box."""
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2, 3)
-        bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2, 3)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.rect(layer, x, y, x + size, y + size)
+        for x, y in cut_origins(x1, y1, x2, y2, size, pitch):
+            self.rect(layer, x, y, x + size, y + size)
 
     def via(self, low, x, y, pads=True):
         """One cut between metal low and low + 1 at (x, y), with square pads."""

@@ -30,12 +30,12 @@ constant-gm reference with start-up biases every block.
 | block | file | view |
 |---|---|---|
 | balun | blocks/transformer.sp | lumped model (L, k, series R, interwinding and oxide C), outside the drawn cell |
-| coils | blocks/coil.sp | lumped model (L, Q, self-resonance) for the NCAP's chokes and emitter coils |
+| coils | blocks/coil.sp | lumped model (L, Q, self-resonance) for the NCAP's chokes and emitter coils and the stage's feedback and load coils |
 | NCAP cell with its DAC | blocks/ncap_core.sp, layout/ncap_core.py | drawn from the kit's PCells, extracted |
-| amplifier stage | blocks/lna_stage.sp | schematic (thirty Nx=1 emitters a side), estimated wire loads |
+| amplifier stage | blocks/lna_stage.sp, layout/lna_stage.py | drawn from the kit's PCells (thirty Nx=1 emitters a side in a common centroid), extracted |
 | bias | blocks/bias.sp | schematic (core 8:64 from unit instances) |
 | detector | blocks/detector.sp | schematic |
-| top level | blocks/ulu_span.sp | input coil, C_in, input damper (series R-C from P+ to ground), the NCAP's coils, wire loads between blocks |
+| top level | blocks/ulu_span.sp | input coil, C_in, input damper (series R-C from P+ to ground), the NCAP's and the stage's coils, wire loads between blocks |
 
 ## Pins
 

@@ -305,6 +305,23 @@ after its 20 minutes, so s21_min, ripple, s11 and nf had no value there and the 
 the command benches and the detector get 60 minutes (signoff/ulu_span.toml). The whole run then takes
 longer than the 30 minutes that CI aims at (README).
 
+**CI time over 30 minutes.** [CI runs on a clean clone] make test took 2643 s with the NCAP cell
+drawn, and the drawn stage adds its extraction to every run. A code of the trimmed bench (one .ac, a tone-off
+transient and two tone transients of 10 ns) took 59 s alone at tt, 2 s of it the .ac and the tone-off
+reading, so the tone transients and their device evaluation set the time. Attempts:
+- KLU in place of ngspice's sparse solver (`.options klu`): 57 s against 60 s for that code, the same
+  tone readings to 1e-5. Not kept, since the time is in the device models and not in the matrix.
+- A 2 ps step for the tone transients: 32 s, and the trimmed bench at tt kept its code (9 on the design
+  of that time), but the known RLC of tests/test_timestep.py then errs 0.023 dB against its 0.02 dB gate
+  (design review R6). Not used.
+- A 1.5 ps step (0.013 dB on that RLC, inside the gate): 39 s for the code, with its 4 and 10 GHz
+  readings 0.07 % and 0.15 % below a 1 ps run. Kept for the trimmed,
+  held and detector benches and the model's detector and two-tone runs. The spec check of the whole
+  amplifier took 1603 s with both cells extracted (1969 s before with only the NCAP cell).
+The result of the whole run is in the README. What is left is the count of transistor runs: eight full
+trims (trimmed and held at four corners), the model's two-tone runs at four corners, and the fault that
+reruns the model at every corner.
+
 **gain bench, gm_eff.** Altering the load resistor to 1 mohm to read the short-circuit current leaves
 its 10 nF DC block in the branch (2.7 ohm at 6 GHz), so a current taken across the whole branch is
 wrong; gm_eff is read from the drop across the resistor alone, V(OUTP) - V(oblk).

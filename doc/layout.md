@@ -86,7 +86,8 @@ lateral coupling, which make up the other half.
 
 `signoff run signoff/ncap_core.toml` runs the kit's KLayout DRC deck, LVS (Magic's extraction against
 blocks/ncap_core.sp in netgen), the extraction of wiring capacitance and the gain bench with the extracted
-cell in the whole amplifier at the four corners. layout/rules.py measures LU.b and the spacing beside wide
+cell in the whole amplifier at the four corners, the stage there extracted too. It also runs DRC and LVS on
+the stage, which it lists as a cell for that reason, as signoff/lna_stage.toml does on the NCAP cell. layout/rules.py measures LU.b and the spacing beside wide
 lines on the same GDS (`make rules`), and a planted fault (tests/faults/ncap_ce_open.patch, one C_E half
 with its top plate left open) must fail LVS.
 
@@ -202,7 +203,15 @@ Results on the committed layout, from `signoff run signoff/lna_stage.toml --only
 faults in turn: no DRC violation in either deck, LVS clean, extraction passed with 390.1 fF of wiring, and
 the fault caught by LVS. `make rules` prints a least LU.b margin of 17.90 um (an HBT's collector contact
 2.1 um from the HBT's own substrate ring) and finds no wide line with a neighbour to judge on any metal,
-and `pytest tests/test_layout_rules.py` passes. The gain bench was not run on this layout.
+and `pytest tests/test_layout_rules.py` passes. In the CI run on a clean clone `signoff run
+signoff/lna_stage.toml` ends SIGNOFF PASS: 77 devices and 13 ports matched, and function_extracted (S21 at
+6 GHz, code 8, both cells extracted) is 14.17, 13.77, 13.09 and 14.96 dB at tt, slow_cold, slow_hot and
+fast_cold against 10 dB.
+
+The stage's extraction holds far more than the top level had estimated for the stage's wiring (15 fF at
+each base, 20 fF at each collector). That cost 10 GHz at the slow corners, and the ripple row at slow_hot
+failed with the first layout (doc/design-notes.md). The top level keeps 10 fF at each base and collector
+for the tracks between the cells.
 
 ### Wiring capacitance
 
