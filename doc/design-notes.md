@@ -310,7 +310,8 @@ drawn, and the drawn stage adds its extraction to every run. A code of the trimm
 transient and two tone transients of 10 ns) took 59 s alone at tt, 2 s of it the .ac and the tone-off
 reading, so the tone transients and their device evaluation set the time. Attempts:
 - KLU in place of ngspice's sparse solver (`.options klu`): 57 s against 60 s for that code, the same
-  tone readings to 1e-5. Not kept, since the time is in the device models and not in the matrix.
+  tone readings to 1e-5, so the time is in the device models and not in the matrix. KLU was later taken
+  for every run for another reason (next note).
 - A 2 ps step for the tone transients: 32 s, and the trimmed bench at tt kept its code (9 on the design
   of that time), but the known RLC of tests/test_timestep.py then errs 0.023 dB against its 0.02 dB gate
   (design review R6). Not used.
@@ -321,6 +322,15 @@ reading, so the tone transients and their device evaluation set the time. Attemp
 The result of the whole run is in the README. What is left is the count of transistor runs: eight full
 trims (trimmed and held at four corners), the model's two-tone runs at four corners, and the fault that
 reruns the model at every corner.
+
+**trimmed bench at slow_hot, one code too slow.** [CI run on a clean clone] With the redrawn stage
+and 3.25 nH feedback coils the trimmed bench at slow_hot stopped on the 20-minute time-out of one ngspice
+run, code 7, while the other fifteen codes took about 3 minutes each. The run had the same time points
+and Newton iterations as code 6 (2339 iterations for 1.5 ns) but spent 47 s on them against 2.8 s, so
+Sparse 1.3, ngspice's default solver here, was reordering its matrix at every step at that operating
+point. Fix: KLU for every run ([spice] options of the three configurations), which took 2.8 s for the same
+1.5 ns and gives the same readings to 1e-5. The noise decks keep `.options sparse`, because KLU breaks
+.noise (checked in the logs: "Using SPARSE 1.3" in every noise run).
 
 **gain bench, gm_eff.** Altering the load resistor to 1 mohm to read the short-circuit current leaves
 its 10 nF DC block in the branch (2.7 ohm at 6 GHz), so a current taken across the whole branch is
