@@ -272,7 +272,8 @@ bench), where the cell saturates; the trim there lands at code 2.
        stage_coils; the NCAP's are grouped by their own names (xlc1, xlc2, xle1, xle2), so a coil of any
        other name is in no group and the bench fails.
      - tests/test_noise_split.py (both kinds of coil, and a coil of neither name); noise_split bench, tt
-     - Passes. NOISE_SPLIT_RESULT
+     - Passes. noise_split at tt, trimmed code 15, 6 GHz, both cells extracted: stage 31.6 %, its coils
+       0.4 %, the NCAP's coils 2.2 % of the output noise, no device in no group.
    * - R25
      - Once the stage's wire loads leave the top level, each kind-analog configuration simulates the other
        drawn block as a bare schematic.

@@ -26,37 +26,31 @@ start-up biases everything.
 ```
 
 State of the design: every block is on the kit's transistors, resistors and capacitors (lumped coils and
-balun, which the kit has no model for). The NCAP cell with its DAC is drawn from the kit's PCells
-(layout/ncap_core.py, doc/layout.md), passes the kit's DRC and LVS, and is simulated from its extracted
-netlist in every bench of the whole amplifier. The other blocks are schematic, with estimated wire loads
-between them. A Python model of the whole amplifier, built from block runs at each corner, agrees with the
-transistors and runs the production trim (doc/model.md). Every locked row of the specification is met at
-every corner and mismatch sample. signoff/pending lists the gain stage's layout, which is not drawn yet.
-The datasheet is doc/datasheet.md.
+balun, which the kit has no model for). Two blocks are drawn from the kit's PCells and pass the kit's DRC
+and LVS: the NCAP cell with its DAC (layout/ncap_core.py) and the gain stage (layout/lna_stage.py), whose
+sixty unit HBTs stand in a common centroid (doc/layout.md). Every bench of the whole amplifier simulates
+both extracted cells; the bias block, the detector and the top level's input network are schematic, with
+estimated wire loads for the tracks between blocks. A Python model of the whole amplifier, built from block
+runs at each corner, agrees with the transistors and runs the production trim (doc/model.md). Every locked
+row of the specification is met at every corner and mismatch sample. signoff/pending lists the power-down
+mode, which is not built yet. The datasheet is doc/datasheet.md.
 
-The NCAP now cancels. Its floating capacitance at 10 GHz runs from +8 fF at code 0 to -84 fF at code 15 at
-tt, where the signed-off cell reached only -30 fF, because the damper that sat across its collectors now
-sits from P+ to ground outside the cell. The bias is built from unit HBT instances, so the kit's
-per-instance area mismatch averages out (gm_eff sigma 3.06 % over 30 samples at tt, doc/bias.md). The
-plan's margin budgets are met for the ripple (at most 1.43 dB at every corner against 1.5 dB) and for K
-(at least 1.1 at every code and TEST state). The trimmed code is missed: 9 at tt and 2 at fast_cold lie
-inside their windows, but both slow corners still trim at code 15. doc/ncap.md gives the bound, and
-doc/design-notes.md the three attempts.
+The drawn stage costs the top of the band. Its extraction holds 97 to 99 fF at each base and 78 fF at each
+collector, where the top level had estimated 15 and 20 fF, and with the first layout the ripple at slow_hot
+reached 2.40 dB against its 2 dB row. The stage was redrawn to halve the coupling between its two sides,
+and its feedback coils went from 2.5 to 3.25 nH, so that it rises toward 10 GHz. The ripple at slow_hot is
+now 1.85 dB: inside the row, over the plan's 1.5 dB budget. The trimmed code is 15 at tt and both slow
+corners and 1 at fast_cold, so the trim window is missed at three corners. doc/design-notes.md gives the
+attempts and the cause, the spread of the band's tilt over the corners against the trim's range.
 
 ## Results
 
-Extracted NCAP cell, other blocks schematic. "tt" is typical models, 1.2 V, 27 C. The other three columns
+Both cells extracted, other blocks schematic. "tt" is typical models, 1.2 V, 27 C. The other three columns
 are the locked corners (slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 85 C; fast_cold: ff,
-HBT and res bcs, cap wcs, 1.26 V, -20 C). Each figure comes from `signoff sim signoff/ulu_span.toml BENCH
---corner C --samples 0`, one bench at one corner at a time, run on 2026-12-24 on the committed blocks and
-layout (build/netlist/ncap_core.spice from `make netlist`). Mismatch rows come from the same command with
-`--samples 10` (ten fixed-seed samples, at tt or at the row's corner). The CI run's `signoff run` repeats
-every bench that a row judges, and its report (build/signoff/ulu_span/report.json) is the record. On a clean clone
-of this tree (commit a9c5cd2) .ci/run passed with an empty HOME: make test took 2643 s (44 min) on 8 cores,
-of which pytest 46 s (389 passed), the whole amplifier's spec check 1969 s and its two circuit faults
-592 s, and both configurations end SIGNOFF PASS. That misses the 30 minutes that CI aims at: the bias
-built from unit instances doubles the time of every transistor-level run. The later commits change
-only documents.
+HBT and res bcs, cap wcs, 1.26 V, -20 C). Every figure in the table comes from the CI run on a clean clone
+of commit 26dd90c (`signoff run signoff/ulu_span.toml` inside `make test`, 2026-12-24): each corner's value
+is the one its bench printed in build/signoff/ulu_span/spec/BENCH/CORNER, and the mismatch rows take the
+worst of the ten fixed-seed samples. CI_RUN_SENTENCE
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
@@ -92,66 +86,83 @@ The benches that judge no row (balun, res_noise, ncap_block, detector_law) run u
 | ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | stretch |
 | trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 |  |
 
-Printed alongside, at tt (extracted): gain.av_db 17.46 dB and gain.gm_eff 0.178 S. trimmed: S21 at
-10 GHz rises from 12.29 dB at code 0 to 13.61 dB at code 15. It rises at every code step at tt and
-both slow corners, by as little as 0.001 to 0.014 dB at the top codes, where the cell saturates in current.
-At fast_cold it peaks at codes 11 and 12 and falls 0.006 dB by code 15, and its first step is 0.47 dB,
-above the plan's 0.3 dB a step; the trim there lands at code 2. power.power_test_mw is 21.47 mW. stability: least μ 1.109 (fast_cold); greatest |S11| from
-10 to 30 GHz 0.79 (fast_cold), against 0.97 for the signed-off cell with its collector damper. noise_split at the
-trimmed code, 6 GHz, share of the output noise at tt: source 39.1 %, stage 33.4 %, balun
-20.0 %, NCAP 5.2 % (its coils 2.1 %, resistors 1.6 %, pair 1.5 %, DAC under 0.01 %),
-input damper 1.8 %, input coil 0.5 %, C_in 0.04 %, bias and detector under 0.01 %. ncap_block
-at tt: the cell's floating capacitance at 10 GHz runs from +8.4 fF at code 0 to -83.9 fF at code 15, and
-it draws 0.18 mA at code 0 and 3.44 mA at code 15; at slow_cold 2.44 mA at code 15, with its tail at
-0.22 V. balun (the input coil, C_in, the input damper and the balun into a 70 ohm differential port): S11
-is -9.95, -9.21 and -8.52 dB at 4, 6 and 10 GHz at tt. The crossings (`make crossings`, doc/crossings.md) all ran and met their rows, with least K
-1.102 (ss with bcs passives, 1.14 V, -20 C) and least μ 1.074.
+Printed alongside, at tt: gain.av_db 17.7 dB and gain.gm_eff 0.178 S. trimmed: S21 at 10 GHz rises from
+12.32 dB at code 0 to 13.62 dB at code 15, at every code step at tt and both slow corners, by as little as
+0.001 dB a step at the top codes at tt, where the cell saturates in current. At fast_cold it rises
+0.45 dB in its first step and falls 0.003 dB at the top; the trim there lands at code 1.
+power.power_test_mw is 21.47 mW. stability: least μ 1.157 (fast_cold); greatest |S11| from 10 to 30 GHz
+0.79 (fast_cold). noise_split at the trimmed code (15), 6 GHz, share of the output noise at tt (`signoff
+sim signoff/ulu_span.toml noise_split --corner tt`): source 39.9 %, stage 31.6 %, its coils 0.4 %,
+balun 20.4 %, NCAP 5.3 % (its coils 2.2 %, resistors 1.6 %, pair 1.5 %, DAC under 0.01 %), input damper
+1.9 %, input coil 0.5 %, C_in 0.05 %, bias and detector under 0.01 %. The NCAP cell and the input network
+did not change in this revision, so the ncap_block figures (floating capacitance at 10 GHz from +8.4 fF at
+code 0 to -83.9 fF at code 15 at tt, 3.44 mA at code 15) and the balun bench's S11 (-9.95, -9.21 and
+-8.52 dB at 4, 6 and 10 GHz at tt) stand from the earlier runs. The crossings (`make crossings`,
+doc/crossings.md) were not rerun with the drawn stage; their record is of the design before it.
 
-Model (model bench, blocks from the extracted cell and the schematic of the others; doc/model.md): S21
-at 6 GHz agrees with the transistors within 1.2e-4 dB over the 16 codes at every corner, and its NF at
-its trimmed code equals the trimmed bench's within 0.01 dB. Its trim picks the transistors' code at three
-corners (15, 15, 2) and code 10 against 9 at tt, where the band is flat within a few hundredths of a dB
-around those codes. Its detector error is 0.002 to 0.032 dB. Without the cell the amplifier's S21 at
-10 GHz is 12.68, 11.70, 10.63 and 13.71 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts
-10 GHz by 0.90, 1.16, 1.01 and 0.55 dB at the model's trimmed code, and by 1.42 to
-1.68 dB over the same cell with its tail off. The signed-off cell lifted 10 GHz by 0.15 dB at tt and
-0.03 dB at slow_hot over no cell. The records over the band, with IIP3 and P1dB on transistors
-(doc/model_records.md, `make model-records`), were not renewed for this revision: a corner takes 36 to
-41 minutes, and the run was stopped before it wrote its record. They still describe the design before it.
+The rows that the drawn stage moves, extracted stage against the same blocks with the stage as schematic
+(the lna_stage [[cell]] taken out of a copy of signoff/ulu_span.toml, `signoff sim ... BENCH --corner C
+--samples 0`, 2026-12-24); both with the extracted NCAP cell and the final coils:
 
-Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from `signoff run
-signoff/ulu_span.toml --only faults` on this tree): the NCAP wired to S- in the top level leaves the model
-apart from the transistors by 1.35, 1.60, 1.69 and 1.28 dB (tt, slow_cold, slow_hot, fast_cold), so
-model_s21 fails; one cross-coupling capacitor returned to its own transistor, in the schematic and drawn
-so, breaks the pair's loop, so the stability and kick benches cannot see it (K rises), but the trim no
-longer lifts S21 at 10 GHz (trim_gain_10g 0.12 dB at tt, fails); and the layout fault of
-signoff/ncap_core.toml fails LVS.
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gain.s21_6g_db, extracted / schematic | 14.17 / 14.35 | 13.77 / 14.02 | 13.09 / 13.36 | 14.96 / 15.06 |
+| trimmed code | 15 / 1 | 15 / 7 | 15 / 15 | 1 / 0 |
+| trimmed.s21_min_db | 13.62 / 13.61 | 12.64 / 13.48 | 11.28 / 12.37 | 14.21 / 14.15 |
+| trimmed.ripple_db | 0.62 / 0.75 | 1.13 / 0.59 | 1.85 / 1.01 | 0.87 / 0.99 |
+| trimmed.s11_max_db | -13.61 / -12.29 | -12.01 / -11.11 | -12.18 / -11.44 | -13.19 / -12.45 |
+| trimmed.nf_avg_db | 4.26 / 4.51 | 3.98 / 4.04 | 5.51 / 5.51 | 3.72 / 3.82 |
+| stability.k_min_all_codes | 1.259 / 1.125 | 1.211 / 1.062 | 1.323 / 1.294 | 1.232 / 0.925 |
 
-The budgets of the plan against these runs. Met: the ripple is at most 1.43 dB at every corner against 1.5 dB;
-K is at least 1.147 at every code and TEST state against 1.1; gm_eff's sigma over 30
-samples at tt is 3.06 % against 4 % (doc/bias.md); the least S21 at code 15 over 10 samples at slow_hot is
-11.398 dB against 10.5 dB; the supply at tt, code 15, is 21.10 mW against 22 mW; S11 at the trimmed code
-is -11.70 dB or less at every corner against -10 dB; NF is 4.36 dB at tt and 5.56 dB at slow_hot
-against 5.0 and 5.8 dB. Missed: the trimmed code is 15 at both slow corners against 1 to 14 (9 at tt and 2
-at fast_cold lie inside their windows). doc/ncap.md gives the bound and doc/design-notes.md the attempts.
+The stage's wiring capacitance pulls 10 GHz down by 0.3 to 1.1 dB, most at the slow corners, and it also
+damps the pair above the band. The 3.25 nH feedback coils were chosen with the extracted stage: with the
+stage as schematic the same coils leave K at fast_cold, code 15, at 0.92, so the schematic alone no longer
+describes a stable amplifier, and the drawn stage's extraction must stay in every bench.
+
+Model (model bench, blocks from both extracted cells; doc/model.md): S21 at 6 GHz agrees with the
+transistors within 1.3e-4 dB over the 16 codes at every corner. Its trim picks the transistors' codes (15,
+15, 15, 1). Its detector error is 0.007 to 0.022 dB. Without the cell the amplifier's S21 at 10 GHz is
+12.71, 11.49, 10.28 and 14.17 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts 10 GHz by 0.91,
+1.16, 1.00 and 0.14 dB at the model's trimmed code, and by 0.66 to 1.66 dB over the same cell with its
+tail off. MODEL_RECORDS_SENTENCE
+
+Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from the CI run): the NCAP
+wired to S- in the top level leaves the model apart from the transistors by 1.32 to 1.71 dB, so model_s21
+fails; one cross-coupling capacitor returned to its own transistor, in the schematic and drawn so, breaks
+the pair's loop, so the stability and kick benches cannot see it (K rises), but the trim no longer lifts
+S21 at 10 GHz (trim_gain_10g 0.12 dB at tt, fails); the layout fault of signoff/ncap_core.toml (one C_E
+half's plate open) and that of signoff/lna_stage.toml (xrfp's fbp end open) fail LVS.
+
+The budgets of the plan against these runs. Met: K is at least 1.211 at every code and TEST state against
+1.1; gm_eff's sigma over 30 samples at tt is 2.94 % against 4 % (`signoff sim signoff/ulu_span.toml gain --corner tt --samples 30`) (doc/bias.md); the least S21 at code 15
+over 10 samples at slow_hot is 11.09 dB against 10.5 dB; the supply at tt, code 15, is 21.10 mW against
+22 mW; S11 at the trimmed code is -12.01 dB or less at every corner against -10 dB; NF is 4.26 dB at tt and
+5.51 dB at slow_hot against 5.0 and 5.8 dB. Missed: the ripple at slow_hot is 1.85 dB against 1.5 dB (0.62,
+1.13 and 0.87 dB at the other corners), and the trimmed code is 15 at tt and both slow corners against 3 to
+12 at tt and 1 to 14 everywhere (fast_cold's code 1 lies inside). doc/ncap.md gives the bound of the trim
+window and doc/design-notes.md the attempts; the CI time is missed too (above).
 
 ## Layout
 
-The NCAP cell is 132 um by 181 um (doc/layout.md). `signoff run signoff/ncap_core.toml` ends SIGNOFF PASS: zero
-DRC errors in the kit's deck, an LVS match (36 devices and 14 ports), 1040 fF of extracted wiring, and
-function_extracted (S21 at 6 GHz, code 8, extracted cell in the whole amplifier) 13.97, 13.69, 13.03 and
-14.61 dB at tt, slow_cold, slow_hot and fast_cold against 10 dB. The planted layout fault (one C_E half
-with its top plate left open) fails LVS, as it must. layout/rules.py passes on the same GDS; its margins
-are in doc/layout.md. The cell lost its collector damper (two rsil and two cmim halves) in this revision;
-its outline is unchanged.
+Both drawn cells are in doc/layout.md (floor plans, currents, ports, what each extraction adds at the
+collectors and bases against a hand estimate). In the CI run, `signoff run signoff/ncap_core.toml` and
+`signoff run signoff/lna_stage.toml` both end SIGNOFF PASS: zero DRC errors in the kit's decks, LVS
+matches (NCAP cell 36 devices and 14 ports, 132 um by 181 um, 1040 fF of wiring; stage 77 devices and 13
+ports, 172 um by 108 um, 390 fF of wiring), and function_extracted (S21 at 6 GHz, code 8, both cells
+extracted in the whole amplifier) 14.17, 13.77, 13.09 and 14.96 dB at tt, slow_cold, slow_hot and fast_cold
+against 10 dB in each. Each configuration lists the other drawn cell too, so neither runs a drawn block as
+a bare schematic. The planted layout faults (a C_E half's plate open, xrfp's fbp end open) fail LVS, as
+they must. layout/rules.py passes on both GDS files.
 
 ![ncap_core layout](doc/ncap_core_layout.png)
+
+![lna_stage layout](doc/lna_stage_layout.png)
 
 ![S21 at codes 0, trimmed and 15, tt](doc/s21_tt.png)
 
 doc/s21_tt.png is written by `make run`: schematic, typical models, 1.2 V, 27 C. The layout picture is
-written by `make picture`. The datasheet's curves at the four corners, extracted cell (doc/curves_*.png),
-are written by `make curves`.
+written by `make picture`. The datasheet's curves at the four corners, both cells extracted
+(doc/curves_*.png), are written by `make curves`.
 
 ## Commands
 

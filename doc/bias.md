@@ -88,8 +88,10 @@ and the mean behind the last column is taken from the 30 samples' logs.
 
 These runs were made on the rebuilt bias before the input coil, the input damper and the 2.5 nH feedback
 coils (doc/ncap.md). The same command at tt on the final blocks gives gm_eff 0.1671 to 0.1875 S with a
-sigma of 0.00545 S (3.06 %, nominal 0.1781 S), and S21 at 6 GHz 13.69 to 14.25 dB (sigma 0.15 dB). Both
-are inside the 4 % budget and below the hand figure. Thirty samples give a sigma to about ±13 %, and the
+sigma of 0.00545 S (3.06 %, nominal 0.1781 S), and S21 at 6 GHz 13.69 to 14.25 dB (sigma 0.15 dB). With
+the gain stage drawn and extracted and its 3.25 nH feedback coils, the same command gives gm_eff 0.1616 to
+0.1865 S with a sigma of 0.00525 S (2.94 %, mean 0.1784 S), and S21 at 6 GHz 13.71 to 14.42 dB (sigma
+0.15 dB). Both are inside the 4 % budget and below the hand figure. Thirty samples give a sigma to about ±13 %, and the
 hand budget leaves out the resistors and the pMOS mirror.
 
 The gain where it is least is held by the project's row s21_min_mismatch_slow_hot, the least S21 over the

@@ -62,14 +62,13 @@ constant-gm reference with start-up biases every block.
 
 ## Results
 
-Every figure is from the whole amplifier with the NCAP cell extracted from its layout and the other blocks
-as schematic, unless the source says model. Each comes from `signoff sim signoff/ulu_span.toml BENCH
---corner C --samples 0` (mismatch rows: `--samples 10`, ten fixed-seed samples at tt or at the row's
-corner), one bench at one
-corner, run on 2026-12-24 on the committed blocks and layout; CI's `signoff run` repeats every bench that a
-row judges. The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, wcs, 1.14 V, -20 C), slow_hot (ss,
-wcs, 1.14 V, 85 C) and fast_cold (ff, HBT and res bcs, cap wcs, 1.26 V, -20 C). Rows at the trimmed code
-use the code that the production trim picks in the same run.
+Every figure is from the whole amplifier with both drawn cells (the NCAP cell and the gain stage)
+extracted from their layouts and the other blocks as schematic, unless the source says model. The table
+comes from the CI run on a clean clone of commit 26dd90c (`signoff run signoff/ulu_span.toml` inside `make
+test`, 2026-12-24), each corner's value as its bench printed it, the mismatch rows the worst of ten
+fixed-seed samples at tt or at the row's corner. The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss,
+wcs, 1.14 V, -20 C), slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, HBT and res bcs, cap wcs, 1.26 V,
+-20 C). Rows at the trimmed code use the code that the production trim picks in the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source (bench) |
 |---|---|---|---|---|---|---|
@@ -105,12 +104,13 @@ use the code that the production trim picks in the same run.
 | trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 | model (model) |
 
 The start-up rows judge the bias block alone, which is schematic. The supply power with TEST high is
-21.47 mW at tt.
+21.47 mW at tt. The ripple at slow_hot (1.85 dB) meets its 2 dB row but not the plan's 1.5 dB budget
+(README, doc/design-notes.md).
 
 ## Curves
 
-Made by `make curves` (records/run.py) from the curves bench at the four corners, extracted NCAP cell, on
-2026-12-24. The Touchstone files of the whole amplifier at the trimmed code of each corner come from
+Made by `make curves` (records/run.py) from the curves bench at the four corners, both cells extracted,
+CURVES_DATE. The Touchstone files of the whole amplifier at the trimmed code of each corner come from
 `make touchstone` (build/touchstone/ulu_span_CORNER.s2p, Touchstone 2 with 50 ohm at RFIN and 100 ohm
 across OUTP and OUTN); they are not committed.
 
@@ -122,9 +122,11 @@ across OUTP and OUTN); they are not committed.
 
 ![K and mu at code 15](curves_stability.png)
 
-The NCAP cell as drawn (132 um by 181 um, `make picture`):
+The NCAP cell (132 um by 181 um) and the gain stage (172 um by 108 um) as drawn (`make picture`):
 
 ![ncap_core layout](ncap_core_layout.png)
+
+![lna_stage layout](lna_stage_layout.png)
 
 ## Trim
 
@@ -145,13 +147,12 @@ within 0.05 dB (doc/detector.md). A code trimmed at 27 C and 1.2 V and then held
 temperature range keeps the least S21 and the ripple within their limits (rows held_s21_min and
 held_ripple).
 
-The trim picks code 9 at tt, code 15 at both slow corners, where the band still tilts down at code 15,
-and code 2 at fast_cold (trimmed bench, extracted). The model's trim picks the same codes at the slow
-corners and at fast_cold, and code 10 at tt, where the band is flat within a few hundredths of a dB around
-codes 9 and 10 (model bench). S21 at 10 GHz rises by 1.28 dB from code 0 to code 9 at tt and at every code
-step at tt and both slow corners, by as little as 0.001 to 0.014 dB a step at the top codes, where the
-NCAP saturates in current. At fast_cold it rises 0.47 dB in its first step, peaks at codes 11 and 12 and
-falls 0.006 dB by code 15.
+The trim picks code 15 at tt and at both slow corners, where the band still tilts down at code 15, and
+code 1 at fast_cold (trimmed bench). The model's trim picks the same codes. S21 at 10 GHz rises by 1.30
+dB from code 0 to code 15 at tt, at every code step at tt and both slow corners, by as little as 0.001 dB
+a step at the top codes at tt, where the NCAP saturates in current. At fast_cold it rises 0.45 dB in its
+first step and falls 0.003 dB at the top codes. A code trimmed at 27 C and 1.2 V and held lands at 15,
+15, 15 and 2 (held bench), and keeps the ripple at or below 1.85 dB.
 
 ## NCAP
 
@@ -179,44 +180,45 @@ Floating capacitance Im(-Y12)/w and conductance Re(-Y12) of the cell with its co
 | 15 | -70.2 | -83.9 | -3.51 | -75.9 | -101.3 |
 
 S21 of the whole amplifier at the model's trimmed code, with the cell as built, with the cell and its four
-coils left out, and with the cell in place but its tail off (model bench, `signoff sim
-signoff/ulu_span.toml model --corner C`, blocks from the extracted cell; the model agrees with the
-transistors within 2e-4 dB):
+coils left out, and with the cell in place but its tail off (model bench in the CI run, blocks from both
+extracted cells; the model agrees with the transistors within 1.3e-4 dB):
 
-| corner, code | state | 4 GHz | 6 GHz | 8 GHz | 10 GHz |
-|---|---|---|---|---|---|
-| tt, code 10 | cell at the trimmed code | 13.59 | 13.97 | 13.95 | 13.58 |
-| tt, code 10 | without the cell | 14.10 | 14.05 | 13.69 | 12.68 |
-| tt, code 10 | tail off | 13.70 | 13.66 | 13.31 | 12.16 |
-| slow_hot, code 15 | cell at the trimmed code | 12.85 | 13.03 | 12.60 | 11.64 |
-| slow_hot, code 15 | without the cell | 13.40 | 13.11 | 12.32 | 10.63 |
-| slow_hot, code 15 | tail off | 12.96 | 12.70 | 11.89 | 10.05 |
+| corner, code | state | 4 GHz | 8 GHz | 10 GHz |
+|---|---|---|---|---|
+| tt, code 15 | cell at the trimmed code | 13.66 | 14.19 | 13.62 |
+| tt, code 15 | without the cell | 14.18 | 13.94 | 12.71 |
+| tt, code 15 | tail off | 13.77 | 13.55 | 12.20 |
+| slow_hot, code 15 | cell at the trimmed code | 12.91 | 12.55 | 11.28 |
+| slow_hot, code 15 | without the cell | 13.44 | 12.27 | 10.28 |
+| slow_hot, code 15 | tail off | 13.01 | 11.84 | 9.71 |
 
-Without the cell, S21 falls 1.42 dB from 4 to 10 GHz at tt and 2.77 dB at slow_hot. The cell lifts 10 GHz by its trimmed code and, with
-its chokes, pulls 4 GHz down; with its tail off it only loads P+ and S+.
+Without the cell, S21 falls 1.47 dB from 4 to 10 GHz at tt and 3.16 dB at slow_hot. The cell lifts
+10 GHz by its trimmed code and, with its chokes, pulls 4 GHz down; with its tail off it only loads P+ and
+S+.
 
 ## Stability
 
 The NCAP is positive feedback, so Rollett's K is held above 1 from 0.1 to 30 GHz at code 15 (locked row)
 and at every code in both TEST states (project row), on at least 200 points a decade refined near each
-minimum. In the stability bench (extracted) the least K over every code and state is 1.229, 1.175, 1.282 and
-1.147 at tt, slow_cold, slow_hot and fast_cold. At fast_cold it lies at 13.4 GHz, code 15, where the input
-damper holds the NCAP's negative conductance; at the other corners it lies in the band. The least μ is
-1.109 (fast_cold, 13.6 GHz), and the greatest |S11| from 10 to 30 GHz is 0.79 (fast_cold) (0.97 with the cell's former collector
-damper). A current step into S+ at code 15 rings down to under 1 % of its early swing within 10 ns at
-every corner (kick bench, extracted). The crossings of the ranges, run once outside CI, keep K at 1.102 or more and μ at 1.074 or
-more (doc/crossings.md).
+minimum. In the stability bench the least K over every code and state is 1.259, 1.211, 1.323 and 1.232 at
+tt, slow_cold, slow_hot and fast_cold, each in the band near 5.5 GHz. The least μ is 1.157 (fast_cold,
+12.7 GHz), and the greatest |S11| from 10 to 30 GHz is 0.79 (fast_cold). The extracted stage's wiring
+capacitance is part of that margin: with the stage as schematic the same blocks give K 0.92 at fast_cold,
+code 15 (README). A current step into S+ at code 15 rings down to under 1 % of its early swing within
+10 ns at every corner (kick bench). The crossings of the ranges were run once outside CI on the design
+before the stage was drawn (K at least 1.102, μ at least 1.074, doc/crossings.md) and not since.
 
 ## Mismatch
 
 Fixed-seed mismatch samples drawn by the sign-off tool from the mismatch sections of the kit's models,
-extracted NCAP cell. At tt over ten samples the detector's error stays at or below 0.192 dB at code 0 and
-0.051 dB at code 15, and K at code 15 at or above 1.230 (detector and stability benches). At slow_hot over
-ten samples the least S21 over the band at code 15 is at least 11.40 dB (band bench, project row). The
+both cells extracted. At tt over ten samples the detector's error stays at or below 0.107 dB at code 0 and
+0.034 dB at code 15, and K at code 15 at or above 1.260 (detector and stability benches). At slow_hot over
+ten samples the least S21 over the band at code 15 is at least 11.09 dB (band bench, project row). The
 kit draws each npn13G2 instance's emitter area on its own, so the stage's mains (thirty Nx=1 a side), the
 replica (seven units) and the reference core (8:64) are built from unit instances. gm_eff then spreads with
-a sigma of 3.06 % (0.1671 to 0.1875 S) over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain --corner tt --samples
-30`), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the other corners.
+a sigma of 2.94 % (0.1616 to 0.1865 S) over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain
+--corner tt --samples 30`), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the
+other corners.
 
 ## Linearity
 
@@ -250,10 +252,11 @@ sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest
 
 - The balun and the coils are lumped models with stated Q and self-resonance; no electromagnetic
   simulation was run, and the kit has no inductor model.
-- The stage, the bias and the detector are schematic, with estimated wire loads between blocks. Only the
-  NCAP cell is drawn, and its extraction holds capacitance only, no wire resistance or inductance. The
-  input coil, the input damper and C_in sit in the top level as kit devices and a lumped coil, not drawn.
-- Current density in the drawn cell was sized by hand. No tool checks it.
+- The bias and the detector are schematic, with estimated wire loads between blocks. The NCAP cell and
+  the gain stage are drawn, and their extractions hold capacitance only, no wire resistance or
+  inductance. The input coil, the input damper and C_in sit in the top level as kit devices and a lumped
+  coil, not drawn, and so do the coils of both cells.
+- Current density in the drawn cells was sized by hand. No tool checks it.
 - Mismatch runs at tt, and at slow_hot for the band row only. The corners outside the four locked ones
   were run once (doc/crossings.md).
 - NF comes from .noise on the transistors (linear, the operating point of each corner). ngspice has no

@@ -254,7 +254,7 @@ start):
   budget). Not kept;
 - input coil 0.5 nH: 2.48 dB; with 3 nH feedback coils, input coil 0.2 nH or C_in 1.9 pF: 2.21 and 2.22
   dB. Not kept;
-- the stage redrawn for less capacitance at its bases and collectors (next notes), with 3 nH coils: 1.94
+- the stage redrawn for less capacitance at its bases and collectors (the third layout note below), with 3 nH coils: 1.94
   dB, fast_cold at code 2. With 3.25 nH coils (srf 22 GHz) 1.85 dB and fast_cold at code 1; with 3.5 nH
   1.78 dB, but fast_cold at code 0, outside the window. Kept: the redrawn stage and 3.25 nH. The stage's
   replica current 5 % higher (154 mirror units) gave 1.87 dB and 0.17 dB more least S21 at 21.9 mW
@@ -293,8 +293,8 @@ and the base trunk 1.64 um wide. Result: `make netlist` and `signoff run signoff
 drc, lvs, pex and faults, all passing. inp to inn 12.7 fF, outp to outn 10.9 fF, inp to outp 9.2 fF against
 8.9 fF to outn, and to gnd 61.4 fF at inp and 47.1 fF at outp (55.5 and 40.2 fF before), so a side's
 differential load falls from 104 to 87 fF at the bases and from 86 to 69 fF at the collectors. The cell is
-14 um taller (172 by 108 um). The gain and trimmed benches were not run on it, so the ripple row at
-slow_hot is still open.
+14 um taller (172 by 108 um). With it and 3.25 nH feedback coils the ripple at slow_hot is 1.85 dB in the
+CI run (README).
 
 ## Benches
 

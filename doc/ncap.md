@@ -140,7 +140,8 @@ slow corners still need code 15, and at tt the trimmed code falls so low that S2
 rises 1 dB over code 0 (with 2.6 nH feedback coils, the input coil and an 80 ohm, 100 fF damper the tt
 trim landed at code 4, 1.00 dB above code 0, [hand run] with the cell as schematic). We therefore keep
 the slow corners at code 15, hold the ripple there, and write the trim window as missed
-(doc/design-notes.md lists the attempts).
+(doc/design-notes.md lists the attempts). With the gain stage drawn, its wiring capacitance takes
+10 GHz down at every corner, so the trim at tt lands at code 15 too, and fast_cold at code 1 (README).
 
 ## Earlier damping studies
 
