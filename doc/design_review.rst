@@ -187,7 +187,9 @@ fast_cold as the locked limits define them.
      - The hold settles fast, the codes run in parallel with one thread a run, and the CI time is printed.
      - .ci/run prints its time
      - .ci/run ends with ``ci: make test took N s``. On a clean clone of the committed tree it took
-       11 min 10 s on 8 cores (make test 670 s, signoff run 612 s), within the 30 minutes.
+       11 min 10 s on 8 cores (make test 670 s, signoff run 612 s), within the 30 minutes, at sign-off.
+       With the bias from unit instances and both cells extracted it takes 2067 s (34 min), over the 30
+       minutes; the attempts are in doc/design-notes.md.
 
 Review after sign-off
 ---------------------

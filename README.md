@@ -50,41 +50,47 @@ are the locked corners (slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.
 HBT and res bcs, cap wcs, 1.26 V, -20 C). Every figure in the table comes from the CI run on a clean clone
 of commit 26dd90c (`signoff run signoff/ulu_span.toml` inside `make test`, 2026-12-24): each corner's value
 is the one its bench printed in build/signoff/ulu_span/spec/BENCH/CORNER, and the mismatch rows take the
-worst of the ten fixed-seed samples. CI_RUN_SENTENCE
+worst of the ten fixed-seed samples. That run (CI=true bash .ci/run with an empty HOME, 8 cores) passed:
+make test took 2067 s (34 min), of which pytest 64 s (397 passed), the whole amplifier's spec check 1524 s
+and its two circuit faults 405 s, and signoff/ulu_span.toml, signoff/ncap_core.toml and
+signoff/lna_stage.toml all end SIGNOFF PASS. That misses the 30 minutes that CI aims at, after three
+attempts on the simulation time (doc/design-notes.md, "CI time over 30 minutes"): eight full transistor
+trims and the model's two-tone runs at four corners set it. The later commits change only documents and
+the records written outside CI.
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 13.97 |  |  |  | met |
-| function: gain.s21_6g_db | ≥ 10 dB | 13.97 | 13.69 | 13.03 | 14.61 | met |
-| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | met |
-| ripple: trimmed.ripple_db | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.59 | met |
-| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.49 | 2.24 | 2.84 | 1.00 | printed |
-| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.28 |  |  |  | met |
-| s11: trimmed.s11_max_db | ≤ -8 dB | -13.48 | -11.70 | -11.88 | -12.32 | met |
-| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | met |
-| nf_stretch (stretch) | ≤ 5.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | stretch |
-| trimmed code (printed) |  | 9 | 15 | 15 | 2 |  |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | met |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.68 | met |
-| held code (printed) |  | 9 | 15 | 15 | 3 |  |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | 0.028 | 0.023 | 0.023 | met |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | 0.028 | 0.033 | 0.011 | met |
-| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.19202 worst | | | | met |
-| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.051211 worst | | | | met |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | 1.287 | 1.147 | met |
-| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2295 worst | | | | met |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | 1.282 | 1.147 | met |
-| kick: kick.decay_ratio | ≤ 0.1 | 0.0064 | 0.0056 | 0.0049 | 0.0077 | met |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.17 |  |  |  | met |
+| function: gain.s21_6g_db | ≥ 10 dB | 14.17 | 13.77 | 13.09 | 14.96 | met |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.21 | met |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 0.87 | met |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.65 | 2.51 | 3.24 | 1.01 | printed |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.30 |  |  |  | met |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.61 | -12.01 | -12.18 | -13.19 | met |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | met |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | stretch |
+| trimmed code (printed) |  | 15 | 15 | 15 | 1 |  |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.22 | met |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 1.02 | met |
+| held code (printed) |  | 15 | 15 | 15 | 2 |  |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.023 | 0.018 | 0.009 | met |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.016 | 0.039 | 0.026 | 0.007 | met |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.1068 worst |  |  |  | met |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0337 worst |  |  |  | met |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.267 | 1.216 | 1.330 | 1.244 | met |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2598 worst |  |  |  | met |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.259 | 1.211 | 1.323 | 1.232 | met |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0066 | 0.0058 | 0.0051 | 0.0079 | met |
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | met |
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | met |
 | power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | met |
-| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB | | | 11.398 worst | | met |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.089 worst |  | met |
 | model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.46 | -3.60 | -0.02 | -2.23 | stretch |
-| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | stretch |
-| trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 |  |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.29 | -3.22 | 0.32 | -2.16 | stretch |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.91 |  |  |  | stretch |
+| trimmed code, model bench (printed) |  | 15 | 15 | 15 | 1 |  |
 
 Printed alongside, at tt: gain.av_db 17.7 dB and gain.gm_eff 0.178 S. trimmed: S21 at 10 GHz rises from
 12.32 dB at code 0 to 13.62 dB at code 15, at every code step at tt and both slow corners, by as little as

@@ -72,36 +72,36 @@ wcs, 1.14 V, -20 C), slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, HBT and
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source (bench) |
 |---|---|---|---|---|---|---|
-| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 13.97 |  |  |  | extracted (gain) |
-| function: gain.s21_6g_db | ≥ 10 dB | 13.97 | 13.69 | 13.03 | 14.61 | extracted (gain) |
-| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | extracted (trimmed) |
-| ripple: trimmed.ripple_db | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.59 | extracted (trimmed) |
-| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.49 | 2.24 | 2.84 | 1.00 | extracted (trimmed) |
-| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.28 |  |  |  | extracted (trimmed) |
-| s11: trimmed.s11_max_db | ≤ -8 dB | -13.48 | -11.70 | -11.88 | -12.32 | extracted (trimmed) |
-| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
-| nf_stretch (stretch) | ≤ 5.0 dB | 4.36 | 4.04 | 5.56 | 3.73 | extracted (trimmed) |
-| trimmed code (printed) |  | 9 | 15 | 15 | 2 | extracted (trimmed) |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.57 | 12.86 | 11.64 | 14.11 | extracted (held) |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.43 | 0.83 | 1.43 | 0.68 | extracted (held) |
-| held code (printed) |  | 9 | 15 | 15 | 3 | extracted (held) |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.013 | 0.028 | 0.023 | 0.023 | extracted (detector) |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.020 | 0.028 | 0.033 | 0.011 | extracted (detector) |
-| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.19202 worst |  |  |  | extracted (detector) |
-| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.051211 worst |  |  |  | extracted (detector) |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.236 | 1.178 | 1.287 | 1.147 | extracted (stability) |
-| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2295 worst |  |  |  | extracted (stability) |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.229 | 1.175 | 1.282 | 1.147 | extracted (stability) |
-| kick: kick.decay_ratio | ≤ 0.1 | 0.0064 | 0.0056 | 0.0049 | 0.0077 | extracted (kick) |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.17 |  |  |  | extracted (gain) |
+| function: gain.s21_6g_db | ≥ 10 dB | 14.17 | 13.77 | 13.09 | 14.96 | extracted (gain) |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.21 | extracted (trimmed) |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 0.87 | extracted (trimmed) |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.65 | 2.51 | 3.24 | 1.01 | extracted (trimmed) |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.30 |  |  |  | extracted (trimmed) |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.61 | -12.01 | -12.18 | -13.19 | extracted (trimmed) |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | extracted (trimmed) |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | extracted (trimmed) |
+| trimmed code (printed) |  | 15 | 15 | 15 | 1 | extracted (trimmed) |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.22 | extracted (held) |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 1.02 | extracted (held) |
+| held code (printed) |  | 15 | 15 | 15 | 2 | extracted (held) |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.023 | 0.018 | 0.009 | extracted (detector) |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.016 | 0.039 | 0.026 | 0.007 | extracted (detector) |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.1068 worst |  |  |  | extracted (detector) |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0337 worst |  |  |  | extracted (detector) |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.267 | 1.216 | 1.330 | 1.244 | extracted (stability) |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2598 worst |  |  |  | extracted (stability) |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.259 | 1.211 | 1.323 | 1.232 | extracted (stability) |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0066 | 0.0058 | 0.0051 | 0.0079 | extracted (kick) |
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (startup) |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | schematic (startup) |
 | power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | extracted (power) |
 | power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | extracted (power) |
-| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.398 worst |  | extracted (band) |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.089 worst |  | extracted (band) |
 | model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model and extracted (model) |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.46 | -3.60 | -0.02 | -2.23 | model (model) |
-| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | model (model) |
-| trimmed code, model bench (printed) |  | 10 | 15 | 15 | 2 | model (model) |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.29 | -3.22 | 0.32 | -2.16 | model (model) |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.91 |  |  |  | model (model) |
+| trimmed code, model bench (printed) |  | 15 | 15 | 15 | 1 | model (model) |
 
 The start-up rows judge the bias block alone, which is schematic. The supply power with TEST high is
 21.47 mW at tt. The ripple at slow_hot (1.85 dB) meets its 2 dB row but not the plan's 1.5 dB budget
