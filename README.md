@@ -130,7 +130,9 @@ transistors within 1.3e-4 dB over the 16 codes at every corner. Its trim picks t
 15, 15, 1). Its detector error is 0.007 to 0.022 dB. Without the cell the amplifier's S21 at 10 GHz is
 12.71, 11.49, 10.28 and 14.17 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts 10 GHz by 0.91,
 1.16, 1.00 and 0.14 dB at the model's trimmed code, and by 0.66 to 1.66 dB over the same cell with its
-tail off. MODEL_RECORDS_SENTENCE
+tail off. The records over the band, with IIP3 and P1dB on transistors (doc/model_records.md, `make
+model-records` with `--parallel 4`, 35 minutes a corner), were renewed on these blocks: IIP3 at
+6 GHz on transistors -1.52, -3.49, 0.17 and -2.43 dBm, P1dB at 4 GHz -9.55, -12.10, -10.15 and -7.83 dBm.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from the CI run): the NCAP
 wired to S- in the top level leaves the model apart from the transistors by 1.32 to 1.71 dB, so model_s21

@@ -225,26 +225,22 @@ other corners.
 The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 GHz apart at -25 and
 -19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
 on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
-IIP3 on transistors at 6 GHz checks the model. The table below is from `make model-records`
-(doc/model_records.md) on the design before this revision (collector damper in the cell, bias from single
-instances, no input coil or input damper). `make model-records` was started on the present blocks, but it
-takes 36 to 41 minutes a corner on a loaded machine and was stopped before it wrote its record, so the
-table was not renewed. On the present blocks the model bench gives IIP3 at 6 GHz of -1.46, -3.60, -0.02
-and -2.23 dBm (tt, slow_cold, slow_hot, fast_cold), within 0.6 dB of the earlier figures.
+IIP3 on transistors at 6 GHz checks the model. The table is from `make model-records` (doc/model_records.md,
+2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner).
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|
-| IIP3, 4.0 and 4.1 GHz (dBm) | -1.86 | -4.37 | -1.43 | -2.15 | model |
-| IIP3, 6.0 and 6.1 GHz (dBm) | -1.18 | -3.43 | -0.39 | -1.68 | model |
-| IIP3, 8.0 and 8.1 GHz (dBm) | -0.56 | -2.63 | 0.64 | -1.35 | model |
-| IIP3, 9.9 and 10.0 GHz (dBm) | 0.37 | -1.37 | 2.13 | -0.60 | model |
-| IIP3, 6.0 and 6.1 GHz (dBm) | -1.46 | -3.80 | -0.60 | -2.02 | extracted |
-| P1dB at 4 GHz (dBm) | -10.28 | -13.01 | -11.18 | -9.03 | extracted |
-| P1dB at 6 GHz (dBm) | -8.75 | -11.14 | -9.81 | -5.84 | extracted |
-| P1dB at 8 GHz (dBm) | -7.58 | -9.86 | -8.52 | -5.55 | extracted |
-| P1dB at 10 GHz (dBm) | -5.88 | -7.46 | -6.57 | -5.79 | extracted |
+| IIP3, 4.0 and 4.1 GHz (dBm) | -1.83 | -4.21 | -0.80 | -2.55 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.29 | -3.22 | 0.32 | -2.16 | model |
+| IIP3, 8.0 and 8.1 GHz (dBm) | -0.72 | -2.40 | 1.32 | -2.45 | model |
+| IIP3, 9.9 and 10.0 GHz (dBm) | -0.17 | -1.58 | 2.44 | -2.55 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.52 | -3.49 | 0.17 | -2.43 | extracted |
+| P1dB at 4 GHz (dBm) | -9.55 | -12.10 | -10.15 | -7.83 | extracted |
+| P1dB at 6 GHz (dBm) | -6.95 | -8.82 | -8.25 | -5.47 | extracted |
+| P1dB at 8 GHz (dBm) | -5.97 | -7.96 | -7.40 | -5.41 | extracted |
+| P1dB at 10 GHz (dBm) | -5.42 | -6.70 | -5.98 | -5.12 | extracted |
 
-The model's IIP3 at 6 GHz lies 0.2 to 0.4 dB above the transistors' at every corner. The IIP3 row of the
+The model's IIP3 at 6 GHz lies 0.15 to 0.27 dB above the transistors' at every corner. The IIP3 row of the
 sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest at slow_cold (1.14 V,
 -20 C) at every frequency, and lowest of all at 4 GHz there.
 

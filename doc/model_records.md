@@ -1,166 +1,170 @@
 # Model records
 
-These records belong to the design before the NCAP's damper moved to P+, the input coil was added and the
-bias was rebuilt from unit instances. They were not rerun on the present blocks (doc/datasheet.md, section
-"Linearity"); `make model-records` renews them.
-
-Written by `make model-records` (records/model.py), which runs the bench model_records (benches/model_records.py) once per corner through the sign-off tool, so the blocks are simulated with the corner's models and the NCAP cell as extracted. S21, S11, NF and the detector's error by code are the model's (service state; the detector's error in the trim state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is given, with the product's slope between the levels and its change in the solution's last pass. P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the same code. The model gives no P1dB: its large-signal runs hold each port's DC and so miss the compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz from the same two tones.
+Written by `make model-records` (records/model.py), which runs the bench model_records (benches/model_records.py) once per corner through the sign-off tool, so the blocks are simulated with the corner's models and the NCAP cell and the gain stage as extracted. S21, S11, NF and the detector's error by code are the model's (service state; the detector's error in the trim state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is given, with the product's slope between the levels and its change in the solution's last pass. P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the same code. The NCAP's lift at 10 GHz is the model's S21 at its trimmed code less S21 with the cell left out, and less S21 with the cell in place but its tail off (doc/model.md). The model gives no P1dB: its large-signal runs hold each port's DC and so miss the compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz from the same two tones.
 
 ## tt
 
-`signoff sim records/ulu_span_records.toml model_records --corner tt --samples 0`, 11.7 min. The model's trimmed code is 15.
+`signoff sim records/ulu_span_records.toml model_records --corner tt --samples 0 --out /work/main/build/records/model/tt`, 35.4 min. The model's trimmed code is 15.
 
 | code | S21 4 GHz | S21 6 GHz | S21 10 GHz | least S21 | ripple | S11 max | NF | detector error |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 13.83 | 13.94 | 11.98 | 11.98 | 2.02 | -8.25 | 4.64 | 0.01 |
-| 1 | 13.89 | 14.04 | 12.28 | 12.28 | 1.80 | -8.24 | 4.58 | 0.01 |
-| 2 | 13.90 | 14.09 | 12.55 | 12.55 | 1.56 | -8.45 | 4.52 | 0.01 |
-| 3 | 13.91 | 14.11 | 12.77 | 12.77 | 1.35 | -8.76 | 4.47 | 0.01 |
-| 4 | 13.91 | 14.12 | 12.93 | 12.93 | 1.20 | -9.09 | 4.44 | 0.01 |
-| 5 | 13.91 | 14.12 | 13.04 | 13.04 | 1.09 | -9.40 | 4.41 | 0.01 |
-| 6 | 13.91 | 14.12 | 13.11 | 13.11 | 1.02 | -9.68 | 4.39 | 0.01 |
-| 7 | 13.91 | 14.12 | 13.17 | 13.17 | 0.96 | -9.92 | 4.38 | 0.01 |
-| 8 | 13.91 | 14.12 | 13.21 | 13.21 | 0.92 | -10.13 | 4.37 | 0.01 |
-| 9 | 13.90 | 14.12 | 13.24 | 13.24 | 0.89 | -10.31 | 4.36 | 0.01 |
-| 10 | 13.90 | 14.12 | 13.26 | 13.26 | 0.87 | -10.47 | 4.35 | 0.01 |
-| 11 | 13.90 | 14.12 | 13.27 | 13.27 | 0.85 | -10.60 | 4.34 | 0.01 |
-| 12 | 13.90 | 14.12 | 13.28 | 13.28 | 0.83 | -10.72 | 4.34 | 0.01 |
-| 13 | 13.90 | 14.11 | 13.29 | 13.29 | 0.82 | -10.83 | 4.33 | 0.01 |
-| 14 | 13.90 | 14.11 | 13.30 | 13.30 | 0.82 | -10.92 | 4.33 | 0.01 |
-| 15 | 13.90 | 14.11 | 13.31 | 13.31 | 0.81 | -11.00 | 4.33 | 0.01 |
+| 0 | 13.59 | 13.97 | 12.32 | 12.32 | 1.65 | -12.99 | 4.56 | 0.02 |
+| 1 | 13.65 | 14.08 | 12.65 | 12.65 | 1.44 | -13.02 | 4.49 | 0.01 |
+| 2 | 13.67 | 14.14 | 12.94 | 12.94 | 1.21 | -13.26 | 4.43 | 0.01 |
+| 3 | 13.67 | 14.16 | 13.16 | 13.16 | 1.03 | -13.39 | 4.38 | 0.01 |
+| 4 | 13.67 | 14.17 | 13.31 | 13.31 | 0.90 | -13.44 | 4.35 | 0.01 |
+| 5 | 13.67 | 14.17 | 13.41 | 13.41 | 0.81 | -13.47 | 4.33 | 0.01 |
+| 6 | 13.67 | 14.17 | 13.48 | 13.48 | 0.75 | -13.50 | 4.31 | 0.01 |
+| 7 | 13.67 | 14.17 | 13.53 | 13.53 | 0.71 | -13.52 | 4.30 | 0.01 |
+| 8 | 13.66 | 14.17 | 13.56 | 13.56 | 0.68 | -13.54 | 4.29 | 0.01 |
+| 9 | 13.66 | 14.17 | 13.58 | 13.58 | 0.66 | -13.56 | 4.28 | 0.01 |
+| 10 | 13.66 | 14.17 | 13.59 | 13.59 | 0.65 | -13.57 | 4.28 | 0.01 |
+| 11 | 13.66 | 14.17 | 13.60 | 13.60 | 0.64 | -13.58 | 4.27 | 0.01 |
+| 12 | 13.66 | 14.17 | 13.61 | 13.61 | 0.63 | -13.59 | 4.27 | 0.01 |
+| 13 | 13.66 | 14.16 | 13.61 | 13.61 | 0.62 | -13.60 | 4.26 | 0.01 |
+| 14 | 13.66 | 14.16 | 13.62 | 13.62 | 0.62 | -13.61 | 4.26 | 0.01 |
+| 15 | 13.66 | 14.16 | 13.62 | 13.62 | 0.62 | -13.61 | 4.26 | 0.01 |
 
 | lower tone (GHz) | IIP3, model (dBm) | third-order slope (dB/dB) | last pass (dB) |
 |---|---|---|---|
-| 4 | -1.86 | 2.79 | 0.19 |
-| 6 | -1.18 | 2.80 | 0.16 |
-| 8 | -0.56 | 2.81 | 0.16 |
-| 9.9 | 0.37 | 2.82 | 0.17 |
+| 4 | -1.83 | 2.79 | 0.14 |
+| 6 | -1.29 | 2.79 | 0.13 |
+| 8 | -0.72 | 2.79 | 0.15 |
+| 9.9 | -0.17 | 2.80 | 0.17 |
 
 | tone (GHz) | P1dB, transistors (dBm) | gain drop at -12 dBm, transistors (dB) |
 |---|---|---|
-| 4 | -10.28 | 0.66 |
-| 6 | -8.75 | 0.53 |
-| 8 | -7.58 | 0.44 |
-| 10 | -5.88 | 0.32 |
+| 4 | -9.55 | 0.59 |
+| 6 | -6.95 | 0.44 |
+| 8 | -5.97 | 0.38 |
+| 10 | -5.42 | 0.33 |
 
-Transistors at 6 GHz, same code: IIP3 -1.46 dBm (third-order slope 3.006 dB/dB).
+NCAP lift at 10 GHz, model, trimmed code: 0.91 dB over the amplifier without the cell (S21 12.71 dB), 1.42 dB over the cell with its tail off.
+
+Transistors at 6 GHz, same code: IIP3 -1.52 dBm (third-order slope 2.948 dB/dB).
 
 ## slow_cold
 
-`signoff sim records/ulu_span_records.toml model_records --corner slow_cold --samples 0`, 11.4 min. The model's trimmed code is 15.
+`signoff sim records/ulu_span_records.toml model_records --corner slow_cold --samples 0 --out /work/main/build/records/model/slow_cold`, 35.4 min. The model's trimmed code is 15.
 
 | code | S21 4 GHz | S21 6 GHz | S21 10 GHz | least S21 | ripple | S11 max | NF | detector error |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 13.60 | 13.57 | 10.95 | 10.95 | 2.78 | -8.35 | 4.30 | 0.01 |
-| 1 | 13.69 | 13.67 | 11.20 | 11.20 | 2.61 | -8.29 | 4.27 | 0.01 |
-| 2 | 13.71 | 13.73 | 11.46 | 11.46 | 2.39 | -8.41 | 4.23 | 0.01 |
-| 3 | 13.72 | 13.76 | 11.69 | 11.69 | 2.17 | -8.62 | 4.19 | 0.01 |
-| 4 | 13.72 | 13.78 | 11.88 | 11.88 | 1.99 | -8.88 | 4.16 | 0.01 |
-| 5 | 13.72 | 13.79 | 12.02 | 12.02 | 1.85 | -9.16 | 4.14 | 0.01 |
-| 6 | 13.72 | 13.80 | 12.14 | 12.14 | 1.73 | -9.42 | 4.12 | 0.01 |
-| 7 | 13.72 | 13.80 | 12.22 | 12.22 | 1.65 | -9.67 | 4.10 | 0.01 |
-| 8 | 13.72 | 13.80 | 12.29 | 12.29 | 1.58 | -9.90 | 4.09 | 0.01 |
-| 9 | 13.72 | 13.80 | 12.34 | 12.34 | 1.52 | -10.10 | 4.08 | 0.01 |
-| 10 | 13.72 | 13.80 | 12.39 | 12.39 | 1.48 | -10.29 | 4.07 | 0.01 |
-| 11 | 13.72 | 13.80 | 12.42 | 12.42 | 1.45 | -10.45 | 4.06 | 0.01 |
-| 12 | 13.72 | 13.80 | 12.44 | 12.44 | 1.42 | -10.60 | 4.05 | 0.01 |
-| 13 | 13.72 | 13.80 | 12.47 | 12.47 | 1.40 | -10.74 | 4.05 | 0.01 |
-| 14 | 13.72 | 13.80 | 12.48 | 12.48 | 1.38 | -10.86 | 4.04 | 0.01 |
-| 15 | 13.72 | 13.80 | 12.50 | 12.50 | 1.36 | -10.97 | 4.04 | 0.01 |
+| 0 | 13.37 | 13.51 | 11.07 | 11.07 | 2.51 | -12.11 | 4.22 | 0.01 |
+| 1 | 13.46 | 13.62 | 11.36 | 11.36 | 2.32 | -11.75 | 4.18 | 0.01 |
+| 2 | 13.48 | 13.69 | 11.64 | 11.64 | 2.09 | -11.73 | 4.14 | 0.01 |
+| 3 | 13.49 | 13.73 | 11.89 | 11.89 | 1.87 | -11.77 | 4.11 | 0.01 |
+| 4 | 13.49 | 13.75 | 12.08 | 12.08 | 1.69 | -11.81 | 4.08 | 0.01 |
+| 5 | 13.49 | 13.76 | 12.23 | 12.23 | 1.54 | -11.85 | 4.06 | 0.01 |
+| 6 | 13.49 | 13.77 | 12.34 | 12.34 | 1.44 | -11.88 | 4.04 | 0.01 |
+| 7 | 13.49 | 13.77 | 12.42 | 12.42 | 1.36 | -11.91 | 4.03 | 0.01 |
+| 8 | 13.49 | 13.77 | 12.48 | 12.48 | 1.30 | -11.93 | 4.02 | 0.01 |
+| 9 | 13.49 | 13.77 | 12.53 | 12.53 | 1.25 | -11.95 | 4.01 | 0.01 |
+| 10 | 13.49 | 13.77 | 12.56 | 12.56 | 1.21 | -11.96 | 4.00 | 0.01 |
+| 11 | 13.49 | 13.77 | 12.59 | 12.59 | 1.19 | -11.98 | 3.99 | 0.01 |
+| 12 | 13.49 | 13.77 | 12.61 | 12.61 | 1.17 | -11.99 | 3.99 | 0.01 |
+| 13 | 13.49 | 13.77 | 12.62 | 12.62 | 1.15 | -12.00 | 3.98 | 0.01 |
+| 14 | 13.49 | 13.77 | 12.63 | 12.63 | 1.14 | -12.01 | 3.98 | 0.01 |
+| 15 | 13.49 | 13.77 | 12.64 | 12.64 | 1.13 | -12.01 | 3.98 | 0.01 |
 
 | lower tone (GHz) | IIP3, model (dBm) | third-order slope (dB/dB) | last pass (dB) |
 |---|---|---|---|
-| 4 | -4.37 | 2.66 | 0.17 |
-| 6 | -3.43 | 2.69 | 0.14 |
-| 8 | -2.63 | 2.72 | 0.15 |
-| 9.9 | -1.37 | 2.74 | 0.16 |
+| 4 | -4.21 | 2.68 | 0.12 |
+| 6 | -3.22 | 2.71 | 0.12 |
+| 8 | -2.40 | 2.71 | 0.16 |
+| 9.9 | -1.58 | 2.73 | 0.17 |
 
 | tone (GHz) | P1dB, transistors (dBm) | gain drop at -12 dBm, transistors (dB) |
 |---|---|---|
-| 4 | -13.01 | 1.19 |
-| 6 | -11.14 | 0.85 |
-| 8 | -9.86 | 0.68 |
-| 10 | -7.46 | 0.46 |
+| 4 | -12.10 | 1.02 |
+| 6 | -8.82 | 0.63 |
+| 8 | -7.96 | 0.55 |
+| 10 | -6.70 | 0.44 |
 
-Transistors at 6 GHz, same code: IIP3 -3.80 dBm (third-order slope 2.909 dB/dB).
+NCAP lift at 10 GHz, model, trimmed code: 1.15 dB over the amplifier without the cell (S21 11.49 dB), 1.66 dB over the cell with its tail off.
+
+Transistors at 6 GHz, same code: IIP3 -3.49 dBm (third-order slope 2.845 dB/dB).
 
 ## slow_hot
 
-`signoff sim records/ulu_span_records.toml model_records --corner slow_hot --samples 0`, 12.5 min. The model's trimmed code is 15.
+`signoff sim records/ulu_span_records.toml model_records --corner slow_hot --samples 0 --out /work/main/build/records/model/slow_hot`, 35.5 min. The model's trimmed code is 15.
 
 | code | S21 4 GHz | S21 6 GHz | S21 10 GHz | least S21 | ripple | S11 max | NF | detector error |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.73 | 12.64 | 9.65 | 9.65 | 3.20 | -7.79 | 5.86 | 0.00 |
-| 1 | 12.80 | 12.73 | 9.84 | 9.84 | 3.09 | -7.72 | 5.82 | 0.00 |
-| 2 | 12.82 | 12.79 | 10.06 | 10.06 | 2.91 | -7.82 | 5.78 | 0.00 |
-| 3 | 12.83 | 12.83 | 10.26 | 10.26 | 2.72 | -7.99 | 5.73 | 0.00 |
-| 4 | 12.84 | 12.85 | 10.43 | 10.43 | 2.55 | -8.21 | 5.69 | 0.00 |
-| 5 | 12.84 | 12.87 | 10.57 | 10.57 | 2.42 | -8.44 | 5.66 | 0.00 |
-| 6 | 12.84 | 12.87 | 10.69 | 10.69 | 2.30 | -8.66 | 5.63 | 0.00 |
-| 7 | 12.84 | 12.88 | 10.77 | 10.77 | 2.22 | -8.86 | 5.61 | 0.00 |
-| 8 | 12.84 | 12.88 | 10.84 | 10.84 | 2.14 | -9.05 | 5.59 | 0.00 |
-| 9 | 12.84 | 12.88 | 10.90 | 10.90 | 2.09 | -9.22 | 5.58 | 0.00 |
-| 10 | 12.84 | 12.88 | 10.95 | 10.95 | 2.04 | -9.37 | 5.56 | 0.00 |
-| 11 | 12.84 | 12.88 | 10.98 | 10.98 | 2.00 | -9.50 | 5.55 | 0.00 |
-| 12 | 12.84 | 12.88 | 11.01 | 11.01 | 1.97 | -9.62 | 5.54 | 0.00 |
-| 13 | 12.84 | 12.88 | 11.04 | 11.04 | 1.95 | -9.73 | 5.54 | 0.00 |
-| 14 | 12.84 | 12.88 | 11.06 | 11.06 | 1.93 | -9.83 | 5.53 | 0.00 |
-| 15 | 12.84 | 12.88 | 11.08 | 11.08 | 1.91 | -9.91 | 5.52 | 0.00 |
+| 0 | 12.81 | 12.82 | 9.73 | 9.73 | 3.24 | -12.11 | 5.85 | 0.01 |
+| 1 | 12.88 | 12.92 | 9.96 | 9.96 | 3.09 | -11.88 | 5.80 | 0.01 |
+| 2 | 12.90 | 12.99 | 10.21 | 10.21 | 2.89 | -11.87 | 5.75 | 0.01 |
+| 3 | 12.91 | 13.03 | 10.44 | 10.44 | 2.68 | -11.92 | 5.70 | 0.01 |
+| 4 | 12.91 | 13.06 | 10.63 | 10.63 | 2.50 | -11.97 | 5.66 | 0.01 |
+| 5 | 12.91 | 13.07 | 10.78 | 10.78 | 2.35 | -12.01 | 5.63 | 0.01 |
+| 6 | 12.91 | 13.08 | 10.90 | 10.90 | 2.23 | -12.04 | 5.60 | 0.01 |
+| 7 | 12.91 | 13.08 | 11.00 | 11.00 | 2.14 | -12.07 | 5.58 | 0.01 |
+| 8 | 12.91 | 13.09 | 11.07 | 11.07 | 2.07 | -12.09 | 5.57 | 0.01 |
+| 9 | 12.91 | 13.09 | 11.12 | 11.12 | 2.01 | -12.11 | 5.55 | 0.01 |
+| 10 | 12.91 | 13.09 | 11.17 | 11.17 | 1.97 | -12.12 | 5.54 | 0.01 |
+| 11 | 12.91 | 13.09 | 11.20 | 11.20 | 1.94 | -12.14 | 5.53 | 0.00 |
+| 12 | 12.91 | 13.09 | 11.23 | 11.23 | 1.91 | -12.15 | 5.52 | 0.00 |
+| 13 | 12.91 | 13.09 | 11.25 | 11.25 | 1.88 | -12.16 | 5.52 | 0.00 |
+| 14 | 12.91 | 13.09 | 11.27 | 11.27 | 1.87 | -12.17 | 5.51 | 0.00 |
+| 15 | 12.91 | 13.09 | 11.28 | 11.28 | 1.85 | -12.18 | 5.51 | 0.00 |
 
 | lower tone (GHz) | IIP3, model (dBm) | third-order slope (dB/dB) | last pass (dB) |
 |---|---|---|---|
-| 4 | -1.43 | 2.81 | 0.16 |
-| 6 | -0.39 | 2.83 | 0.13 |
-| 8 | 0.64 | 2.85 | 0.13 |
-| 9.9 | 2.13 | 2.87 | 0.13 |
+| 4 | -0.80 | 2.85 | 0.08 |
+| 6 | 0.32 | 2.86 | 0.07 |
+| 8 | 1.32 | 2.87 | 0.09 |
+| 9.9 | 2.44 | 2.88 | 0.09 |
 
 | tone (GHz) | P1dB, transistors (dBm) | gain drop at -12 dBm, transistors (dB) |
 |---|---|---|
-| 4 | -11.18 | 0.80 |
-| 6 | -9.81 | 0.60 |
-| 8 | -8.52 | 0.47 |
-| 10 | -6.57 | 0.31 |
+| 4 | -10.15 | 0.63 |
+| 6 | -8.25 | 0.46 |
+| 8 | -7.40 | 0.38 |
+| 10 | -5.98 | 0.29 |
 
-Transistors at 6 GHz, same code: IIP3 -0.60 dBm (third-order slope 2.976 dB/dB).
+NCAP lift at 10 GHz, model, trimmed code: 1.00 dB over the amplifier without the cell (S21 10.28 dB), 1.57 dB over the cell with its tail off.
+
+Transistors at 6 GHz, same code: IIP3 0.17 dBm (third-order slope 2.954 dB/dB).
 
 ## fast_cold
 
-`signoff sim records/ulu_span_records.toml model_records --corner fast_cold --samples 0`, 10.6 min. The model's trimmed code is 8.
+`signoff sim records/ulu_span_records.toml model_records --corner fast_cold --samples 0 --out /work/main/build/records/model/fast_cold`, 35.7 min. The model's trimmed code is 1.
 
 | code | S21 4 GHz | S21 6 GHz | S21 10 GHz | least S21 | ripple | S11 max | NF | detector error |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 14.49 | 14.72 | 12.98 | 12.98 | 1.75 | -7.37 | 3.93 | 0.04 |
-| 1 | 14.55 | 14.84 | 13.39 | 13.39 | 1.45 | -7.26 | 3.85 | 0.04 |
-| 2 | 14.55 | 14.89 | 13.76 | 13.76 | 1.14 | -7.44 | 3.78 | 0.03 |
-| 3 | 14.55 | 14.90 | 14.03 | 14.03 | 0.90 | -7.76 | 3.73 | 0.03 |
-| 4 | 14.55 | 14.91 | 14.22 | 14.22 | 0.73 | -8.11 | 3.69 | 0.03 |
-| 5 | 14.55 | 14.91 | 14.34 | 14.34 | 0.62 | -8.45 | 3.66 | 0.03 |
-| 6 | 14.55 | 14.90 | 14.42 | 14.42 | 0.54 | -8.75 | 3.64 | 0.03 |
-| 7 | 14.55 | 14.90 | 14.48 | 14.48 | 0.49 | -9.01 | 3.63 | 0.03 |
-| 8 | 14.54 | 14.90 | 14.51 | 14.51 | 0.45 | -9.24 | 3.62 | 0.03 |
-| 9 | 14.54 | 14.90 | 14.54 | 14.54 | 0.43 | -9.44 | 3.61 | 0.03 |
-| 10 | 14.54 | 14.89 | 14.56 | 14.54 | 0.42 | -9.61 | 3.60 | 0.03 |
-| 11 | 14.54 | 14.89 | 14.57 | 14.54 | 0.42 | -9.76 | 3.60 | 0.03 |
-| 12 | 14.54 | 14.89 | 14.58 | 14.54 | 0.42 | -9.89 | 3.59 | 0.03 |
-| 13 | 14.54 | 14.89 | 14.59 | 14.54 | 0.42 | -10.00 | 3.59 | 0.03 |
-| 14 | 14.54 | 14.88 | 14.59 | 14.54 | 0.41 | -10.10 | 3.58 | 0.03 |
-| 15 | 14.54 | 14.88 | 14.59 | 14.54 | 0.41 | -10.19 | 3.58 | 0.03 |
+| 0 | 14.16 | 14.75 | 13.85 | 13.85 | 1.01 | -13.10 | 3.80 | 0.02 |
+| 1 | 14.21 | 14.89 | 14.30 | 14.21 | 0.87 | -13.19 | 3.72 | 0.02 |
+| 2 | 14.22 | 14.95 | 14.68 | 14.22 | 1.02 | -13.58 | 3.66 | 0.01 |
+| 3 | 14.22 | 14.96 | 14.95 | 14.22 | 1.12 | -14.00 | 3.61 | 0.01 |
+| 4 | 14.21 | 14.97 | 15.11 | 14.21 | 1.19 | -14.35 | 3.58 | 0.01 |
+| 5 | 14.21 | 14.97 | 15.21 | 14.21 | 1.23 | -14.45 | 3.55 | 0.01 |
+| 6 | 14.21 | 14.97 | 15.28 | 14.21 | 1.26 | -14.48 | 3.54 | 0.01 |
+| 7 | 14.21 | 14.96 | 15.31 | 14.21 | 1.27 | -14.51 | 3.52 | 0.01 |
+| 8 | 14.21 | 14.96 | 15.33 | 14.21 | 1.28 | -14.52 | 3.51 | 0.01 |
+| 9 | 14.20 | 14.95 | 15.34 | 14.20 | 1.29 | -14.54 | 3.51 | 0.01 |
+| 10 | 14.20 | 14.95 | 15.35 | 14.20 | 1.29 | -14.55 | 3.50 | 0.01 |
+| 11 | 14.20 | 14.95 | 15.35 | 14.20 | 1.29 | -14.57 | 3.50 | 0.01 |
+| 12 | 14.20 | 14.95 | 15.35 | 14.20 | 1.29 | -14.58 | 3.49 | 0.01 |
+| 13 | 14.20 | 14.94 | 15.35 | 14.20 | 1.28 | -14.58 | 3.49 | 0.01 |
+| 14 | 14.20 | 14.94 | 15.35 | 14.20 | 1.28 | -14.59 | 3.49 | 0.01 |
+| 15 | 14.20 | 14.94 | 15.35 | 14.20 | 1.28 | -14.60 | 3.48 | 0.01 |
 
 | lower tone (GHz) | IIP3, model (dBm) | third-order slope (dB/dB) | last pass (dB) |
 |---|---|---|---|
-| 4 | -2.15 | 2.74 | 0.28 |
-| 6 | -1.68 | 2.75 | 0.25 |
-| 8 | -1.35 | 2.75 | 0.26 |
-| 9.9 | -0.60 | 2.75 | 0.30 |
+| 4 | -2.55 | 2.72 | 0.25 |
+| 6 | -2.16 | 2.72 | 0.27 |
+| 8 | -2.45 | 2.68 | 0.35 |
+| 9.9 | -2.55 | 2.60 | 0.44 |
 
 | tone (GHz) | P1dB, transistors (dBm) | gain drop at -12 dBm, transistors (dB) |
 |---|---|---|
-| 4 | -9.03 | 0.55 |
-| 6 | -5.84 | 0.44 |
-| 8 | -5.55 | 0.39 |
-| 10 | -5.79 | 0.32 |
+| 4 | -7.83 | 0.53 |
+| 6 | -5.47 | 0.40 |
+| 8 | -5.41 | 0.42 |
+| 10 | -5.12 | 0.40 |
 
-Transistors at 6 GHz, same code: IIP3 -2.02 dBm (third-order slope 3.018 dB/dB).
+NCAP lift at 10 GHz, model, trimmed code: 0.14 dB over the amplifier without the cell (S21 14.17 dB), 0.65 dB over the cell with its tail off.
+
+Transistors at 6 GHz, same code: IIP3 -2.43 dBm (third-order slope 2.905 dB/dB).
 
 ## Runs that failed
 
