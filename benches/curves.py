@@ -116,7 +116,11 @@ def cells_label():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         return "schematic cells"
-    if re.search(r"(?m)^\*\s*ncap_core, extracted", Path(netlist).read_text()):
+    text = Path(netlist).read_text()
+    ncap, stage = (re.search(rf"(?m)^\*\s*{cell}, extracted", text) for cell in ("ncap_core", "lna_stage"))
+    if ncap and stage:
+        return "extracted NCAP cell and gain stage, other blocks schematic"
+    if ncap:
         return "extracted NCAP cell, other blocks schematic"
     return "schematic cells"
 

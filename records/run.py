@@ -22,7 +22,7 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 RECORDS = ROOT / "build/records"
 TOUCHSTONE = ROOT / "build/touchstone"
 LIMITS = ROOT / "signoff/ulu_span.limits.toml"
-CELLS = "extracted NCAP cell"
+CELLS = "extracted NCAP cell and gain stage"
 SHOWN = ("code", "s21_min_db", "s11_max_db", "nf_avg_db", "k_min", "mu_min")
 FIGURE_SIZE = (6.4, 4.0)  # inches at 100 dpi
 
@@ -168,7 +168,7 @@ def plot(records, out_dir, bounds):
         ax.set_xlabel("frequency (GHz)")
     for ax in axes[:, 0]:
         ax.set_ylabel("S21 (dB)")
-    fig.suptitle("ulu-span S21, extracted NCAP cell", fontsize=9)
+    fig.suptitle("ulu-span S21, NCAP cell and gain stage extracted", fontsize=9)
     save(fig, "curves_s21.png")
 
     # S11 and NF at the trimmed code
@@ -181,7 +181,7 @@ def plot(records, out_dir, bounds):
         limit_line(ax, bound, "limit")
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel(label)
-        ax.set_title(f"{title}, extracted NCAP cell", fontsize=9)
+        ax.set_title(f"{title}, NCAP cell and gain stage extracted", fontsize=9)
         ax.grid(True, alpha=0.3)
         ax.legend()
         save(fig, name)
@@ -201,7 +201,7 @@ def plot(records, out_dir, bounds):
         ax.grid(True, alpha=0.3)
         ax.legend()
     k_ax.set_yscale("log")
-    fig.suptitle("ulu-span K and mu at code 15 (worse of TEST low and high), extracted NCAP cell", fontsize=9)
+    fig.suptitle("ulu-span K and mu at code 15 (worse of TEST low and high), both cells extracted", fontsize=9)
     save(fig, "curves_stability.png")
     return written
 

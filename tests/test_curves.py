@@ -17,7 +17,7 @@ records_run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(records_run)
 
 
-def sample(corner="tt", code=9, cells="extracted NCAP cell, other blocks schematic"):
+def sample(corner="tt", code=9, cells="extracted NCAP cell and gain stage, other blocks schematic"):
     band = np.linspace(4e9, 10e9, 61)
     wide = np.geomspace(0.1e9, 30e9, 50)
     data = {"corner": corner, "cells": cells, "models": "tt, 1.2 V, 27 C", "code": code,
@@ -175,3 +175,16 @@ def test_collect_fails_on_another_corner_or_code(tmp_path):
     (folder / "curves_tt.s2p").rename(folder / "curves_fast_cold.s2p")
     with pytest.raises(records_run.RecordError, match="corner tt"):
         records_run.collect(folder, "fast_cold", tmp_path / "records")
+
+
+@pytest.mark.parametrize("headers, label", [
+    (["* ncap_core, extracted by Magic", "* lna_stage, extracted by Magic"],
+     "extracted NCAP cell and gain stage, other blocks schematic"),
+    (["* ncap_core, extracted by Magic"], "extracted NCAP cell, other blocks schematic"),
+    (["* lna_stage"], "schematic cells"),
+])
+def test_cells_label_names_the_extracted_cells(tmp_path, monkeypatch, headers, label):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(headers + [".subckt x a b", "r1 a b 1", ".ends x"]) + "\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert curves.cells_label() == label

@@ -110,7 +110,7 @@ The start-up rows judge the bias block alone, which is schematic. The supply pow
 ## Curves
 
 Made by `make curves` (records/run.py) from the curves bench at the four corners, both cells extracted,
-CURVES_DATE. The Touchstone files of the whole amplifier at the trimmed code of each corner come from
+on 2026-12-25 (trimmed codes 15, 15, 15 and 1, as in the CI run). The Touchstone files of the whole amplifier at the trimmed code of each corner come from
 `make touchstone` (build/touchstone/ulu_span_CORNER.s2p, Touchstone 2 with 50 ohm at RFIN and 100 ohm
 across OUTP and OUTN); they are not committed.
 
