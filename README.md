@@ -55,8 +55,9 @@ make test took 2067 s (34 min), of which pytest 64 s (397 passed), the whole amp
 and its two circuit faults 405 s, and signoff/ulu_span.toml, signoff/ncap_core.toml and
 signoff/lna_stage.toml all end SIGNOFF PASS. That misses the 30 minutes that CI aims at, after three
 attempts on the simulation time (doc/design-notes.md, "CI time over 30 minutes"): eight full transistor
-trims and the model's two-tone runs at four corners set it. The later commits change only documents and
-the records written outside CI.
+trims and the model's two-tone runs at four corners set it. The later commits change documents, the records
+written outside CI and the curves bench's run label (benches/curves.py, records/run.py, neither run by a
+configuration; `pytest tests` passes on them, 400 tests).
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
