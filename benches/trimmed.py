@@ -14,9 +14,6 @@ from model import trim  # noqa: E402
 WORKERS = 4  # ngspice runs at once, one thread each
 TONE_AMP = "20m"  # source EMF, V peak: -30 dBm available into 50 ohm
 TONE_HZ = {"4g": "4g", "10g": "10g"}
-# 1.5 ps keeps trap's frequency warping within tests/test_timestep.py's 0.02 dB and takes two thirds of a
-# 1 ps run's time.
-TONE_STEP = "tran 1p 10n 0 1.5p"
 BAND_CARD = "lin 61 4g 10g"  # the band grid, 4.0 to 10.0 GHz in 0.1 GHz steps
 
 # RF source: EMF vs (AC 1 for .ac and .noise, a sine for the tones) behind the 50 ohm port resistor, which
@@ -40,7 +37,7 @@ def code_deck(code):
     lines += trim.reading_commands("off")
     lines += [f"alterparam amp={TONE_AMP}"]
     for tone, freq in TONE_HZ.items():
-        lines += [f"alterparam ftone={freq}", "reset", TONE_STEP] + trim.reading_commands(tone)
+        lines += [f"alterparam ftone={freq}", "reset", trim.TONE_TRANSIENT] + trim.reading_commands(tone)
     lines += [".endc"]
     return "\n".join(lines)
 

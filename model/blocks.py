@@ -401,7 +401,7 @@ def run_detector(folder, shapes, amplitudes=DETECTOR_AMPLITUDES, map_function=ma
 
 
 def detector_point(folder, tag, key, amplitude, f_hz, shape):
-    step = "tran 10p 10n 0 10p" if key == "off" else "tran 1p 10n 0 1.5p"  # as benches/trimmed.py
+    step = "tran 10p 10n 0 10p" if key == "off" else trim.TONE_TRANSIENT
     drives = [linearity.sine_source(f"v{side}", f"out{side}", "0", amplitude * u, f_hz)
               for side, u in zip("pn", shape)]
     control = [".options method=trap", ".control", *CONTROL, "save detp detn", step, *trim.reading_commands(tag),

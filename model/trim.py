@@ -71,6 +71,11 @@ def trim(reader):
     return choose({code: {tone: reader(code, tone) for tone in TONES} for code in CODES})
 
 
+# The tone transients of every simulated reader: 1.5 ps keeps trap's frequency warping within
+# tests/test_timestep.py's 0.02 dB and takes two thirds of a 1 ps run's time.
+TONE_TRANSIENT = "tran 1p 10n 0 1.5p"
+
+
 def reading_commands(tag):
     """ngspice control lines that print the mean of V(DETP,DETN) from 7 to 10 ns of the last transient as
     reading_<tag>: the reading window of every simulated reader."""
