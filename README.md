@@ -57,7 +57,8 @@ signoff/lna_stage.toml all end SIGNOFF PASS. That misses the 30 minutes that CI 
 attempts on the simulation time (doc/design-notes.md, "CI time over 30 minutes"): eight full transistor
 trims and the model's two-tone runs at four corners set it. The later commits change documents, the records
 written outside CI and the curves bench's run label (benches/curves.py, records/run.py, neither run by a
-configuration; `pytest tests` passes on them, 400 tests).
+configuration; `pytest tests` passes on them, 400 tests), and the tone transient's line, now defined once
+in model/trim.py (the trimmed bench's deck text is equal before and after).
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
