@@ -27,7 +27,7 @@ xslfp sfp sfqp coil l=3.25n q=12 fq=6g srf=22g rdc=1    ; the stage's coils, as 
 xslfn sfn sfqn coil l=3.25n q=12 fq=6g srf=22g rdc=1
 xsllp slp outp coil l=5n q=12 fq=6g srf=21g rdc=2
 xslln sln outn coil l=5n q=12 fq=6g srf=21g rdc=2
-xb vdd 0 i_lna i_dac i_det test bias
+xb vdd 0 i_lna i_dac i_det test vdd bias
 xd outp outn detp detn test vdd 0 i_det detector
 rdetp detp 0 1meg
 rdetn detn 0 1meg

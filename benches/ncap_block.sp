@@ -22,7 +22,7 @@ vd3 d3s 0 {bit3*vdd}
 rd3 d3s d3 100
 
 * DAC REFERENCE
-xb vddb 0 ilna idac idet 0 bias
+xb vddb 0 ilna idac idet 0 vddb bias
 * stand-in for the stage's replica, seven unit emitters
 xqr1 ilna ilna 0 0 npn13G2 Nx=1
 xqr2 ilna ilna 0 0 npn13G2 Nx=1

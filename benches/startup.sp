@@ -11,7 +11,7 @@
 
 * SUPPLY AND BLOCK
 vdd vdd 0 pwl(0 0 10u {vdd})
-xbias vdd 0 lna dac det vdd bias
+xbias vdd 0 lna dac det vdd vdd bias
 
 * LOADS
 * LNA replica

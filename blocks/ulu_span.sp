@@ -1,5 +1,5 @@
 * ulu_span
-.subckt ulu_span rfin outp outn detp detn test d0 d1 d2 d3 vdd gnd
+.subckt ulu_span rfin outp outn detp detn test d0 d1 d2 d3 en vdd gnd
 
 * INPUT MATCH
 * C_in and the balun's magnetising inductance form a high-pass match. The series coil cancels the
@@ -44,7 +44,8 @@ xsllp slp outp coil l=5n q=12 fq=6g srf=21g rdc=2      ; 3.5 turns, 8 um wide, 2
 xslln sln outn coil l=5n q=12 fq=6g srf=21g rdc=2
 
 * BIAS
-xb vdd gnd i_lna i_dac i_det test bias
+* EN low turns the bias off, and with it the stage, the NCAP's tail and the detector.
+xb vdd gnd i_lna i_dac i_det test en bias
 
 * DETECTOR
 xd outp outn detp detn test vdd gnd i_det detector

@@ -54,7 +54,7 @@ vdd vdd 0 {vdd}
 vtest testpin 0 {test*vdd}
 rtest testpin test 100
 xs inp inn outp outn vdd 0 i_lna sfp sfqp sfn sfqn slp sln lna_stage
-xb vdd 0 i_lna i_dac i_det test bias
+xb vdd 0 i_lna i_dac i_det test vdd bias
 xd outp outn detp detn test vdd 0 i_det detector
 rdetp detp 0 1meg
 rdetn detn 0 1meg
@@ -289,7 +289,7 @@ def ncap_text(top: TopValues, code=0):
         *[f"vd{n} d{n}s 0 {{bit{n}*vdd}}\nrd{n} d{n}s d{n} 100" for n in range(4)],
         "xn x y nc1 nc2 ne1 ne2 nt vdd 0 i_dac d0 d1 d2 d3 ncap_core",
         *top.coils,
-        "xb vdd 0 i_lna i_dac i_det 0 bias",
+        "xb vdd 0 i_lna i_dac i_det 0 vdd bias",
         *[f"xqlna{n} i_lna i_lna 0 0 npn13G2 Nx=1" for n in range(1, 8)],   # the stage's replica, 7 units
         "rdet i_det 0 1meg"])
 
@@ -359,7 +359,7 @@ def run_stage(folder, top: TopValues):
 
 DETECTOR_TEXT = """vdd vdd 0 {vdd}
 vtest test 0 {vdd}
-xb vdd 0 i_lna i_dac i_det test bias
+xb vdd 0 i_lna i_dac i_det test vdd bias
 xqlna1 i_lna i_lna 0 0 npn13G2 Nx=1
 xqlna2 i_lna i_lna 0 0 npn13G2 Nx=1
 xqlna3 i_lna i_lna 0 0 npn13G2 Nx=1

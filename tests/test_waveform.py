@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from rfsim.waveform import WaveformError, amplitude, sine_fit, tones_fit
+from rfsim.waveform import (WaveformError, amplitude, decay_time, envelope, rms_envelope, settle_time, sine_fit,
+                            tones_fit)
 
 
 def uneven_times(t_end, n, seed=1):
@@ -139,3 +140,94 @@ def test_multitone_garbled_input_fails(case):
         freqs = []
     with pytest.raises(WaveformError):
         tones_fit(t, v, freqs, window)
+
+
+def test_envelope_follows_a_step_in_amplitude():
+    # 6 GHz, 10 mV for 5 ns, then 30 mV: periods wholly before 5 ns read 10 mV, wholly after 30 mV
+    t = np.linspace(0, 10e-9, 100001)
+    a = np.where(t < 5e-9, 0.01, 0.03)
+    stamps, amps = envelope(t, a * np.sin(2 * math.pi * 6e9 * t + 0.3), 6e9)
+    assert stamps.size == 60
+    assert amps[stamps <= 5e-9 - 1e-12] == pytest.approx(0.01, rel=1e-4)
+    assert amps[stamps - 1 / 6e9 >= 5e-9] == pytest.approx(0.03, rel=1e-4)
+
+
+def test_envelope_refuses_coarse_or_garbled_records():
+    t = np.linspace(0, 1e-9, 20)  # 3 samples a period at 6 GHz
+    with pytest.raises(WaveformError):
+        envelope(t, np.sin(2 * math.pi * 6e9 * t), 6e9)
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.sin(2 * math.pi * 6e9 * t)
+    v[7] = np.nan
+    with pytest.raises(WaveformError):
+        envelope(t, v, 6e9)
+    with pytest.raises(WaveformError):
+        envelope(t[::-1], v, 6e9)
+    with pytest.raises(WaveformError):
+        envelope(t, np.sin(2 * math.pi * 6e9 * t), 6e9, start=0.5e-9, stop=2e-9)
+
+
+def test_settle_time_of_an_exponential_rise():
+    # a(t) = 1 - exp(-t / 10 ns) from 0: within 0.5 dB (a >= 0.944) after t = 10 ns ln(1 / 0.0559) = 28.8 ns
+    times = np.arange(1, 2001) * 0.1e-9
+    amps = 1 - np.exp(-times / 10e-9)
+    tol = 1 - 10 ** (-0.5 / 20)
+    assert settle_time(times, amps, 0.0, 1.0) == pytest.approx(10e-9 * math.log(1 / tol), abs=0.11e-9)
+    # read from its start time: the same rise started at 50 ns gives the same figure
+    assert settle_time(times + 50e-9, amps, 50e-9, 1.0) == pytest.approx(10e-9 * math.log(1 / tol), abs=0.11e-9)
+
+
+def test_settle_time_reads_the_last_excursion_either_way():
+    # in band, then 1 dB high at 40 ns, then 1 dB low at 60 ns: the last excursion (60 ns) counts, in
+    # either order of the two excursions
+    times = np.arange(1, 1001) * 0.1e-9
+    for first, second in ((1.0, -1.0), (-1.0, 1.0)):
+        db = np.zeros_like(times)
+        db[np.abs(times - 40e-9) < 1e-9] = first
+        db[np.abs(times - 60e-9) < 1e-9] = second
+        assert settle_time(times, 10 ** (db / 20), 0.0, 1.0) == pytest.approx(61.1e-9, abs=0.11e-9)
+
+
+def test_settle_time_is_infinite_when_it_never_settles():
+    # a tone that never wakes, or one that ends 1 dB low, has not settled: never a zero or a pass
+    times = np.arange(1, 101) * 1e-9
+    assert settle_time(times, np.zeros_like(times), 0.0, 1.0) == math.inf
+    assert settle_time(times, np.full_like(times, 10 ** (-1 / 20)), 0.0, 1.0) == math.inf
+    with pytest.raises(WaveformError):
+        settle_time(times, np.ones_like(times), 0.0, 0.0)
+    with pytest.raises(WaveformError):
+        settle_time(times, np.ones_like(times), 200e-9, 1.0)
+
+
+def test_rms_envelope_reads_a_tone_of_unknown_frequency_and_ignores_dc():
+    # 0.2 V at 1.3 GHz on 0.5 V: windows of 10 ns (13 whole periods) read 0.2 V; a lost sqrt(2) or the
+    # DC left in would show
+    t = np.linspace(0, 40e-9, 200001)
+    stamps, amps = rms_envelope(t, 0.5 + 0.2 * np.sin(2 * math.pi * 1.3e9 * t), 10e-9)
+    assert stamps == pytest.approx([10e-9, 20e-9, 30e-9, 40e-9])
+    assert amps == pytest.approx(0.2, rel=1e-3)
+
+
+def test_rms_envelope_refuses_garbled_records():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(WaveformError):
+        rms_envelope(t, np.sin(t), 20e-9)
+    with pytest.raises(WaveformError):
+        rms_envelope(t, np.sin(t), 0.0)
+    v = np.sin(2 * math.pi * 1e9 * t)
+    v[3] = np.inf
+    with pytest.raises(WaveformError):
+        rms_envelope(t, v, 1e-9)
+
+
+def test_decay_time_of_a_ringing_tail():
+    # a ring decaying as exp(-t / 5 ns) from 1 V falls below 10 mV at 5 ns ln(100) = 23.0 ns
+    times = np.arange(1, 1001) * 0.1e-9
+    assert decay_time(times, np.exp(-times / 5e-9), 0.0, 0.01) == pytest.approx(5e-9 * math.log(100), abs=0.11e-9)
+    # a last burst counts, and a ring that never decays is infinite, never a pass
+    amps = np.exp(-times / 5e-9)
+    amps[600] = 0.5
+    assert decay_time(times, amps, 0.0, 0.01) == pytest.approx(60.2e-9, abs=0.11e-9)
+    assert decay_time(times, np.full_like(times, 0.02), 0.0, 0.01) == math.inf
+    with pytest.raises(WaveformError):
+        decay_time(times, amps, 0.0, -1.0)
