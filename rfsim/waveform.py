@@ -108,75 +108,10 @@ def tones_fit(t, v, freqs_hz, window_s: float) -> dict:
     return {f: complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k, f in enumerate(freqs)}
 
 
-def envelope(t, v, f_hz: float, start: float | None = None, stop: float | None = None):
-    """(times, amplitudes): the tone's peak amplitude fitted over each whole period from start to stop,
-    stamped at the period's end. A period with fewer than 8 samples fails, so a coarse record cannot
-    pass for a smooth one."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise WaveformError(f"time and value arrays differ in shape: {t.shape} and {v.shape}")
-    if not (isinstance(f_hz, (int, float)) and math.isfinite(f_hz) and f_hz > 0):
-        raise WaveformError(f"the tone frequency must be a positive number, not {f_hz!r}")
-    if t.size < 8 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise WaveformError("too few samples, or a non-finite one")
-    if np.any(np.diff(t) <= 0):
-        raise WaveformError("sample times do not increase")
-    t0 = t[0] if start is None else float(start)
-    t1 = t[-1] if stop is None else float(stop)
-    if not (t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
-        raise WaveformError(f"the span {t0:.4g} to {t1:.4g} s lies outside the record")
-    period = 1.0 / f_hz
-    count = int(math.floor((t1 - t0) / period * (1 + 1e-12)))
-    if count < 1:
-        raise WaveformError("the span is shorter than one period")
-    w = 2 * math.pi * f_hz
-    stamps, amps = [], []
-    for k in range(count):
-        a, b = t0 + k * period, t0 + (k + 1) * period
-        lo, hi = np.searchsorted(t, a), np.searchsorted(t, b, side="right")
-        ts, vs = t[lo:hi], v[lo:hi]
-        if ts.size < 8:
-            raise WaveformError(f"{ts.size} samples in the period ending {b:.4g} s: too few for a sine fit")
-        m = np.vstack([np.ones_like(ts), np.cos(w * ts), np.sin(w * ts)]).T
-        (_, ca, sb), *_ = np.linalg.lstsq(m, vs, rcond=None)
-        stamps.append(b)
-        amps.append(math.hypot(ca, sb))
-    return np.array(stamps), np.array(amps)
-
-
-def settle_time(times, amps, start: float, reference: float, tol_db: float = 0.5):
-    """Time from start until the envelope (times, amps) stays within tol_db of reference for the rest of
-    the record; inf if its last point is still outside. Points before start are not read."""
-    times = np.asarray(times, dtype=float)
-    amps = np.asarray(amps, dtype=float)
-    if times.ndim != 1 or times.shape != amps.shape or times.size < 2:
-        raise WaveformError("the envelope needs matching time and amplitude arrays of two points or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(amps))):
-        raise WaveformError("the envelope holds a non-finite value")
-    if not (math.isfinite(reference) and reference > 0):
-        raise WaveformError(f"the reference amplitude must be positive, not {reference!r}")
-    if not (math.isfinite(tol_db) and tol_db > 0):
-        raise WaveformError(f"the tolerance must be a positive number of dB, not {tol_db!r}")
-    sel = times > start
-    if sel.sum() < 2:
-        raise WaveformError(f"fewer than two envelope points after {start:.4g} s")
-    ts, a = times[sel], amps[sel]
-    with np.errstate(divide="ignore"):
-        err = np.abs(20 * np.log10(np.maximum(a, 0) / reference))
-    outside = np.nonzero(err > tol_db)[0]
-    if outside.size == 0:
-        return float(ts[0] - start)
-    last = outside[-1]
-    if last == ts.size - 1:
-        return math.inf
-    return float(ts[last + 1] - start)
-
-
-def rms_envelope(t, v, window: float, start: float | None = None, stop: float | None = None):
-    """(times, amplitudes): sqrt(2) times the RMS of v over each whole window from start to stop (a tone
-    of any frequency well inside a window reads its peak), stamped at the window's end. The mean over
-    each window is removed first, so a DC level reads zero. Trapezoidal over the simulator's own points."""
+def _windows(t, v, length: float, start, stop, what: str):
+    """Consecutive whole windows of `length` from start (default the record's first time) to stop (its
+    last): yields (window end, times, values) of each, after checking the record. A window with fewer
+    than 8 samples fails, so a coarse record cannot pass for a smooth one."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 8:
@@ -185,22 +120,44 @@ def rms_envelope(t, v, window: float, start: float | None = None, stop: float | 
         raise WaveformError("the samples hold a non-finite value")
     if np.any(np.diff(t) <= 0):
         raise WaveformError("sample times do not increase")
-    if not (isinstance(window, (int, float)) and math.isfinite(window) and window > 0):
-        raise WaveformError(f"the window must be a positive time, not {window!r}")
     t0 = t[0] if start is None else float(start)
     t1 = t[-1] if stop is None else float(stop)
     if not (t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
         raise WaveformError(f"the span {t0:.4g} to {t1:.4g} s lies outside the record")
-    count = int(math.floor((t1 - t0) / window * (1 + 1e-12)))
+    count = int(math.floor((t1 - t0) / length * (1 + 1e-12)))
     if count < 1:
-        raise WaveformError("the span is shorter than one window")
-    stamps, amps = [], []
+        raise WaveformError(f"the span is shorter than one {what}")
     for k in range(count):
-        a, b = t0 + k * window, t0 + (k + 1) * window
+        a, b = t0 + k * length, t0 + (k + 1) * length
         lo, hi = np.searchsorted(t, a), np.searchsorted(t, b, side="right")
-        ts, vs = t[lo:hi], v[lo:hi]
-        if ts.size < 8:
-            raise WaveformError(f"{ts.size} samples in the window ending {b:.4g} s: too few")
+        if hi - lo < 8:
+            raise WaveformError(f"{hi - lo} samples in the {what} ending {b:.4g} s: too few")
+        yield b, t[lo:hi], v[lo:hi]
+
+
+def envelope(t, v, f_hz: float, start: float | None = None, stop: float | None = None):
+    """(times, amplitudes): the tone's peak amplitude fitted over each whole period from start to stop,
+    stamped at the period's end."""
+    if not (isinstance(f_hz, (int, float)) and math.isfinite(f_hz) and f_hz > 0):
+        raise WaveformError(f"the tone frequency must be a positive number, not {f_hz!r}")
+    w = 2 * math.pi * f_hz
+    stamps, amps = [], []
+    for b, ts, vs in _windows(t, v, 1.0 / f_hz, start, stop, "period"):
+        m = np.vstack([np.ones_like(ts), np.cos(w * ts), np.sin(w * ts)]).T
+        (_, ca, sb), *_ = np.linalg.lstsq(m, vs, rcond=None)
+        stamps.append(b)
+        amps.append(math.hypot(ca, sb))
+    return np.array(stamps), np.array(amps)
+
+
+def rms_envelope(t, v, window: float, start: float | None = None, stop: float | None = None):
+    """(times, amplitudes): sqrt(2) times the RMS of v over each whole window from start to stop (a tone
+    of any frequency well inside a window reads its peak), stamped at the window's end. The mean over
+    each window is removed first, so a DC level reads zero. Trapezoidal over the simulator's own points."""
+    if not (isinstance(window, (int, float)) and math.isfinite(window) and window > 0):
+        raise WaveformError(f"the window must be a positive time, not {window!r}")
+    stamps, amps = [], []
+    for b, ts, vs in _windows(t, v, window, start, stop, "window"):
         span = ts[-1] - ts[0]
         mean = np.trapezoid(vs, ts) / span
         stamps.append(b)
@@ -208,9 +165,8 @@ def rms_envelope(t, v, window: float, start: float | None = None, stop: float | 
     return np.array(stamps), np.array(amps)
 
 
-def decay_time(times, amps, start: float, level: float):
-    """Time from start until the envelope falls below level and stays there; inf if its last point is
-    still at or above level."""
+def _after(times, amps, start: float, level: float, what: str):
+    """The envelope's points after start, checked; level must be a positive number."""
     times = np.asarray(times, dtype=float)
     amps = np.asarray(amps, dtype=float)
     if times.ndim != 1 or times.shape != amps.shape or times.size < 2:
@@ -218,14 +174,36 @@ def decay_time(times, amps, start: float, level: float):
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(amps))):
         raise WaveformError("the envelope holds a non-finite value")
     if not (math.isfinite(level) and level > 0):
-        raise WaveformError(f"the level must be positive, not {level!r}")
+        raise WaveformError(f"the {what} must be positive, not {level!r}")
     sel = times > start
     if sel.sum() < 2:
         raise WaveformError(f"fewer than two envelope points after {start:.4g} s")
-    ts, a = times[sel], amps[sel]
-    above = np.nonzero(a >= level)[0]
-    if above.size == 0:
+    return times[sel], amps[sel]
+
+
+def _last_outside(ts, outside, start: float):
+    """Time from start to the point after the last one outside; inf if the last point is outside."""
+    idx = np.nonzero(outside)[0]
+    if idx.size == 0:
         return float(ts[0] - start)
-    if above[-1] == ts.size - 1:
+    if idx[-1] == ts.size - 1:
         return math.inf
-    return float(ts[above[-1] + 1] - start)
+    return float(ts[idx[-1] + 1] - start)
+
+
+def settle_time(times, amps, start: float, reference: float, tol_db: float = 0.5):
+    """Time from start until the envelope (times, amps) stays within tol_db of reference for the rest of
+    the record; inf if its last point is still outside. Points before start are not read."""
+    ts, a = _after(times, amps, start, reference, "reference amplitude")
+    if not (math.isfinite(tol_db) and tol_db > 0):
+        raise WaveformError(f"the tolerance must be a positive number of dB, not {tol_db!r}")
+    with np.errstate(divide="ignore"):
+        err = np.abs(20 * np.log10(np.maximum(a, 0) / reference))
+    return _last_outside(ts, err > tol_db, start)
+
+
+def decay_time(times, amps, start: float, level: float):
+    """Time from start until the envelope falls below level and stays there; inf if its last point is
+    still at or above level."""
+    ts, a = _after(times, amps, start, level, "level")
+    return _last_outside(ts, a >= level, start)
