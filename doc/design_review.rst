@@ -196,8 +196,8 @@ Review after sign-off
 
 The signed-off design was measured beyond its rows (R19, R20), and the plan was revised for margin, a
 drawn stage and a power-down mode (R21 to R25). R19, R20, R22 and R23 are closed by the margin work and
-the bias from unit instances. R24 and R25 are closed with the drawn stage. R21 belongs to the power-down
-mode, which stays open until it is built (signoff/pending). Results of R19 to R23 are from the extracted
+the bias from unit instances. R24 and R25 are closed with the drawn stage. R21 is closed with the
+power-down mode (its figures from the CI run named in the README). Results of R19 to R23 are from the extracted
 NCAP cell with the other blocks as schematic, each from ``signoff sim signoff/ulu_span.toml BENCH --corner
 C`` as named; the figures with both cells extracted are in the README. The margin work also moved the result of R4: S21 at
 10 GHz still rises at every code step at tt and both slow corners, but at fast_cold its first step is
@@ -242,20 +242,28 @@ bench), where the cell saturates; the trim there lands at code 2.
        at slow_hot 11.40 (worst of 10) dB against 10.5 dB.
    * - R21
      - Wake-up: the pMOS gate line pg drives tens of pF from a 10 uA core, so EN rising would take 0.3 to
-       1 us. The seven-unit replica makes it worse: pg now carries about 93 pF (hand run of the bias block,
+       1 us. The seven-unit replica made it worse: pg carried about 93 pF (hand run of the bias block,
        doc/bias.md).
      - serious
-     - For the power-down mode: shorter output mirrors, more core current while EN is high, a kick and a
-       cleared sense node on EN rising.
-     - the wake bench of the power-down mode, not built yet
-     - Open. The power-down mode is listed in signoff/pending.
+     - Half-micron mirror units (5.7 pF of gates on pg at tt), the core at 150 uA a side (0.34 mW more,
+       counted in the power rows), kicks into nb, the stage's replica line and the DAC line and a boost on
+       pg, all released by a sense of the mirror's current, and a sense node cleared while EN is low
+       (doc/bias.md, hand budget as C/I).
+     - wake bench at every corner, three EN cycles from a long sleep, 20 ns and 60 ns low (project rows
+       wake, wake_sleep_spread; goal wake_goal printed); the envelope's overshoot printed for the NCAP's
+       ringing while its tail and the stage ramp; the circuit fault startup_sense_not_cleared
+     - Closed. CI run on a clean clone of commit a1f7a2a: wake 36.7, 44.5, 34.5 and 44.8 ns (tt,
+       slow_cold, slow_hot, fast_cold) against 100 ns, the short sleeps no slower than the long one,
+       envelope overshoot at most 0.0015 dB; supply current with EN low 0.38 uA at tt and 1.22 uA at most;
+       the fault fails wake_sleep_spread at every corner (16.2 to 52.3 ns). The 30 ns goal is missed
+       (doc/design-notes.md).
    * - R22
      - σ(gm_eff) ≤ 3 % is out of reach as first planned. The six Nx=10 mains leave 4.1 %, the 1:8 core adds
        5.1 % times 0.69, and a replica at the mains' density costs 230 uA a unit.
      - serious
      - Mains as unit emitters, core 8:64, replica of seven units counted in the supply. Budget σ ≤ 4 %.
      - gain, 30 samples at tt; power, tt (project row power_budget)
-     - Hand budget 3.2 %, measured 2.74 % with the rebuilt bias and 3.06 % on the final blocks. Supply 21.10 mW at tt, code 15, against 22 mW.
+     - Hand budget 3.2 %, measured 2.74 % with the rebuilt bias and 3.06 % on the final blocks. Supply 21.10 mW at tt, code 15, against 22 mW; 21.27 mW with the power-down mode's 150 uA core (CI run of a1f7a2a).
    * - R23
      - A lift of 0.7 dB over the amplifier without the cell needs a swing that only a larger C_E gives,
        and C_E of 120 fF took K at fast_cold to -3.68.
@@ -284,4 +292,5 @@ bench), where the cell saturates; the trim there lands at code 2.
        extracted netlist, so no bench of either runs a drawn block as a bare schematic.
      - function_extracted rows of both analog configurations, CI run on a clean clone
      - Both end SIGNOFF PASS with the same figures: 14.17, 13.77, 13.09 and 14.96 dB (tt, slow_cold,
-       slow_hot, fast_cold), within 1e-5 dB of each other.
+       slow_hot, fast_cold), within 1e-5 dB of each other; with the power-down mode's bias 14.12, 13.57,
+       13.00 and 14.94 dB, again within 1e-4 dB (CI run of commit a1f7a2a).

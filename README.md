@@ -9,7 +9,7 @@ match. A shunt-feedback HBT
 common-emitter pair drives the next stage's 100 ohm differential input. The NCAP's tail current, and with
 it the top of the band, is set by a 4-bit DAC on pins D[3:0]. A TEST-enabled detector on the output lets the
 production tester pick the code that flattens the band (model/trim.py). A constant-gm reference with
-start-up biases everything.
+start-up biases everything, and EN low powers it all down for a duty-cycled receiver.
 
 ```
       L_in C_in   P+ ┌──────────┐ S+ (INP)      ┌────────────┐ OUTP ──┬─► detector (differential,
@@ -21,7 +21,7 @@ start-up biases everything.
                   │ ncap_core: Q1/Q2 cross-│ chokes    │ I_lna                │ I_det
                   │ coupled, C_E, 4b DAC   │ to VDD    │                      │
                   └──────────▲─────────────┘   ┌───────┴──────────────────────┴─┐
-             D[3:0] ─────────┘ I_dac ◄─────────┤ bias: constant-gm 8:64 + start-up│
+             D[3:0] ─────────┘ I_dac ◄─────────┤ bias: constant-gm 8:64 + start-up│◄── EN
                                                └────────────────────────────────┘
 ```
 
@@ -32,14 +32,15 @@ sixty unit HBTs stand in a common centroid (doc/layout.md). Every bench of the w
 both extracted cells; the bias block, the detector and the top level's input network are schematic, with
 estimated wire loads for the tracks between blocks. A Python model of the whole amplifier, built from block
 runs at each corner, agrees with the transistors and runs the production trim (doc/model.md). Every locked
-row of the specification is met at every corner and mismatch sample. signoff/pending lists the power-down
-mode, which is not built yet. The datasheet is doc/datasheet.md.
+row of the specification is met at every corner and mismatch sample. A power-down mode (pin EN) turns the
+whole amplifier off, under 1.3 uA at every corner, and wakes it within 45 ns; signoff/pending is empty. The
+datasheet is doc/datasheet.md.
 
 The drawn stage costs the top of the band. Its extraction holds 97 to 99 fF at each base and 78 fF at each
 collector, where the top level had estimated 15 and 20 fF, and with the first layout the ripple at slow_hot
 reached 2.40 dB against its 2 dB row. The stage was redrawn to halve the coupling between its two sides,
 and its feedback coils went from 2.5 to 3.25 nH, so that it rises toward 10 GHz. The ripple at slow_hot is
-now 1.85 dB: inside the row, over the plan's 1.5 dB budget. The trimmed code is 15 at tt and both slow
+now 1.84 dB: inside the row, over the plan's 1.5 dB budget. The trimmed code is 15 at tt and both slow
 corners and 1 at fast_cold, so the trim window is missed at three corners. doc/design-notes.md gives the
 attempts and the cause, the spread of the band's tilt over the corners against the trim's range.
 
@@ -48,59 +49,72 @@ attempts and the cause, the spread of the band's tilt over the corners against t
 Both cells extracted, other blocks schematic. "tt" is typical models, 1.2 V, 27 C. The other three columns
 are the locked corners (slow_cold: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 85 C; fast_cold: ff,
 HBT and res bcs, cap wcs, 1.26 V, -20 C). Every figure in the table comes from the CI run on a clean clone
-of commit 26dd90c (`signoff run signoff/ulu_span.toml` inside `make test`, 2026-12-24): each corner's value
+of commit a1f7a2a (`signoff run signoff/ulu_span.toml` inside `make test`, 2026-12-25): each corner's value
 is the one its bench printed in build/signoff/ulu_span/spec/BENCH/CORNER, and the mismatch rows take the
-worst of the ten fixed-seed samples. That run (CI=true bash .ci/run with an empty HOME, 8 cores) passed:
-make test took 2067 s (34 min), of which pytest 64 s (397 passed), the whole amplifier's spec check 1524 s
-and its two circuit faults 405 s, and signoff/ulu_span.toml, signoff/ncap_core.toml and
-signoff/lna_stage.toml all end SIGNOFF PASS. That misses the 30 minutes that CI aims at, after three
-attempts on the simulation time (doc/design-notes.md, "CI time over 30 minutes"): eight full transistor
-trims and the model's two-tone runs at four corners set it. The later commits change documents, the records
-written outside CI and the curves bench's run label (benches/curves.py, records/run.py, neither run by a
-configuration; `pytest tests` passes on them, 400 tests), and the tone transient's line, now defined once
-in model/trim.py (the trimmed bench's deck text is equal before and after).
+worst of the ten fixed-seed samples. EN is high for every row but the power-down mode's. That run (CI=true
+bash .ci/run with an empty HOME, 8 cores) passed: make test took 2749 s (46 min), of which pytest 55 s (415
+passed), the whole amplifier's spec check 2009 s and its three circuit faults 624 s, and
+signoff/ulu_span.toml, signoff/ncap_core.toml and signoff/lna_stage.toml all end SIGNOFF PASS. That misses
+the 30 minutes that CI aims at, by more than before the power-down mode (2067 s): its wake bench (a 445 ns
+tone transient at each corner) and the fault that reruns it at every corner add about 11 minutes
+(doc/design-notes.md, "CI time over 30 minutes", with the attempts). The later commits change documents and
+rfsim/waveform.py's envelope readers, which now share their window and settling helpers (`pytest tests`
+passes on them, the same tests).
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.17 |  |  |  | met |
-| function: gain.s21_6g_db | ≥ 10 dB | 14.17 | 13.77 | 13.09 | 14.96 | met |
-| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.21 | met |
-| ripple: trimmed.ripple_db | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 0.87 | met |
-| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.65 | 2.51 | 3.24 | 1.01 | printed |
-| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.30 |  |  |  | met |
-| s11: trimmed.s11_max_db | ≤ -8 dB | -13.61 | -12.01 | -12.18 | -13.19 | met |
-| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | met |
-| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | stretch |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.12 |  |  |  | met |
+| function: gain.s21_6g_db | ≥ 10 dB | 14.12 | 13.57 | 13.00 | 14.94 | met |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.56 | 12.46 | 11.21 | 14.19 | met |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.61 | 1.11 | 1.84 | 0.88 | met |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.64 | 2.48 | 3.23 | 1.00 | printed |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.29 |  |  |  | met |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.51 | -11.68 | -12.04 | -13.18 | met |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 4.00 | 5.52 | 3.72 | met |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 4.00 | 5.52 | 3.72 | stretch |
 | trimmed code (printed) |  | 15 | 15 | 15 | 1 |  |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.22 | met |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 1.02 | met |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.56 | 12.46 | 11.21 | 14.20 | met |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.61 | 1.11 | 1.84 | 1.03 | met |
 | held code (printed) |  | 15 | 15 | 15 | 2 |  |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.023 | 0.018 | 0.009 | met |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.016 | 0.039 | 0.026 | 0.007 | met |
-| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.1068 worst |  |  |  | met |
-| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0337 worst |  |  |  | met |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.267 | 1.216 | 1.330 | 1.244 | met |
-| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2598 worst |  |  |  | met |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.259 | 1.211 | 1.323 | 1.232 | met |
-| kick: kick.decay_ratio | ≤ 0.1 | 0.0066 | 0.0058 | 0.0051 | 0.0079 | met |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.024 | 0.019 | 0.009 | met |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.017 | 0.040 | 0.025 | 0.007 | met |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0815 worst |  |  |  | met |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0311 worst |  |  |  | met |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.269 | 1.221 | 1.332 | 1.245 | met |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2604 worst |  |  |  | met |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.260 | 1.215 | 1.325 | 1.233 | met |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0067 | 0.0060 | 0.0051 | 0.0079 | met |
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | met |
-| power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | met |
-| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | met |
-| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.089 worst |  | met |
-| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | met |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.29 | -3.22 | 0.32 | -2.16 | stretch |
-| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.91 |  |  |  | stretch |
+| power: power.power_mw (code 15, TEST low, EN high) | ≤ 24 mW (tt) | 21.27 |  |  |  | met |
+| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.27 |  |  |  | met |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.042 worst |  | met |
+| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0000 | met |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.37 | -3.43 | 0.22 | -2.19 | stretch |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | stretch |
 | trimmed code, model bench (printed) |  | 15 | 15 | 15 | 1 |  |
+| powerdown_current (project row, review R21): powerdown.idd_off_ua (EN low) | ≤ 10 uA | 0.377 | 0.047 | 1.216 | 0.188 | met |
+| powerdown_current_tt (project row) | ≤ 1 uA (tt) | 0.377 |  |  |  | met |
+| wake (project row, review R21): wake.wake_ns | ≤ 100 ns | 36.7 | 44.5 | 34.5 | 44.8 | met |
+| wake_sleep_spread (project row, review R21): wake.wake_sleep_spread_ns | ≤ 5 ns | -0.17 | -0.33 | -0.33 | 0.00 | met |
+| wake_goal (stretch) | ≤ 30 ns | 36.7 | 44.5 | 34.5 | 44.8 | stretch, missed |
+| overdrive_recovery (project row): overdrive.recovery_ns | ≤ 50 ns | 14.0 | 22.5 | 14.5 | 1.5 | met |
+| overdrive_ringing (project row): overdrive.ringing_decay_ns | ≤ 20 ns | 6.0 | 6.0 | 6.0 | 6.0 | met |
 
-Printed alongside, at tt: gain.av_db 17.7 dB and gain.gm_eff 0.178 S. trimmed: S21 at 10 GHz rises from
-12.32 dB at code 0 to 13.62 dB at code 15, at every code step at tt and both slow corners, by as little as
+Printed alongside, at tt: gain.av_db 17.4 dB and gain.gm_eff 0.176 S. trimmed: S21 at 10 GHz rises from
+12.27 dB at code 0 to 13.56 dB at code 15, at every code step at tt and both slow corners, by as little as
 0.001 dB a step at the top codes at tt, where the cell saturates in current. At fast_cold it rises
-0.45 dB in its first step and falls 0.003 dB at the top; the trim there lands at code 1.
-power.power_test_mw is 21.47 mW. stability: least μ 1.157 (fast_cold); greatest |S11| from 10 to 30 GHz
-0.79 (fast_cold). noise_split at the trimmed code (15), 6 GHz, share of the output noise at tt (`signoff
-sim signoff/ulu_span.toml noise_split --corner tt`): source 39.9 %, stage 31.6 %, its coils 0.4 %,
+0.46 dB in its first step and falls 0.003 dB at the top; the trim there lands at code 1.
+power.power_test_mw is 21.65 mW. stability: least μ 1.157 (fast_cold); greatest |S11| from 10 to 30 GHz
+0.79 (fast_cold). The power-down mode's benches (powerdown, wake, overdrive) print more than their rows:
+with EN low the supply current is 0.255 uA at tt with TEST low and 0.377 uA with TEST high (the detector's
+hold nodes still discharge), the wake's three cycles end within 0.001 dB of each other, the output's tone
+is 30.1 to 31.4 dB below its awake level while EN is low, and the envelope overshoots its final level by
+at most 0.0015 dB while the NCAP's tail and the stage ramp; after the 0 dBm burst the output's ringing is
+104.7 dB or more below its small-signal level 60 ns later. noise_split at the trimmed code (15), 6 GHz,
+share of the output noise at tt (`signoff sim signoff/ulu_span.toml noise_split --corner tt`, run before
+the power-down mode; its bias then had a 2 um mirror and a 10 uA core): source 39.9 %, stage 31.6 %, its coils 0.4 %,
 balun 20.4 %, NCAP 5.3 % (its coils 2.2 %, resistors 1.6 %, pair 1.5 %, DAC under 0.01 %), input damper
 1.9 %, input coil 0.5 %, C_in 0.05 %, bias and detector under 0.01 %. The NCAP cell and the input network
 did not change in this revision, so the ncap_block figures (floating capacitance at 10 GHz from +8.4 fF at
@@ -110,7 +124,8 @@ doc/crossings.md) were not rerun with the drawn stage; their record is of the de
 
 The rows that the drawn stage moves, extracted stage against the same blocks with the stage as schematic
 (the lna_stage [[cell]] taken out of a copy of signoff/ulu_span.toml, `signoff sim ... BENCH --corner C
---samples 0`, 2026-12-24); both with the extracted NCAP cell and the final coils:
+--samples 0`, 2026-12-24, before the power-down mode); both with the extracted NCAP cell and the final
+coils:
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -129,27 +144,35 @@ describes a stable amplifier, and the drawn stage's extraction must stay in ever
 
 Model (model bench, blocks from both extracted cells; doc/model.md): S21 at 6 GHz agrees with the
 transistors within 1.3e-4 dB over the 16 codes at every corner. Its trim picks the transistors' codes (15,
-15, 15, 1). Its detector error is 0.007 to 0.022 dB. Without the cell the amplifier's S21 at 10 GHz is
-12.71, 11.49, 10.28 and 14.17 dB (tt, slow_cold, slow_hot, fast_cold), so the cell lifts 10 GHz by 0.91,
-1.16, 1.00 and 0.14 dB at the model's trimmed code, and by 0.66 to 1.66 dB over the same cell with its
-tail off. The records over the band, with IIP3 and P1dB on transistors (doc/model_records.md, `make
-model-records` with `--parallel 4`, 35 minutes a corner), were renewed on these blocks: IIP3 at
-6 GHz on transistors -1.52, -3.49, 0.17 and -2.43 dBm, P1dB at 4 GHz -9.55, -12.10, -10.15 and -7.83 dBm.
+15, 15, 1). Without the cell the amplifier's S21 at 10 GHz is 12.66, 11.32, 10.21 and 14.15 dB (tt,
+slow_cold, slow_hot, fast_cold), so the cell lifts 10 GHz by 0.90, 1.14, 1.00 and 0.16 dB at the model's
+trimmed code, and by 0.68 to 1.65 dB over the same cell with its tail off. The model has no power-down
+mode: it describes the amplifier with EN high. The records over the band, with IIP3 and P1dB on
+transistors (doc/model_records.md, `make model-records` with `--parallel 4`, 35 minutes a corner), and the
+datasheet's curves (`make curves`) were made before the power-down mode, with the 2 um mirror and the
+10 uA core, and were not made again: IIP3 at 6 GHz on transistors -1.52, -3.49, 0.17 and -2.43 dBm, P1dB
+at 4 GHz -9.55, -12.10, -10.15 and -7.83 dBm. The model bench's IIP3 of this CI run is -1.37, -3.43, 0.22
+and -2.19 dBm.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from the CI run): the NCAP
 wired to S- in the top level leaves the model apart from the transistors by 1.32 to 1.71 dB, so model_s21
 fails; one cross-coupling capacitor returned to its own transistor, in the schematic and drawn so, breaks
 the pair's loop, so the stability and kick benches cannot see it (K rises), but the trim no longer lifts
-S21 at 10 GHz (trim_gain_10g 0.12 dB at tt, fails); the layout fault of signoff/ncap_core.toml (one C_E
+S21 at 10 GHz (trim_gain_10g 0.12 dB at tt, fails); the start-up's sense node left uncleared while EN is
+low keeps the kicks off after a short sleep, so the wake after 20 ns low lags the wake from a long sleep
+and wake_sleep_spread fails (16.2 to 52.3 ns at the four corners against 5 ns); the layout fault of signoff/ncap_core.toml (one C_E
 half's plate open) and that of signoff/lna_stage.toml (xrfp's fbp end open) fail LVS.
 
-The budgets of the plan against these runs. Met: K is at least 1.211 at every code and TEST state against
-1.1; gm_eff's sigma over 30 samples at tt is 2.94 % against 4 % (`signoff sim signoff/ulu_span.toml gain --corner tt --samples 30`) (doc/bias.md); the least S21 at code 15
-over 10 samples at slow_hot is 11.09 dB against 10.5 dB; the supply at tt, code 15, is 21.10 mW against
-22 mW; S11 at the trimmed code is -12.01 dB or less at every corner against -10 dB; NF is 4.26 dB at tt and
-5.51 dB at slow_hot against 5.0 and 5.8 dB. Missed: the ripple at slow_hot is 1.85 dB against 1.5 dB (0.62,
-1.13 and 0.87 dB at the other corners), and the trimmed code is 15 at tt and both slow corners against 3 to
-12 at tt and 1 to 14 everywhere (fast_cold's code 1 lies inside). doc/ncap.md gives the bound of the trim
+The budgets of the plan against these runs. Met: K is at least 1.215 at every code and TEST state against
+1.1; gm_eff's sigma over 30 samples at tt is 2.84 % against 4 % (`signoff sim signoff/ulu_span.toml gain
+--corner tt --samples 30`, doc/bias.md); the least S21 at code 15 over 10 samples at slow_hot is 11.04 dB
+against 10.5 dB; the supply at tt, code 15, EN high, is 21.27 mW against 22 mW; S11 at the trimmed code is
+-11.68 dB or less at every corner against -10 dB; NF is 4.26 dB at tt and 5.52 dB at slow_hot against 5.0
+and 5.8 dB; the supply current with EN low is 0.38 uA at tt and 1.22 uA at most (slow_hot) against 1 and
+10 uA; the wake is 44.8 ns at most (fast_cold) against 100 ns. Missed: the ripple at slow_hot is 1.84 dB
+against 1.5 dB (0.61, 1.11 and 0.88 dB at the other corners); the trimmed code is 15 at tt and both slow
+corners against 3 to 12 at tt and 1 to 14 everywhere (fast_cold's code 1 lies inside); the wake's goal of
+30 ns is missed at every corner (34.5 to 44.8 ns, doc/design-notes.md, "Wake-up of the bias line"). doc/ncap.md gives the bound of the trim
 window and doc/design-notes.md the attempts; the CI time is missed too (above).
 
 ## Layout
@@ -159,7 +182,7 @@ collectors and bases against a hand estimate). In the CI run, `signoff run signo
 `signoff run signoff/lna_stage.toml` both end SIGNOFF PASS: zero DRC errors in the kit's decks, LVS
 matches (NCAP cell 36 devices and 14 ports, 132 um by 181 um, 1040 fF of wiring; stage 77 devices and 13
 ports, 172 um by 108 um, 390 fF of wiring), and function_extracted (S21 at 6 GHz, code 8, both cells
-extracted in the whole amplifier) 14.17, 13.77, 13.09 and 14.96 dB at tt, slow_cold, slow_hot and fast_cold
+extracted in the whole amplifier) 14.12, 13.57, 13.00 and 14.94 dB at tt, slow_cold, slow_hot and fast_cold
 against 10 dB in each. Each configuration lists the other drawn cell too, so neither runs a drawn block as
 a bare schematic. The planted layout faults (a C_E half's plate open, xrfp's fbp end open) fail LVS, as
 they must. layout/rules.py passes on both GDS files.
@@ -210,15 +233,16 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
 
 - blocks/: one hand-written SPICE subcircuit per block (transformer, coil, ncap_core, lna_stage, bias,
   detector, and the top level ulu_span). Each device's size has its reason beside it.
-- benches/: ngspice decks (gain, band, detector, kick, startup, power, balun, balun_noise, res_noise, xfmr_3port,
-  detector_law, ncap_block, stage_4port) and the command benches trimmed.py, held.py, noise_split.py,
-  stability.py and model.py; curves.py and model_records.py are the benches of the records outside CI.
+- benches/: ngspice decks (gain, band, detector, kick, startup, power, powerdown, balun, balun_noise,
+  res_noise, xfmr_3port, detector_law, ncap_block, stage_4port) and the command benches trimmed.py, held.py,
+  noise_split.py, stability.py, model.py, wake.py and overdrive.py; curves.py and model_records.py are the benches of the records outside CI.
 - model/: the model of the whole amplifier (ulu_model.py, its equations; blocks.py, the block runs it is
   built from; linearity.py, the third-order and compression arithmetic), the production trim (trim.py),
   the balun's lumped values from its geometry and the sizing sweep (balun.py), the interwinding curve and
   NCAP sizing (interwinding.py) and the noise split (noise_split.py).
 - rfsim/: the ngspice runner and the RF figures that benches and model share (spice.py, rf_figures.py,
-  twoport.py with Rollett's K from scikit-rf, touchstone.py, waveform.py).
+  twoport.py with Rollett's K from scikit-rf, touchstone.py, waveform.py with the tone's envelope and the
+  settling searches of the wake and overdrive benches).
 - records/: the records configuration (a copy of the sign-off configuration's cells with the curves and
   model_records benches) and the scripts behind `make curves`, `make touchstone` and `make model-records`.
 - layout/: the layout scripts of the NCAP cell (ncap_core.py, with its DAC in ncap_dac.py) and of the gain
@@ -231,8 +255,9 @@ it needs (python3-venv, make, patch), checks for the tools below, and runs `make
   no outside files (tests/fixtures/ does not exist). The other tests, the noise split's raw file of known
   densities among them, write their inputs themselves. tests/faults/ holds the planted faults: two layout
   faults (one C_E half's plate open in the NCAP cell, one feedback resistor's end open in the stage, both
-  caught by LVS), a cross-coupling capacitor returned to its own transistor (caught by trim_gain_10g) and
-  the NCAP wired to S- (caught by model_s21).
+  caught by LVS), a cross-coupling capacitor returned to its own transistor (caught by trim_gain_10g),
+  the NCAP wired to S- (caught by model_s21) and the start-up's sense node left uncleared while EN is low
+  (caught by wake_sleep_spread).
 - signoff/: the sign-off configurations (ulu_span.toml, kind models, every row of the whole amplifier;
   ncap_core.toml and lna_stage.toml, kind analog, the two drawn cells), the locked limits (copies,
   unchanged) and pending.

@@ -13,31 +13,40 @@ must be given by its absolute path, because its includes are relative to benches
 | kick | transient to 11 ns, trap, 1 ps step, code 15, TEST low | pp_early_v, pp_late_v, decay_ratio | kick |
 | power | 1 us transient at code 15, TEST low, then TEST high | power_mw, power_test_mw | power, power_budget (power_mw) |
 | band | .ac over the band grid (61 points, 4 to 10 GHz), code 15, TEST low | s21_min_c15_db, s21_max_c15_db, s21_ripple_c15_db | s21_min_mismatch_slow_hot (s21_min_c15_db) |
+| powerdown | EN falls at 10 ns from the running state; a 20 us transient (10 ns steps), TEST low and high, codes 0 and 15, the supply current averaged over 19 to 20 us | idd_off_test{T}_code{C}_ua, idd_off_ua (the worst) | powerdown_current, powerdown_current_tt |
 | startup | the bias block alone, a free and a forced 30 us power-up | start_ratio, i_ref_ua, startup_branch_ua, startup_kick_ua, i_lna_ua, i_det_ua, idd_ua | startup, startup_branch |
 | balun | .sp of the input coil, C_in, the input damper and the balun, 4 to 10 GHz, 61 points | s11_4g_db, s11_6g_db, s11_10g_db, s11_band_max_db | none |
 | res_noise | .op and four .noise runs at 1 MHz | ideal_noise_ratio, rppd/rsil/rhigh_noise_ratio, rppd/rsil/rhigh_ohm | none |
 | xfmr_3port | .sp of the balun alone, 1 to 30 GHz in 0.1 GHz steps | cint_4g_ff, cint_10g_ff, cint_30g_ff, cint_zeros, cint_zero_first_ghz, cint_zero_last_ghz | none |
 | stage_4port | .op and .sp of the stage, 1 to 30 GHz in 0.1 GHz steps | v(inp), v(inn), v(outp), v(outn), v(i_lna), i(vdd) | none |
 
-The command benches (trimmed, held, noise_split, stability, model) are Python scripts that write and run
-their own decks through rfsim/spice.py. The model bench is described below; the others in doc/ncap.md,
+The command benches (trimmed, held, noise_split, stability, model, wake, overdrive) are Python scripts that write and run
+their own decks through rfsim/spice.py. wake and overdrive are command benches rather than plain decks
+because their figures come from the tone's amplitude fitted over each period of the output and from
+settling searches over those envelopes (rfsim/waveform.py: envelope, rms_envelope, settle_time,
+decay_time, with known-answer tests in tests/test_waveform.py and tests/test_wake_overdrive.py), which the
+deck language would only approximate with an analog detector of its own. The model bench is described below; the others in doc/ncap.md,
 doc/detector.md and the README. curves and model_records run outside CI, from records/ulu_span_records.toml.
 
 | bench | what it runs | what it prints | row |
 |---|---|---|---|
 | model | the model's block runs (model/blocks.py), the trim on the model, the large-signal solution at 6.0 and 6.1 GHz, and the whole amplifier's .ac over the band at each code | s21_6g_err_db, s21_band_err_db, code, iip3_6g_dbm, im3_slope, im3_last_pass_db, nf_avg_db, S21 at 10 GHz at the trimmed code with the NCAP on, without the cell and with its tail off (s21_10g_db, s21_10g_no_cell_db, s21_10g_tail_off_db) and the two lifts (ncap_lift_10g_db, ncap_lift_tail_off_10g_db, doc/model.md), and S21 at 6 GHz (model and transistors), NF, detector error and D10 - D4 by code | model_s21, iip3, ncap_lift_10g |
+| wake | a 445 ns transient (trap, 8 ps steps), 6 GHz tone at -30 dBm available, code 15, TEST high; EN rises three times (from the power-down operating point, after 20 ns low and after 60 ns low), 100 ps edges through 100 ohm; the tone's amplitude fitted over each period (rfsim/waveform.py) | wake_ns (worst cycle), wake1_ns to wake3_ns, wake_sleep_spread_ns, wake_unsettled, wake_on_off_db, wake_end_spread_db, wake_overshoot_db | wake, wake_sleep_spread, wake_goal (stretch) |
+| overdrive | two 130 ns transients (trap, 4 ps steps, run at once), 5.5 GHz, code 15, TEST low: -30 dBm, 0 dBm from 20 to 70 ns, then -30 dBm again (recovery) or silence (ringing) | small_signal_mv, recovery_ns, ringing_decay_ns, ringing_end_db, overdrive_unsettled | overdrive_recovery, overdrive_ringing |
 | curves | the production trim on the whole amplifier, .noise and a 0.1 to 30 GHz .sp at the trimmed code and at code 15 | code, s21_min_db, k_min, mu_min and the curves in a data file, the Touchstone file | none (make curves) |
 | model_records | the model by code, its IIP3 at four tone pairs, one-tone sweeps on the transistors (and the model at 6 GHz), two tones on the transistors at 6 GHz | see doc/model_records.md | none (make model-records) |
 
 ## Fixture
 
-The whole-amplifier decks (gain, kick, power, band) include blocks.sp, fixture.sp and load.sp.
+The whole-amplifier decks (gain, kick, power, band, powerdown) include blocks.sp, fixture.sp and load.sp.
 
 - blocks.sp includes every block, leaves first, then the top level.
 - fixture.sp places ulu_span with its supply and pins. The deck adds the RF source and sets code (0 to 15)
   and test (0 for the service state, 1 for the trim state). D[3:0] and TEST are driven at 0 V or vdd through
   100 ohm by their own sources, as from the tester or a register, so their current is not counted in the
-  supply. DETP and DETN see the tester's 1 Mohm inputs.
+  supply. DETP and DETN see the tester's 1 Mohm inputs. EN is driven the same way, with 100 ps edges: it
+  starts at the parameter en (1, high, for every locked row) and toggles at en_t1 to en_t5, which lie
+  past every run unless a bench sets them (powerdown and wake do).
 - load.sp is the next stage's 100 ohm differential input across OUTP and OUTN. It is noiseless and sits
   behind a 10 nF bench DC block, so it loads the output at AC only.
 
@@ -79,7 +88,7 @@ run to CI.
 
 ## Bias
 
-**startup.** The bias block runs alone on the kit's MOS, HBT and resistor sections, with TEST tied to VDD.
+**startup.** The bias block runs alone on the kit's MOS, HBT and resistor sections, with TEST and EN tied to VDD, so EN rises with the supply.
 VDD ramps from 0 V to 1.2 V in 10 us and every node starts at 0 V (uic). The transients use gear with
 reltol = 1e-4. The reference's current is taken as the i_dac output's, read by a 0 V source at 30 us, which is
 20 us after the ramp ends. The forced run adds a 10 uA pulse of 100 ns (10 ns edges) into the core's base

@@ -8,7 +8,8 @@ transmission zero would otherwise pull the top of the band down. A 4-bit current
 the NCAP's tail current, and with it the gain at the top of the band. With TEST high, a detector on the
 output gives the production tester a DC reading of the output level, from which it picks the code that
 flattens the band. A shunt-feedback HBT common-emitter pair gives the gain and the input match, and a
-constant-gm reference with start-up biases every block.
+constant-gm reference with start-up biases every block. EN low powers the whole amplifier down, for a
+duty-cycled receiver; EN rising restarts the reference and wakes the amplifier within tens of nanoseconds.
 
 ## Block diagram
 
@@ -22,8 +23,8 @@ constant-gm reference with start-up biases every block.
                   │ ncap_core: cross-     │           │
                   │ coupled pair, C_E,    │     ┌─────┴──────────────────────┐
                   │ 4-bit tail DAC        │     │ bias: constant-gm, start-up │
-                  └──────────▲────────────┘     │                             │
-             D[3:0] ─────────┘ I_dac ◄──────────┤                             │
+                  └──────────▲────────────┘     │ with its kicks, EN gating   │
+             D[3:0] ─────────┘ I_dac ◄──────────┤                             │◄── EN
                                                 └─────────────────────────────┘
 ```
 
@@ -33,7 +34,7 @@ constant-gm reference with start-up biases every block.
 | coils | blocks/coil.sp | lumped model (L, Q, self-resonance) for the NCAP's chokes and emitter coils and the stage's feedback and load coils |
 | NCAP cell with its DAC | blocks/ncap_core.sp, layout/ncap_core.py | drawn from the kit's PCells, extracted |
 | amplifier stage | blocks/lna_stage.sp, layout/lna_stage.py | drawn from the kit's PCells (thirty Nx=1 emitters a side in a common centroid), extracted |
-| bias | blocks/bias.sp | schematic (core 8:64 from unit instances) |
+| bias | blocks/bias.sp | schematic (core 8:64 from unit instances, EN gating, start-up kicks) |
 | detector | blocks/detector.sp | schematic |
 | top level | blocks/ulu_span.sp | input coil, C_in, input damper (series R-C from P+ to ground), the NCAP's and the stage's coils, wire loads between blocks |
 
@@ -46,6 +47,7 @@ constant-gm reference with start-up biases every block.
 | DETP, DETN | output | detector reading V(DETP,DETN), valid with TEST high |
 | TEST | input | CMOS level. High: detector on (trim state). Low: detector off (service state) |
 | D0 to D3 | input | CMOS levels, trim code (D3 the MSB), sets the NCAP's tail current |
+| EN | input | CMOS level. High: on. Low: power-down (bias, stage, NCAP and detector off) |
 | VDD | supply | 1.14 to 1.26 V |
 | GND | supply | ground |
 
@@ -64,48 +66,84 @@ constant-gm reference with start-up biases every block.
 
 Every figure is from the whole amplifier with both drawn cells (the NCAP cell and the gain stage)
 extracted from their layouts and the other blocks as schematic, unless the source says model. The table
-comes from the CI run on a clean clone of commit 26dd90c (`signoff run signoff/ulu_span.toml` inside `make
-test`, 2026-12-24), each corner's value as its bench printed it, the mismatch rows the worst of ten
+comes from the CI run on a clean clone of commit a1f7a2a (`signoff run signoff/ulu_span.toml` inside `make
+test`, 2026-12-25), each corner's value as its bench printed it, the mismatch rows the worst of ten
 fixed-seed samples at tt or at the row's corner. The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss,
 wcs, 1.14 V, -20 C), slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, HBT and res bcs, cap wcs, 1.26 V,
 -20 C). Rows at the trimmed code use the code that the production trim picks in the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source (bench) |
 |---|---|---|---|---|---|---|
-| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.17 |  |  |  | extracted (gain) |
-| function: gain.s21_6g_db | ≥ 10 dB | 14.17 | 13.77 | 13.09 | 14.96 | extracted (gain) |
-| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.21 | extracted (trimmed) |
-| ripple: trimmed.ripple_db | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 0.87 | extracted (trimmed) |
-| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.65 | 2.51 | 3.24 | 1.01 | extracted (trimmed) |
-| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.30 |  |  |  | extracted (trimmed) |
-| s11: trimmed.s11_max_db | ≤ -8 dB | -13.61 | -12.01 | -12.18 | -13.19 | extracted (trimmed) |
-| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | extracted (trimmed) |
-| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 3.98 | 5.51 | 3.72 | extracted (trimmed) |
+| function_tt: gain.s21_6g_db (code 8) | ≥ 10 dB | 14.12 |  |  |  | extracted (gain) |
+| function: gain.s21_6g_db | ≥ 10 dB | 14.12 | 13.57 | 13.00 | 14.94 | extracted (gain) |
+| s21_min: trimmed.s21_min_db | ≥ 10 dB | 13.56 | 12.46 | 11.21 | 14.19 | extracted (trimmed) |
+| ripple: trimmed.ripple_db | ≤ 2 dB | 0.61 | 1.11 | 1.84 | 0.88 | extracted (trimmed) |
+| ripple_code0 (printed): trimmed.ripple_code0_db | none | 1.64 | 2.48 | 3.23 | 1.00 | extracted (trimmed) |
+| trim_gain_10g: trimmed.s21_10g_over_code0_db | ≥ 1.0 dB (tt) | 1.29 |  |  |  | extracted (trimmed) |
+| s11: trimmed.s11_max_db | ≤ -8 dB | -13.51 | -11.68 | -12.04 | -13.18 | extracted (trimmed) |
+| nf: trimmed.nf_avg_db | ≤ 6.0 dB | 4.26 | 4.00 | 5.52 | 3.72 | extracted (trimmed) |
+| nf_stretch (stretch) | ≤ 5.0 dB | 4.26 | 4.00 | 5.52 | 3.72 | extracted (trimmed) |
 | trimmed code (printed) |  | 15 | 15 | 15 | 1 | extracted (trimmed) |
-| held_s21_min (project row, review R8) | ≥ 10 dB | 13.62 | 12.64 | 11.28 | 14.22 | extracted (held) |
-| held_ripple (project row, review R8) | ≤ 2 dB | 0.62 | 1.13 | 1.85 | 1.02 | extracted (held) |
+| held_s21_min (project row, review R8) | ≥ 10 dB | 13.56 | 12.46 | 11.21 | 14.20 | extracted (held) |
+| held_ripple (project row, review R8) | ≤ 2 dB | 0.61 | 1.11 | 1.84 | 1.03 | extracted (held) |
 | held code (printed) |  | 15 | 15 | 15 | 2 | extracted (held) |
-| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.023 | 0.018 | 0.009 | extracted (detector) |
-| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.016 | 0.039 | 0.026 | 0.007 | extracted (detector) |
-| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.1068 worst |  |  |  | extracted (detector) |
-| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0337 worst |  |  |  | extracted (detector) |
-| rollett: stability.k_min (code 15) | ≥ 1 | 1.267 | 1.216 | 1.330 | 1.244 | extracted (stability) |
-| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2598 worst |  |  |  | extracted (stability) |
-| rollett_all_codes (project row, review R4) | ≥ 1 | 1.259 | 1.211 | 1.323 | 1.232 | extracted (stability) |
-| kick: kick.decay_ratio | ≤ 0.1 | 0.0066 | 0.0058 | 0.0051 | 0.0079 | extracted (kick) |
+| detector_code0: detector.err_code0_db | ≤ 0.5 dB | 0.010 | 0.024 | 0.019 | 0.009 | extracted (detector) |
+| detector_code15: detector.err_code15_db | ≤ 0.5 dB | 0.017 | 0.040 | 0.025 | 0.007 | extracted (detector) |
+| detector_code0_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0815 worst |  |  |  | extracted (detector) |
+| detector_code15_mismatch (10 samples, tt) | ≤ 0.5 dB | 0.0311 worst |  |  |  | extracted (detector) |
+| rollett: stability.k_min (code 15) | ≥ 1 | 1.269 | 1.221 | 1.332 | 1.245 | extracted (stability) |
+| rollett_mismatch (10 samples, tt) | ≥ 1 | 1.2604 worst |  |  |  | extracted (stability) |
+| rollett_all_codes (project row, review R4) | ≥ 1 | 1.260 | 1.215 | 1.325 | 1.233 | extracted (stability) |
+| kick: kick.decay_ratio | ≤ 0.1 | 0.0067 | 0.0060 | 0.0051 | 0.0079 | extracted (kick) |
 | startup: startup.start_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (startup) |
 | startup_branch (project row, review R11) | ≤ 1 uA | 0.30 | 0.28 | 0.20 | 0.45 | schematic (startup) |
-| power: power.power_mw (code 15, TEST low) | ≤ 24 mW (tt) | 21.10 |  |  |  | extracted (power) |
-| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.10 |  |  |  | extracted (power) |
-| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.089 worst |  | extracted (band) |
-| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | model and extracted (model) |
-| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.29 | -3.22 | 0.32 | -2.16 | model (model) |
-| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.91 |  |  |  | model (model) |
+| power: power.power_mw (code 15, TEST low, EN high) | ≤ 24 mW (tt) | 21.27 |  |  |  | extracted (power) |
+| power_budget (project row, review R22) | ≤ 22 mW (tt) | 21.27 |  |  |  | extracted (power) |
+| s21_min_mismatch_slow_hot: band.s21_min_c15_db (project row, 10 samples, review R20) | ≥ 10.5 dB |  |  | 11.042 worst |  | extracted (band) |
+| model_s21: model.s21_6g_err_db | ≤ 0.5 dB | 0.0001 | 0.0001 | 0.0001 | 0.0000 | model and extracted (model) |
+| iip3 (stretch): model.iip3_6g_dbm | ≥ -12 dBm | -1.37 | -3.43 | 0.22 | -2.19 | model (model) |
+| ncap_lift_10g (stretch project row): model.ncap_lift_10g_db | ≥ 0.7 dB (tt) | 0.90 |  |  |  | model (model) |
 | trimmed code, model bench (printed) |  | 15 | 15 | 15 | 1 | model (model) |
+| powerdown_current (project row, review R21): powerdown.idd_off_ua (EN low) | ≤ 10 uA | 0.377 | 0.047 | 1.216 | 0.188 | extracted (powerdown) |
+| powerdown_current_tt (project row) | ≤ 1 uA (tt) | 0.377 |  |  |  | extracted (powerdown) |
+| wake (project row, review R21): wake.wake_ns | ≤ 100 ns | 36.7 | 44.5 | 34.5 | 44.8 | extracted (wake) |
+| wake_sleep_spread (project row, review R21): wake.wake_sleep_spread_ns | ≤ 5 ns | -0.17 | -0.33 | -0.33 | 0.00 | extracted (wake) |
+| wake_goal (stretch) | ≤ 30 ns | 36.7 | 44.5 | 34.5 | 44.8 | extracted (wake) |
+| overdrive_recovery (project row): overdrive.recovery_ns | ≤ 50 ns | 14.0 | 22.5 | 14.5 | 1.5 | extracted (overdrive) |
+| overdrive_ringing (project row): overdrive.ringing_decay_ns | ≤ 20 ns | 6.0 | 6.0 | 6.0 | 6.0 | extracted (overdrive) |
 
 The start-up rows judge the bias block alone, which is schematic. The supply power with TEST high is
-21.47 mW at tt. The ripple at slow_hot (1.85 dB) meets its 2 dB row but not the plan's 1.5 dB budget
+21.65 mW at tt. The ripple at slow_hot (1.84 dB) meets its 2 dB row but not the plan's 1.5 dB budget
 (README, doc/design-notes.md).
+
+## Modes
+
+| mode | EN | TEST | D[3:0] | what runs | supply at tt (CI run) |
+|---|---|---|---|---|---|
+| service | high | low | the trimmed code | bias, stage and NCAP at the code; the detector off | 21.27 mW |
+| trim | high | high | the codes the tester steps | as service, and the detector | 21.65 mW at code 15 |
+| power-down | low | low or high | any | nothing: the bias is off, and with it the stage, the NCAP's tail and the detector | 0.377 uA |
+
+EN is a CMOS input, high is on; it drives the bias block alone (blocks/bias.sp), whose currents are the
+only bias of the stage, the NCAP cell and the detector. Every locked row is judged with EN high. A rising
+EN always restarts the reference: the start-up's sense node is cleared while EN is low, and kicks run until
+the mirror conducts (doc/bias.md).
+
+The power-down mode's figures, from the CI run on a clean clone of commit a1f7a2a (both cells extracted,
+the bias schematic; powerdown, wake and overdrive benches, doc/benches.md):
+
+| figure | limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| supply current with EN low, worst of TEST low and high, codes 0 and 15, 20 us after EN falls | ≤ 10 uA, ≤ 1 uA at tt | 0.377 uA | 0.047 uA | 1.216 uA | 0.188 uA |
+| wake: EN's 50 % point to the 6 GHz tone within 0.5 dB, code 15, TEST high, worst of three EN cycles | ≤ 100 ns (goal 30 ns) | 36.7 ns | 44.5 ns | 34.5 ns | 44.8 ns |
+| wake after a short sleep less the wake after a long one | ≤ 5 ns | -0.2 ns | -0.3 ns | -0.3 ns | 0.0 ns |
+| overdrive recovery: end of a 50 ns, 0 dBm burst at 5.5 GHz to the -30 dBm tone within 0.5 dB, code 15 | ≤ 50 ns | 14.0 ns | 22.5 ns | 14.5 ns | 1.5 ns |
+| ringing after the burst: below 1 % of the small-signal output for good | ≤ 20 ns | 6.0 ns | 6.0 ns | 6.0 ns | 6.0 ns |
+
+The wake time's goal of 30 ns is missed at every corner; what is left is the stage's bases settling
+through their 2 kohm resistors (doc/bias.md, doc/design-notes.md). After the burst the output's residue
+60 ns on is 104.7 dB or more below its small-signal level, so the NCAP is not left oscillating. The
+ringing figure is read on 2 ns windows, so 6 ns is three windows: the burst's own tone dying away.
 
 ## Curves
 
@@ -148,11 +186,11 @@ temperature range keeps the least S21 and the ripple within their limits (rows h
 held_ripple).
 
 The trim picks code 15 at tt and at both slow corners, where the band still tilts down at code 15, and
-code 1 at fast_cold (trimmed bench). The model's trim picks the same codes. S21 at 10 GHz rises by 1.30
+code 1 at fast_cold (trimmed bench). The model's trim picks the same codes. S21 at 10 GHz rises by 1.29
 dB from code 0 to code 15 at tt, at every code step at tt and both slow corners, by as little as 0.001 dB
 a step at the top codes at tt, where the NCAP saturates in current. At fast_cold it rises 0.45 dB in its
 first step and falls 0.003 dB at the top codes. A code trimmed at 27 C and 1.2 V and held lands at 15,
-15, 15 and 2 (held bench), and keeps the ripple at or below 1.85 dB.
+15, 15 and 2 (held bench), and keeps the ripple at or below 1.84 dB.
 
 ## NCAP
 
@@ -185,14 +223,14 @@ extracted cells; the model agrees with the transistors within 1.3e-4 dB):
 
 | corner, code | state | 4 GHz | 8 GHz | 10 GHz |
 |---|---|---|---|---|
-| tt, code 15 | cell at the trimmed code | 13.66 | 14.19 | 13.62 |
-| tt, code 15 | without the cell | 14.18 | 13.94 | 12.71 |
-| tt, code 15 | tail off | 13.77 | 13.55 | 12.20 |
-| slow_hot, code 15 | cell at the trimmed code | 12.91 | 12.55 | 11.28 |
-| slow_hot, code 15 | without the cell | 13.44 | 12.27 | 10.28 |
-| slow_hot, code 15 | tail off | 13.01 | 11.84 | 9.71 |
+| tt, code 15 | cell at the trimmed code | 13.60 | 14.14 | 13.56 |
+| tt, code 15 | without the cell | 14.12 | 13.88 | 12.66 |
+| tt, code 15 | tail off | 13.71 | 13.50 | 12.15 |
+| slow_hot, code 15 | cell at the trimmed code | 12.82 | 12.47 | 11.21 |
+| slow_hot, code 15 | without the cell | 13.35 | 12.19 | 10.21 |
+| slow_hot, code 15 | tail off | 12.92 | 11.76 | 9.64 |
 
-Without the cell, S21 falls 1.47 dB from 4 to 10 GHz at tt and 3.16 dB at slow_hot. The cell lifts
+Without the cell, S21 falls 1.46 dB from 4 to 10 GHz at tt and 3.15 dB at slow_hot. The cell lifts
 10 GHz by its trimmed code and, with its chokes, pulls 4 GHz down; with its tail off it only loads P+ and
 S+.
 
@@ -200,7 +238,7 @@ S+.
 
 The NCAP is positive feedback, so Rollett's K is held above 1 from 0.1 to 30 GHz at code 15 (locked row)
 and at every code in both TEST states (project row), on at least 200 points a decade refined near each
-minimum. In the stability bench the least K over every code and state is 1.259, 1.211, 1.323 and 1.232 at
+minimum. In the stability bench the least K over every code and state is 1.260, 1.215, 1.325 and 1.233 at
 tt, slow_cold, slow_hot and fast_cold, each in the band near 5.5 GHz. The least μ is 1.157 (fast_cold,
 12.7 GHz), and the greatest |S11| from 10 to 30 GHz is 0.79 (fast_cold). The extracted stage's wiring
 capacitance is part of that margin: with the stage as schematic the same blocks give K 0.92 at fast_cold,
@@ -211,13 +249,13 @@ before the stage was drawn (K at least 1.102, μ at least 1.074, doc/crossings.m
 ## Mismatch
 
 Fixed-seed mismatch samples drawn by the sign-off tool from the mismatch sections of the kit's models,
-both cells extracted. At tt over ten samples the detector's error stays at or below 0.107 dB at code 0 and
-0.034 dB at code 15, and K at code 15 at or above 1.260 (detector and stability benches). At slow_hot over
-ten samples the least S21 over the band at code 15 is at least 11.09 dB (band bench, project row). The
+both cells extracted. At tt over ten samples the detector's error stays at or below 0.082 dB at code 0 and
+0.032 dB at code 15, and K at code 15 at or above 1.260 (detector and stability benches). At slow_hot over
+ten samples the least S21 over the band at code 15 is at least 11.04 dB (band bench, project row). The
 kit draws each npn13G2 instance's emitter area on its own, so the stage's mains (thirty Nx=1 a side), the
 replica (seven units) and the reference core (8:64) are built from unit instances. gm_eff then spreads with
-a sigma of 2.94 % (0.1616 to 0.1865 S) over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain
---corner tt --samples 30`), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the
+a sigma of 2.84 % (0.1683 to 0.1866 S) over 30 samples at tt (`signoff sim signoff/ulu_span.toml gain
+--corner tt --samples 30`, 2026-12-25), against 8.6 % with single instances (doc/bias.md). Mismatch was not run at the
 other corners.
 
 ## Linearity
@@ -226,7 +264,8 @@ The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 G
 -19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
 on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
 IIP3 on transistors at 6 GHz checks the model. The table is from `make model-records` (doc/model_records.md,
-2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner).
+2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner), made before the
+power-down mode, whose bias has a 150 uA core and half-micron mirror units, and not made again.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|
@@ -241,7 +280,8 @@ IIP3 on transistors at 6 GHz checks the model. The table is from `make model-rec
 | P1dB at 10 GHz (dBm) | -5.42 | -6.70 | -5.98 | -5.12 | extracted |
 
 The model's IIP3 at 6 GHz lies 0.15 to 0.27 dB above the transistors' at every corner. The IIP3 row of the
-sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest at slow_cold (1.14 V,
+CI run with the power-down mode (model bench) gives -1.37, -3.43, 0.22 and -2.19 dBm at 6 GHz, within
+0.21 dB of the records' model figures. P1dB is lowest at slow_cold (1.14 V,
 -20 C) at every frequency, and lowest of all at 4 GHz there.
 
 ## What was not run
@@ -258,5 +298,8 @@ sign-off run (model bench) gives the same model figures at 6 GHz. P1dB is lowest
 - NF comes from .noise on the transistors (linear, the operating point of each corner). ngspice has no
   periodic noise analysis, and no noise was run with a large signal present.
 - Pads, ESD and the package belong to the receiver and were not simulated.
-- The large-signal figures hold the amplifier at its trimmed code with TEST low; no blocker or
-  out-of-band tone was run.
+- The power-down mode's benches ran at the four corners without mismatch. EN-low pulses shorter than
+  20 ns, EN toggled during a supply ramp, and the wake with the bias drawn were not run. The model has
+  no power-down mode.
+- The large-signal figures hold the amplifier at its trimmed code with TEST low; beyond the overdrive
+  bench's 0 dBm burst at 5.5 GHz, no blocker or out-of-band tone was run.

@@ -296,6 +296,37 @@ differential load falls from 104 to 87 fF at the bases and from 86 to 69 fF at t
 14 um taller (172 by 108 um). With it and 3.25 nH feedback coils the ripple at slow_hot is 1.85 dB in the
 CI run (README).
 
+**Wake-up of the bias line (three attempts, goal open).** The power-down mode asks the amplifier to come
+within 0.5 dB of its final gain within 100 ns of EN rising, with a goal of 30 ns (design review R21). The
+first cut's gate line pg carried 93 pF of mirror gates from a 10 uA core (doc/bias.md): microseconds.
+Each attempt below is the wake bench (`signoff sim signoff/ulu_span.toml wake --corner C`, both cells
+extracted; tt, slow_cold, slow_hot, fast_cold), on the committed blocks or on a copy with the variant.
+1. Half-micron mirror units (5.7 pF on pg), a 150 uA core, the core kick and a DAC kick released by a
+   sense of three tenths of a unit: 52.7, 67.0, 51.2 and 58.5 ns. The output stayed 31 dB down for 25 ns
+   while Q2 alone slewed pg, and the sense node rose slowly behind the 80 um pull-down's gate capacitance,
+   so the kicks ran on after pg had arrived.
+2. A gate-line boost (thirty-two grounded-emitter HBTs on nb, switched off with the kicks), a stage kick
+   into the replica line, and a sense of one whole unit, which trips within a few percent of the running
+   current: 37.5, 46.3, 35.8 and 45.5 ns.
+3. A stronger DAC kick (w 3 um instead of 1 um): 37.3, 46.3, 35.7 and 45.3 ns, no change. What is left is
+   the stage's bases settling through their 2 kohm resistors (doc/bias.md), not the NCAP's reference line.
+Kept: attempt 3 with the boost drawn as four Nx=8 instances; the CI run's figures are in the README. The
+goal is missed at every corner. What would reach it lies in the drawn stage: a smaller base resistance
+(2 kohm is set by its noise, 3 % of the source's noise current) or a switch across it during the kick.
+
+**Gate-line kick that overshot.** [hand run, bias block alone with the stage's replica and mains as loads,
+tt, 40 uA core] An nMOS pulling pg to ground until the start-up's sense node rose brought i_lna to 95 %
+within 15 ns, but the sense rose late and i_lna reached 9 mA (six times its value) before the diode pulled
+pg back, so it stayed within 5 % only after 71 ns (100 ns without the kick). Cause: a pull-down with no limit of its own,
+released by a slow sense. Fix: the boost is a set of HBTs on nb, whose current follows the core's kick,
+and the sense trips at a few percent of the running current.
+
+**Start-up sense node left uncleared.** [wake bench on a copy without MSC, tt] With only its weak
+pull-down, the sense node still read 'running' 20 ns after EN fell, so the kicks stayed off on EN rising and
+the bias waited for the pull-down: the wake after 20 ns low took 67.7 ns against 36.7 ns from a long sleep.
+The 100 ns wake row does not catch this, so the project's row wake_sleep_spread holds the short-sleep wake
+to within 5 ns of the long-sleep one, and the clear left out is the configuration's circuit fault.
+
 ## Benches
 
 **trimmed bench timed out in a full run.** [CI run on a clean clone] With the bias built from unit
@@ -322,6 +353,12 @@ reading, so the tone transients and their device evaluation set the time. Attemp
 The result of the whole run is in the README. What is left is the count of transistor runs: eight full
 trims (trimmed and held at four corners), the model's two-tone runs at four corners, and the fault that
 reruns the model at every corner.
+The power-down mode added three benches and a fault that reruns the wake bench at every corner. Its wake
+bench first ran 625 ns of tone transient at a 4 ps step (7 min 19 s at tt alone); an 8 ps step gave the
+same wake time at tt (52.667 ns both ways, each period's fit still has 21 points) in 5 min 32 s, and the
+EN windows were cut to 120 ns each (445 ns in all, still longer than the 100 ns row, so a miss prints a
+failing time), and the overdrive's runs to 60 ns after the burst, the two run at once. With them make test
+took 2749 s on a clean clone (spec check 2009 s, faults 624 s), against 2067 s before the mode.
 
 **trimmed bench at slow_hot, one code too slow.** [CI run on a clean clone] With the redrawn stage
 and 3.25 nH feedback coils the trimmed bench at slow_hot stopped on the 20-minute time-out of one ngspice

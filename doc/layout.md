@@ -206,7 +206,8 @@ the fault caught by LVS. `make rules` prints a least LU.b margin of 17.90 um (an
 and `pytest tests/test_layout_rules.py` passes. In the CI run on a clean clone `signoff run
 signoff/lna_stage.toml` ends SIGNOFF PASS: 77 devices and 13 ports matched, and function_extracted (S21 at
 6 GHz, code 8, both cells extracted) is 14.17, 13.77, 13.09 and 14.96 dB at tt, slow_cold, slow_hot and
-fast_cold against 10 dB.
+fast_cold against 10 dB; with the power-down mode's bias (CI run of commit a1f7a2a) 14.12, 13.57, 13.00 and
+14.94 dB.
 
 The stage's extraction holds far more than the top level had estimated for the stage's wiring (15 fF at
 each base, 20 fF at each collector). That cost 10 GHz at the slow corners, and the ripple row at slow_hot
