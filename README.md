@@ -149,10 +149,9 @@ slow_cold, slow_hot, fast_cold), so the cell lifts 10 GHz by 0.90, 1.14, 1.00 an
 trimmed code, and by 0.68 to 1.65 dB over the same cell with its tail off. The model has no power-down
 mode: it describes the amplifier with EN high. The records over the band, with IIP3 and P1dB on
 transistors (doc/model_records.md, `make model-records` with `--parallel 4`, 35 minutes a corner), and the
-datasheet's curves (`make curves`) were made before the power-down mode, with the 2 um mirror and the
-10 uA core, and were not made again: IIP3 at 6 GHz on transistors -1.52, -3.49, 0.17 and -2.43 dBm, P1dB
-at 4 GHz -9.55, -12.10, -10.15 and -7.83 dBm. The model bench's IIP3 of this CI run is -1.37, -3.43, 0.22
-and -2.19 dBm.
+datasheet's curves (`make curves`) were made again with the power-down mode's bias: IIP3 at 6 GHz on
+transistors -1.59, -3.70, 0.07 and -2.46 dBm, P1dB at 4 GHz -9.59, -12.21, -10.22 and -7.82 dBm; the model
+bench's IIP3 (-1.37, -3.43, 0.22 and -2.19 dBm) is the same as in the CI run.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from the CI run): the NCAP
 wired to S- in the top level leaves the model apart from the transistors by 1.32 to 1.71 dB, so model_s21

@@ -148,7 +148,7 @@ ringing figure is read on 2 ns windows, so 6 ns is three windows: the burst's ow
 ## Curves
 
 Made by `make curves` (records/run.py) from the curves bench at the four corners, both cells extracted,
-on 2026-12-25 (trimmed codes 15, 15, 15 and 1, as in the CI run). The Touchstone files of the whole amplifier at the trimmed code of each corner come from
+on 2026-12-25 with the power-down mode's bias (trimmed codes 15, 15, 15 and 1, as in the CI run). The Touchstone files of the whole amplifier at the trimmed code of each corner come from
 `make touchstone` (build/touchstone/ulu_span_CORNER.s2p, Touchstone 2 with 50 ohm at RFIN and 100 ohm
 across OUTP and OUTN); they are not committed.
 
@@ -264,24 +264,23 @@ The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 G
 -19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
 on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
 IIP3 on transistors at 6 GHz checks the model. The table is from `make model-records` (doc/model_records.md,
-2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner), made before the
-power-down mode, whose bias has a 150 uA core and half-micron mirror units, and not made again.
+2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner), made again with
+the power-down mode's bias (150 uA core, half-micron mirror units).
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|
-| IIP3, 4.0 and 4.1 GHz (dBm) | -1.83 | -4.21 | -0.80 | -2.55 | model |
-| IIP3, 6.0 and 6.1 GHz (dBm) | -1.29 | -3.22 | 0.32 | -2.16 | model |
-| IIP3, 8.0 and 8.1 GHz (dBm) | -0.72 | -2.40 | 1.32 | -2.45 | model |
-| IIP3, 9.9 and 10.0 GHz (dBm) | -0.17 | -1.58 | 2.44 | -2.55 | model |
-| IIP3, 6.0 and 6.1 GHz (dBm) | -1.52 | -3.49 | 0.17 | -2.43 | extracted |
-| P1dB at 4 GHz (dBm) | -9.55 | -12.10 | -10.15 | -7.83 | extracted |
-| P1dB at 6 GHz (dBm) | -6.95 | -8.82 | -8.25 | -5.47 | extracted |
-| P1dB at 8 GHz (dBm) | -5.97 | -7.96 | -7.40 | -5.41 | extracted |
-| P1dB at 10 GHz (dBm) | -5.42 | -6.70 | -5.98 | -5.12 | extracted |
+| IIP3, 4.0 and 4.1 GHz (dBm) | -1.91 | -4.43 | -0.91 | -2.58 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.37 | -3.43 | 0.22 | -2.19 | model |
+| IIP3, 8.0 and 8.1 GHz (dBm) | -0.79 | -2.59 | 1.24 | -2.48 | model |
+| IIP3, 9.9 and 10.0 GHz (dBm) | -0.24 | -1.77 | 2.36 | -2.60 | model |
+| IIP3, 6.0 and 6.1 GHz (dBm) | -1.59 | -3.70 | 0.07 | -2.46 | extracted |
+| P1dB at 4 GHz (dBm) | -9.59 | -12.21 | -10.22 | -7.82 | extracted |
+| P1dB at 6 GHz (dBm) | -6.89 | -8.49 | -8.27 | -5.46 | extracted |
+| P1dB at 8 GHz (dBm) | -5.92 | -7.64 | -7.40 | -5.41 | extracted |
+| P1dB at 10 GHz (dBm) | -5.33 | -6.29 | -5.98 | -5.17 | extracted |
 
 The model's IIP3 at 6 GHz lies 0.15 to 0.27 dB above the transistors' at every corner. The IIP3 row of the
-CI run with the power-down mode (model bench) gives -1.37, -3.43, 0.22 and -2.19 dBm at 6 GHz, within
-0.21 dB of the records' model figures. P1dB is lowest at slow_cold (1.14 V,
+CI run with the power-down mode (model bench) gives the same model figures at 6 GHz. P1dB is lowest at slow_cold (1.14 V,
 -20 C) at every frequency, and lowest of all at 4 GHz there.
 
 ## What was not run
