@@ -16,7 +16,7 @@ rd2 d2s d2 100
 vd3 d3s 0 {bit3*vdd}
 rd3 d3s d3 100
 * EN: a CMOS driver with 100 ohm and 100 ps edges. It starts at en (1: high for every locked row) and
-* toggles at en_t1 to en_t5, which lie past every run unless a bench sets them (the wake bench does).
+* toggles at en_t1 to en_t5, which lie past every run unless a bench sets them (powerdown and wake do).
 .param en_tr=100p en_t1=1 en_t2=2 en_t3=3 en_t4=4 en_t5=5
 .param en_a={en*vdd} en_b={(1-en)*vdd}
 ven ens 0 dc {en_a} pwl(0 {en_a} {en_t1} {en_a} {en_t1+en_tr} {en_b} {en_t2} {en_b} {en_t2+en_tr} {en_a}

@@ -57,9 +57,11 @@ passed), the whole amplifier's spec check 2009 s and its three circuit faults 62
 signoff/ulu_span.toml, signoff/ncap_core.toml and signoff/lna_stage.toml all end SIGNOFF PASS. That misses
 the 30 minutes that CI aims at, by more than before the power-down mode (2067 s): its wake bench (a 445 ns
 tone transient at each corner) and the fault that reruns it at every corner add about 11 minutes
-(doc/design-notes.md, "CI time over 30 minutes", with the attempts). The later commits change documents and
-rfsim/waveform.py's envelope readers, which now share their window and settling helpers (`pytest tests`
-passes on them, the same tests).
+(doc/design-notes.md, "CI time over 30 minutes", with the attempts). A second CI run on a clean clone of
+commit fd362b8, which adds the shared window and settling helpers of rfsim/waveform.py, the documents and
+the records, passed too: make test 2623 s (44 min; pytest 415 passed, spec check 1950 s, faults 555 s), all
+three configurations SIGNOFF PASS, and every figure that its benches printed equal to the first run's. The
+one later commit mends a comment in benches/fixture.sp and this paragraph.
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |
