@@ -18,6 +18,13 @@ class WaveformError(ValueError):
     """Samples that cannot give an amplitude: not finite, too few, not increasing or too short."""
 
 
+def _fit_sine(ts, vs, w: float):
+    """(c, a, b) of the least-squares fit vs = c + a cos(w ts) + b sin(w ts)."""
+    m = np.vstack([np.ones_like(ts), np.cos(w * ts), np.sin(w * ts)]).T
+    (c, a, b), *_ = np.linalg.lstsq(m, vs, rcond=None)
+    return float(c), float(a), float(b)
+
+
 def sine_fit(t, v, f_hz: float, periods: int | None = None):
     """(amplitude, phase in rad, offset) of v = offset + amplitude cos(w t + phase) over whole periods.
 
@@ -48,8 +55,7 @@ def sine_fit(t, v, f_hz: float, periods: int | None = None):
         raise WaveformError(f"{sel.sum()} samples in the last {n} period(s): too few for a sine fit")
     w = 2 * math.pi * f_hz
     ts = t[sel]
-    a = np.vstack([np.ones_like(ts), np.cos(w * ts), np.sin(w * ts)]).T
-    (c, ca, sb), *_ = np.linalg.lstsq(a, v[sel], rcond=None)
+    c, ca, sb = _fit_sine(ts, v[sel], w)
     # ca cos + sb sin = A cos(w t + phase) with A cos(phase) = ca, -A sin(phase) = sb
     return float(math.hypot(ca, sb)), float(math.atan2(-sb, ca)), float(c)
 
@@ -143,8 +149,7 @@ def envelope(t, v, f_hz: float, start: float | None = None, stop: float | None =
     w = 2 * math.pi * f_hz
     stamps, amps = [], []
     for b, ts, vs in _windows(t, v, 1.0 / f_hz, start, stop, "period"):
-        m = np.vstack([np.ones_like(ts), np.cos(w * ts), np.sin(w * ts)]).T
-        (_, ca, sb), *_ = np.linalg.lstsq(m, vs, rcond=None)
+        _, ca, sb = _fit_sine(ts, vs, w)
         stamps.append(b)
         amps.append(math.hypot(ca, sb))
     return np.array(stamps), np.array(amps)
