@@ -245,7 +245,7 @@ bench), where the cell saturates; the trim there lands at code 2.
        1 us. The seven-unit replica made it worse: pg carried about 93 pF (hand run of the bias block,
        doc/bias.md).
      - serious
-     - Half-micron mirror units (5.7 pF of gates on pg at tt), the core at 150 uA a side (0.34 mW more,
+     - Half-micron mirror units (5.7 pF of gates on pg at tt, hand run of the bias block, schematic), the core at 150 uA a side (0.34 mW more,
        counted in the power rows), kicks into nb, the stage's replica line and the DAC line and a boost on
        pg, all released by a sense of the mirror's current, and a sense node cleared while EN is low
        (doc/bias.md, hand budget as C/I).

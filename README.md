@@ -61,7 +61,9 @@ tone transient at each corner) and the fault that reruns it at every corner add 
 commit fd362b8, which adds the shared window and settling helpers of rfsim/waveform.py, the documents and
 the records, passed too: make test 2623 s (44 min; pytest 415 passed, spec check 1950 s, faults 555 s), all
 three configurations SIGNOFF PASS, and every figure that its benches printed equal to the first run's. The
-one later commit mends a comment in benches/fixture.sp and this paragraph.
+later commits mend a comment in benches/fixture.sp, let sine_fit and the per-period envelope share one
+least-squares fit (rfsim/waveform.py, tests unchanged; `pytest tests` passes, 415 tests), and name the run
+of a few figures in the documents.
 The benches that judge no row (balun, res_noise, ncap_block, detector_law) run under `signoff sim` alone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | state |

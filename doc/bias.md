@@ -34,10 +34,11 @@ stand-in loads (`signoff sim signoff/ulu_span.toml startup --corner tt`, schemat
 The same run draws 1856.7 uA from VDD, loads included (the core's 300 uA among them). With the 2 um
 mirror the same bench gave 1463.5, 91.1 and 20.2 uA: the half-micron outputs lose 1.3 % of i_lna at tt,
 because their drains sit lower than the reference diode's. Operating points of the bias block with the
-stage's replica and mains as loads put that loss at 0.4 % (tt), 3.9 % (slow_cold), 0.8 % (slow_hot) and
+stage's replica and mains as loads (hand runs, schematic, each corner's models) put that loss at 0.4 % (tt), 3.9 % (slow_cold), 0.8 % (slow_hot) and
 -0.5 % (fast_cold); no cascode fits under the replica's 0.27 V of headroom at slow_cold. In the whole
 amplifier the loss shows most at slow_cold: S21 at 6 GHz, code 8, went from 13.77 to 13.57 dB there, and
-from 14.17 to 14.12 dB at tt (gain bench, CI runs before and after the power-down mode). The replica's voltage is the operating point of
+from 14.17 to 14.12 dB at tt (gain bench, both cells extracted, CI runs before and after the power-down
+mode). The replica's voltage is the operating point of
 the gain bench's circuit at the four corners (hand runs of the decks that `signoff sim ... gain --corner C
 --samples 0` wrote, with the .ac replaced by .op). It is lowest at slow_hot (0.82 V) and highest at
 slow_cold (0.87 V), where the i_lna output keeps 0.27 V of |Vds| at 1.14 V. i_dac had 5 units until the
@@ -180,7 +181,7 @@ The hand budget of the gate line, as C/I:
 
 | | first cut (2 um mirror, 10 uA core) | now |
 |---|---|---|
-| gates on pg (.ac or operating point at tt) | 93 pF | 5.7 pF |
+| gates on pg (hand runs of the bias block, schematic, tt: .ac then, operating point now) | 93 pF | 5.7 pF |
 | pull-down while pg slews 0.45 V | Q2, 10 uA: 4.2 us | Q2 and QB, 150 uA and more: under 17 ns |
 | settling, C over the diode's gm | 93 pF / 0.10 mS = 0.9 us | 5.7 pF / 2.2 mS = 2.6 ns |
 | stage bases, 2 kohm into about 2.5 pF (DC block and Cbe), to 5 % of current (6.4 time constants) | 32 ns after i_lna | the same, started by MLK while pg slews |
@@ -206,7 +207,8 @@ bias line"). The power-down current, from the powerdown bench's transient 20 us 
 run), is 0.377, 0.047, 1.216 and 0.188 uA (tt, slow_cold, slow_hot, fast_cold), the worst of TEST low and
 high and codes 0 and 15. TEST high adds 0.12 uA at tt and 0.41 uA at slow_hot: leakage on the detector's
 side, whose own mirror TEST high releases (not split further). At tt with TEST high the current still
-falls after EN falls (0.77 uA at 2 us, 0.40 uA at 10 us, hand runs of the same deck), so the bench reads
+falls after EN falls (0.77 uA at 2 us, 0.40 uA at 10 us, hand runs of the same deck, schematic blocks,
+typical models), so the bench reads
 it at 20 us. The rows allow 1 uA at tt and 10 uA at every corner.
 
 ## Junction areas
