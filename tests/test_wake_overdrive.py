@@ -49,7 +49,7 @@ def test_wake_time_known_answer_worst_cycle_either_order():
     # taus 8, 12 and 10 ns: 23.0, 34.6 and 28.8 ns (to one 6 GHz period); the worst is the 12 ns cycle
     # wherever it stands, and a factor 2 in the time or a swapped reference would show
     for taus in ((8e-9, 12e-9, 10e-9), (12e-9, 8e-9, 10e-9)):
-        out = wake.figures(*wake_record(taus)[:2], wake_record(taus)[2], VDD)
+        out = wake.figures(*wake_record(taus), VDD)
         assert out["wake_ns"] == pytest.approx(within(12e-9) * 1e9, abs=0.4)
         assert out["wake_unsettled"] == 0
         assert out["wake_on_off_db"] == pytest.approx(20 * math.log10(0.05 / 0.001), abs=0.05)
