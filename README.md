@@ -32,9 +32,9 @@ sixty unit HBTs stand in a common centroid (doc/layout.md). Every bench of the w
 both extracted cells; the bias block, the detector and the top level's input network are schematic, with
 estimated wire loads for the tracks between blocks. A Python model of the whole amplifier, built from block
 runs at each corner, agrees with the transistors and runs the production trim (doc/model.md). Every locked
-row of the specification is met at every corner and mismatch sample. A power-down mode (pin EN) turns the
-whole amplifier off, under 1.3 uA at every corner, and wakes it within 45 ns; signoff/pending is empty. The
-datasheet is doc/datasheet.md.
+row of the specification is met at every corner and mismatch sample, with VDD an ideal source. A power-down
+mode (pin EN) turns the whole amplifier off, under 1.3 uA at every corner, and wakes it within 45 ns;
+signoff/pending is empty. The datasheet is doc/datasheet.md.
 
 The drawn stage costs the top of the band. Its extraction holds 97 to 99 fF at each base and 78 fF at each
 collector, where the top level had estimated 15 and 20 fF, and with the first layout the ripple at slow_hot
@@ -155,7 +155,9 @@ mode: it describes the amplifier with EN high. The records over the band, with I
 transistors (doc/model_records.md, `make model-records` with `--parallel 4`, 35 minutes a corner), and the
 datasheet's curves (`make curves`) were made again with the power-down mode's bias: IIP3 at 6 GHz on
 transistors -1.59, -3.70, 0.07 and -2.46 dBm, P1dB at 4 GHz -9.59, -12.21, -10.22 and -7.82 dBm; the model
-bench's IIP3 (-1.37, -3.43, 0.22 and -2.19 dBm) is the same as in the CI run.
+bench's IIP3 (-1.37, -3.43, 0.22 and -2.19 dBm) is the same as in the CI run. P1dB is read 15 to 17 ns
+after the tone starts. Under a tone this strong the gain is still drifting then as the bias settles, so
+the settled compression point lies higher, and a shorter burst compresses at a lower level.
 
 Faults (each a [[fault]] entry, applied by the sign-off tool to a copy; figures from the CI run): the NCAP
 wired to S- in the top level leaves the model apart from the transistors by 1.32 to 1.71 dB, so model_s21

@@ -56,6 +56,7 @@ duty-cycled receiver; EN rising restarts the reference and wakes the amplifier w
 | item | value |
 |---|---|
 | supply | 1.14 to 1.26 V |
+| supply impedance | VDD decoupled to a low impedance at the IP. Every figure is with an ideal VDD source, and the IP holds no decoupling of its own |
 | temperature | -20 to 85 C |
 | source | 50 ohm at RFIN |
 | load | 100 ohm differential between OUTP and OUTN, AC-coupled |
@@ -246,6 +247,10 @@ code 15 (README). A current step into S+ at code 15 rings down to under 1 % of i
 10 ns at every corner (kick bench). The crossings of the ranges were run once outside CI on the design
 before the stage was drawn (K at least 1.102, μ at least 1.074, doc/crossings.md) and not since.
 
+K and the kick are judged with VDD an ideal source. If VDD is fed through a bond wire with only a few
+picofarads of decoupling at the IP, the supply resonates below the band. K then falls below 1 and a
+passive source can make the amplifier oscillate, so the receiver must decouple VDD at the IP.
+
 ## Mismatch
 
 Fixed-seed mismatch samples drawn by the sign-off tool from the mismatch sections of the kit's models,
@@ -262,10 +267,12 @@ other corners.
 
 The model gives IIP3 from a large-signal solution of its blocks (two tones 0.1 GHz apart at -25 and
 -19 dBm, doc/model.md), at its trimmed code. P1dB comes from a one-tone power sweep of the whole amplifier
-on transistors at the same code, since the model does not reproduce compression. The whole amplifier's
-IIP3 on transistors at 6 GHz checks the model. The table is from `make model-records` (doc/model_records.md,
-2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a corner), made again with
-the power-down mode's bias (150 uA core, half-micron mirror units).
+on transistors at the same code, since the model does not reproduce compression. P1dB is read 15 to 17 ns
+after the tone starts. Under a tone this strong the gain is still drifting then as the bias settles, so
+the settled compression point lies higher, and a shorter burst compresses at a lower level. The whole
+amplifier's IIP3 on transistors at 6 GHz checks the model. The table is from `make model-records`
+(doc/model_records.md, 2026-12-25, both cells extracted, `records/model.py --parallel 4`, 35 minutes a
+corner), made again with the power-down mode's bias (150 uA core, half-micron mirror units).
 
 | figure | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|
@@ -296,7 +303,8 @@ CI run with the power-down mode (model bench) gives the same model figures at 6 
   were run once (doc/crossings.md).
 - NF comes from .noise on the transistors (linear, the operating point of each corner). ngspice has no
   periodic noise analysis, and no noise was run with a large signal present.
-- Pads, ESD and the package belong to the receiver and were not simulated.
+- Pads, ESD and the package belong to the receiver and were not simulated. A supply impedance at VDD is
+  part of no row. A lightly decoupled one makes the amplifier unstable (Stability).
 - The power-down mode's benches ran at the four corners without mismatch. EN-low pulses shorter than
   20 ns, EN toggled during a supply ramp, and the wake with the bias drawn were not run. The model has
   no power-down mode.

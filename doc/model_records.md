@@ -1,6 +1,6 @@
 # Model records
 
-Written by `make model-records` (records/model.py), which runs the bench model_records (benches/model_records.py) once per corner through the sign-off tool, so the blocks are simulated with the corner's models and the NCAP cell and the gain stage as extracted. S21, S11, NF and the detector's error by code are the model's (service state; the detector's error in the trim state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is given, with the product's slope between the levels and its change in the solution's last pass. P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the same code. The NCAP's lift at 10 GHz is the model's S21 at its trimmed code less S21 with the cell left out, and less S21 with the cell in place but its tail off (doc/model.md). The model gives no P1dB: its large-signal runs hold each port's DC and so miss the compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz from the same two tones.
+Written by `make model-records` (records/model.py), which runs the bench model_records (benches/model_records.py) once per corner through the sign-off tool, so the blocks are simulated with the corner's models and the NCAP cell and the gain stage as extracted. S21, S11, NF and the detector's error by code are the model's (service state; the detector's error in the trim state). IIP3 against frequency is the model's large-signal solution at its trimmed code, with tones 0.1 GHz apart at -25 and -19 dBm each; the worse of the two third-order products is given, with the product's slope between the levels and its change in the solution's last pass. P1dB is read from a one-tone sweep (-30 to 0 dBm) on the whole amplifier on transistors at the same code. P1dB is read 15 to 17 ns after the tone starts. Under a tone this strong the gain is still drifting then as the bias settles, so the settled compression point lies higher, and a shorter burst compresses at a lower level. The NCAP's lift at 10 GHz is the model's S21 at its trimmed code less S21 with the cell left out, and less S21 with the cell in place but its tail off (doc/model.md). The model gives no P1dB: its large-signal runs hold each port's DC and so miss the compression that the DC shift brings, and at 0 dBm its block run of the stage stops on a time step too small (doc/model.md). The last line of each corner is the transistors' IIP3 at 6 GHz from the same two tones.
 
 ## tt
 
