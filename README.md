@@ -32,9 +32,10 @@ sixty unit HBTs stand in a common centroid (doc/layout.md). Every bench of the w
 both extracted cells; the bias block, the detector and the top level's input network are schematic, with
 estimated wire loads for the tracks between blocks. A Python model of the whole amplifier, built from block
 runs at each corner, agrees with the transistors and runs the production trim (doc/model.md). Every locked
-row of the specification is met at every corner and mismatch sample, with VDD an ideal source. A power-down
-mode (pin EN) turns the whole amplifier off, under 1.3 uA at every corner, and wakes it within 45 ns;
-signoff/pending is empty. The datasheet is doc/datasheet.md.
+row of the whole amplifier and of the two drawn cells is met at every corner and mismatch sample, with VDD
+an ideal source. A power-down mode (pin EN) turns the whole amplifier off, under 1.3 uA at every corner, and
+wakes it within 45 ns; signoff/pending holds the bias block and the detector: the locked limits ask for both
+drawn and extracted, and both are still schematic. The datasheet is doc/datasheet.md.
 
 The drawn stage costs the top of the band. Its extraction holds 97 to 99 fF at each base and 78 fF at each
 collector, where the top level had estimated 15 and 20 fF, and with the first layout the ripple at slow_hot
